@@ -1,0 +1,1 @@
+"""ovel: level-shifter cells for IHP SG13G2."""

@@ -1,0 +1,60 @@
+import argparse
+import shutil
+import sys
+
+from ovel import library, schematic, sizing
+from ovel.devices import DeviceError
+from ovel.frame import FrameError
+from ovel.kit import KitError
+from ovel.sizing import SizingError
+
+
+def build(cells, out):
+    for name in cells:
+        entry = library.CELLS[name]
+        size = sizing.load(library.sizing_path(name))
+        if size["cell"] != name:
+            raise SizingError(f"{size['path']}: field 'cell' names {size['cell']}, not {name}")
+        layout, cell = entry["generator"].build(size)
+        for part in ("gds", "cells", "lef"):
+            (out / part).mkdir(parents=True, exist_ok=True)
+        gds = out / "gds" / f"{name}.gds"
+        layout.write(str(gds))
+        (out / "cells" / f"{name}.spice").write_text(schematic.fill(library.template_path(name), size))
+        from ovel import lef
+        lef.write(gds, name, entry["ports"], out / "lef" / f"{name}.lef")
+        print(f"built {name}: {cell.dbbox().width():g} um wide, {gds}")
+
+
+def commit_views(cells, out):
+    for name in cells:
+        shutil.copyfile(out / "lef" / f"{name}.lef", library.ROOT / "lef" / f"{name}.lef")
+        print(f"lef/{name}.lef renewed from {out / 'lef'}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="ovel")
+    commands = parser.add_subparsers(dest="command", required=True)
+    for command in ("build", "views"):
+        sub = commands.add_parser(command)
+        sub.add_argument("cells", nargs="*", default=sorted(library.CELLS))
+        sub.add_argument("--out", default=str(library.ROOT / "build"))
+    args = parser.parse_args(argv)
+    unknown = [name for name in args.cells if name not in library.CELLS]
+    if unknown:
+        parser.error(f"unknown cell {unknown[0]}; the library has {', '.join(sorted(library.CELLS))}")
+    from pathlib import Path
+    out = Path(args.out)
+    try:
+        if args.command == "build":
+            build(args.cells, out)
+        else:
+            commit_views(args.cells, out)
+    except (SizingError, DeviceError, FrameError, KitError) as error:
+        print(f"ovel: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
