@@ -1,11 +1,13 @@
 import argparse
 import shutil
 import sys
+from pathlib import Path
 
-from ovel import library, schematic, sizing
+from ovel import kit, lef, library, schematic, sizing
 from ovel.devices import DeviceError
 from ovel.frame import FrameError
 from ovel.kit import KitError
+from ovel.lef import LefError
 from ovel.sizing import SizingError
 
 
@@ -21,9 +23,9 @@ def build(cells, out):
         gds = out / "gds" / f"{name}.gds"
         layout.write(str(gds))
         (out / "cells" / f"{name}.spice").write_text(schematic.fill(library.template_path(name), size))
-        from ovel import lef
         lef.write(gds, name, entry["ports"], out / "lef" / f"{name}.lef")
-        print(f"built {name}: {cell.dbbox().width():g} um wide, {gds}")
+        boundary = cell.dbbox_per_layer(layout.layer(*kit.layer("prBoundary.boundary")))
+        print(f"built {name}: {boundary.width():g} by {boundary.height():g} um, {gds}")
 
 
 def commit_views(cells, out):
@@ -43,14 +45,13 @@ def main(argv=None):
     unknown = [name for name in args.cells if name not in library.CELLS]
     if unknown:
         parser.error(f"unknown cell {unknown[0]}; the library has {', '.join(sorted(library.CELLS))}")
-    from pathlib import Path
     out = Path(args.out)
     try:
         if args.command == "build":
             build(args.cells, out)
         else:
             commit_views(args.cells, out)
-    except (SizingError, DeviceError, FrameError, KitError) as error:
+    except (SizingError, DeviceError, FrameError, KitError, LefError) as error:
         print(f"ovel: {error}", file=sys.stderr)
         return 1
     return 0

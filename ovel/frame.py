@@ -1,7 +1,7 @@
 import klayout.db as db
 
 from ovel import kit
-from ovel.devices import Drawing, tap
+from ovel.devices import Drawing
 
 SITE = "ovel_dh"
 SITE_WIDTH = 480
@@ -12,13 +12,21 @@ TRACK_X = 480                 # Metal2 tracks, x = k * 480 from the cell origin
 TRACK_Y = 420                 # Metal1 tracks
 BAND = (1750, 5810)           # the VDD NWell band of a flipped kit row pair
 BAND_REACH = 240              # how far the band reaches past a cell side
+IMPLANT_REACH = 70            # pSD past a cell side in the PMOS band, as the kit's cells draw it
 RAIL_TAP = 150                # half height of the tie Activ under a rail
 BAR_CLEAR = 500               # Metal2 keeps this far from every rail centre
-BAR_WIDTH = 200
+BAR_WIDTH = 290               # wide enough to hold a Via1 pad with its endcap across the bar
 
 
 class FrameError(ValueError):
     pass
+
+
+def pin_reach(left, tracks=2):
+    """The right edge a Metal1 pin starting at `left` needs to hold Via1 pads on that many Metal2 tracks."""
+    pad = kit.rule("V1_a") // 2 + kit.rule("V1_c1")
+    first = -(-(left + pad) // TRACK_X) * TRACK_X
+    return first + (tracks - 1) * TRACK_X + pad
 
 
 def cell_width(least):
@@ -41,27 +49,43 @@ def draw_frame(drawing, width, name):
         drawing.box("Metal1.pin", 0, y - RAIL // 2, width, y + RAIL // 2)
         drawing.label("Metal1.text", net, width // 2, y)
     for y in (0, HEIGHT):
-        tap(drawing, 0, y - RAIL_TAP, width, y + RAIL_TAP, p=True)
+        rail_tie(drawing, 0, width, y, p=True)
 
 
 def piece_width():
     """The least reach of a VDD NWell piece into the cell: its own tie under the VDD rail and the tie's enclosure."""
-    tie = kit.rule("Cnt_a") + 2 * kit.rule("Cnt_c")
-    return max(kit.rule("NW_a") - BAND_REACH, tie + kit.rule("NW_e"))
+    return max(kit.rule("NW_a") - BAND_REACH, tie_width() + kit.rule("NW_e"))
+
+
+def tie_width():
+    """A tie under a rail keeps the kit's height, so it grows along the rail until it meets Act.d."""
+    least = kit.rule("Cnt_a") + 2 * kit.rule("Cnt_c")
+    along = -(-kit.area_rule("Act_d") // (2 * RAIL_TAP))
+    return max(least, (along + 4) // 5 * 5)
+
+
+def rail_tie(drawing, left, right, y, p):
+    """Tie Activ under a rail, its contacts on the kit's pitch so that they coincide with a neighbour's."""
+    drawing.box("Activ.drawing", left, y - RAIL_TAP, right, y + RAIL_TAP)
+    half, enclosure = kit.rule("Cnt_a") // 2, kit.rule("Cnt_c")
+    for centre in range(SITE_WIDTH // 2, right, SITE_WIDTH):
+        if left + enclosure <= centre - half and centre + half <= right - enclosure:
+            drawing.box("Cont.drawing", centre - half, y - half, centre + half, y + half)
+    if p:
+        grow = kit.rule("pSD_c1")
+        drawing.box("pSD.drawing", left - grow, y - RAIL_TAP - grow, right + grow, y + RAIL_TAP + grow)
 
 
 def vdd_piece(drawing, width, side, inner):
     """The VDD NWell at one cell side, band high, reaching at least `inner` nm into the cell, tied under the VDD rail."""
-    enclosure = kit.rule("NW_e")
     inner = max(inner, piece_width())
-    tie = inner - enclosure
-    half = max(RAIL_TAP, -(-kit.area_rule("Act_d") // (2 * tie)) + 4) // 5 * 5
+    tie = inner - kit.rule("NW_e")
     if side == "left":
         well = drawing.box("NWell.drawing", -BAND_REACH, BAND[0], inner, BAND[1])
-        tap(drawing, 0, ROW - half, tie, ROW + half, p=False)
+        rail_tie(drawing, 0, tie, ROW, p=False)
     else:
         well = drawing.box("NWell.drawing", width - inner, BAND[0], width + BAND_REACH, BAND[1])
-        tap(drawing, width - tie, ROW - half, width, ROW + half, p=False)
+        rail_tie(drawing, width - tie, width, ROW, p=False)
     return well
 
 

@@ -58,7 +58,8 @@ def build(sizing):
         raise DeviceError(f"{sizing['path']}: input_p.w does not fit between the VDD band edge and the VDD rail")
     gate = thin_n.gates[0]
     drawing.box("GatPoly.drawing", gate[0], deep_bar[0], gate[1], thin_p.y + input_p[0] + endcap)
-    drawing.region("pSD.drawing", db.Region(implant_box(thin_p)))
+    implant = implant_box(thin_p)
+    drawing.box("pSD.drawing", -frame.IMPLANT_REACH, frame.BAND[0] + 10, implant.right, implant.top)
     left_piece = frame.vdd_piece(drawing, 0, "left", well_box(thin_p).right)
 
     # A PIN
@@ -106,7 +107,7 @@ def build(sizing):
     drawing.region("NWell.drawing", db.Region(well))
 
     # LOWER STRIP: pull-downs on AB and A, then the output pull-down
-    x0 = a - 1100
+    x0 = a - 1120
     lower = draw_strip(drawing, "sg13_hv_nmos", pull_length, pull_n * 2 + out_n, x0, 760)
     if well_box(thin_p).right + r("NW_d1") > x0:
         raise DeviceError(f"{sizing['path']}: the lower strip is too close to the VDD NWell")
@@ -205,7 +206,7 @@ def build(sizing):
     drawing.box("Metal1.drawing", x_metal.left, low_y - 80, jumper_x + 130, low_y + 80)
 
     # X PIN
-    pin_x = box(x_metal.left - 120, 1150, x_metal.left - 120 + 790, 1450)
+    pin_x = box(x_metal.left - 120, 1150, frame.pin_reach(x_metal.left - 120), 1450)
     for layer in ("Metal1.drawing", "Metal1.pin"):
         drawing.region(layer, db.Region(pin_x))
     drawing.label("Metal1.text", "X", (pin_x.left + pin_x.right) // 2, (pin_x.bottom + pin_x.top) // 2)

@@ -106,3 +106,18 @@ def test_width_off_the_site_is_refused():
     layout, cell, drawing = frame.new_cell("probe")
     with pytest.raises(FrameError, match="not a whole number"):
         frame.draw_frame(drawing, 1000, "probe")
+
+
+def test_rail_tie_contacts_sit_on_the_kit_pitch(lsup_cell):
+    layout, cell = lsup_cell
+    contacts = db.Region(cell.shapes(layout.layer(*kit.layer("Cont.drawing"))))
+    under_rails = [polygon.bbox() for polygon in contacts.each()
+                   if any(abs(polygon.bbox().center().y - y) < RAIL // 2 for y in (0, ROW, HEIGHT))]
+    assert under_rails
+    assert all(box.center().x % SITE_WIDTH == SITE_WIDTH // 2 for box in under_rails)
+
+
+def test_pin_reach_covers_two_tracks():
+    assert frame.pin_reach(7980) == 8640 + 145
+    assert frame.pin_reach(8015) == 8640 + 145
+    assert frame.pin_reach(8020) == 9120 + 145
