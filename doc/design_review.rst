@@ -1,0 +1,95 @@
+Design review
+=============
+
+Every finding of the plan's design review is listed here with its failing case, severity, the fix and the test or run that covers it. A part that is not built yet names the issue that builds it, and its row stays on ``signoff/pending`` until then. The second review of the plan added four cases (R1 to R4), entered below in our own words.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - DR1
+     - high
+     - A VDD NWell band across the whole cell leaves no room for a VDDH well 1.8 um (NW.b1) away, so no thick-oxide PMOS fits.
+     - The band is cut into a piece at each side and over the thin-oxide PMOS. The VDDH well sits between, 1.8 um from every piece and 2.04 um from the sides. ``ovel/frame.py`` refuses a well that breaks either distance.
+     - ``signoff run signoff/ovel.toml``: drc and abutment pass for ``ovel_lsup_1`` beside ``sg13g2_inv_1``, ``sg13g2_dfrbp_1`` and ``sg13g2_fill_1``. ``tests/test_frame.py`` holds wells 5 nm inside each distance, which are refused. The minimum width is in ``doc/frame.md``.
+   * - DR2
+     - high
+     - At VDDH 3.3 V a full-swing latch node overshoots the 3.3 V thick-oxide gate limit, and a loop that ignores stress favours the small PMOS that make it worse.
+     - Stress becomes a fourth loop criterion and a bench with a zero-margin row; an unmet margin stays pending with the measured overshoot.
+     - Not yet built: the stress bench comes with the device voltage stress issue, the loop criterion with the sizing loop issue. Both are on ``signoff/pending`` (``plan:bench:stress``, ``plan:loop:size``).
+   * - DR3
+     - medium
+     - A thick-oxide NMOS at L = 0.45 um passes a limit that the specification states only from 0.6 um.
+     - The generators refuse thick-oxide NMOS below 0.6 um and PMOS below 0.5 um. The limits file will carry each row's conditions.
+     - ``tests/test_devices.py``: a thick-oxide NMOS at 0.59 um is refused and one at 0.60 um is drawn; a PMOS at 0.495 um is refused. ``tests/test_sizing.py`` refuses a sizing at 0.59 um. The stress case at 0.59 um waits for the device voltage stress issue (``plan:fault:stress_limits``).
+   * - DR4
+     - medium
+     - signoff drives a 3.3 V input from 0 to vdd, so a thick-oxide PMOS gated by it never turns off.
+     - Every 3.3 V pin states its levels in the configuration.
+     - ``ovel_lsup_1`` has no 3.3 V input; its output X states its levels in ``signoff/ovel.toml``. The logic run itself waits for the characterisation issue (``ovel:logic``), and the cells with ISO, CLK and 3.3 V A inputs are not drawn yet.
+   * - DR5
+     - medium
+     - signoff holds each vector 6 ns, while the floating shifter's OUT settles only after its second sampling phase.
+     - ``step_ns = 1000`` and ``start`` values for the floating nodes.
+     - Not yet built: ``ovel_fls`` (``plan:cell:ovel_fls``).
+   * - DR6
+     - medium
+     - A 12 V junction row passes the floating shifter near 11.9 V, though 12 V is only a typical value.
+     - The junction row is 11 V, our own derating, and the shift range follows from it.
+     - Not yet built: the limits file comes with the device voltage stress issue, the range with ``ovel_fls``.
+   * - DR7
+     - medium
+     - The loop scored ss at VDDH 3.0 V, while the contention row judges ss at 3.3 V; overshoot and non-overlap are worst at the fast end, which tt and ss never see.
+     - Candidates are gated on the contention point, and stress and non-overlap also run at ff in a second configuration.
+     - The contention row runs in ``signoff/ovel.toml`` on ss at VDDH 3.3 V (``benches/contention.sp``) and passes. The loop gate waits for the sizing loop issue; ``signoff/ovel_fast.toml`` waits for the stress bench (``plan:config:ovel_fast``).
+   * - DR8
+     - high
+     - The loop fault rebuilt the whole default run in CI, 12 min on 2 cores that the budget did not hold.
+     - The fault runs the patched loop on the start point alone, and CI time is measured on all cores and under ``taskset -c 0,1``.
+     - ``doc/ci_time.md`` records ``make test`` and ``signoff run`` on 8 cores and on 2. The fault waits for the loop (``plan:fault:unextracted_loop``).
+   * - DR9
+     - medium
+     - ``differential_evolution`` at its default popsize and with polish runs 5.6 to 11 times the budgeted evaluations.
+     - popsize, maxiter, ``polish=False`` and the weights live in ``limits/loop.toml``; the default is exactly 48 evaluations.
+     - Not yet built: the evaluation-count test comes with the sizing loop issue.
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R1
+     - high
+     - The plan's VDDH bar ran from y = 0.50 to 7.06 um, across the VDD rail. A power-grid via stack on the VDD rail lands Metal2 on the bar and joins 1.2 V to 3.3 V, and only a block that happens to place a stripe there shows it.
+     - Fixed in the frame: no cell Metal2 comes within 0.50 um of any rail centre, so the bar stays in one half (the upper half in ``ovel_lsup_1``), and signals cross the VDD rail on GatPoly.
+     - ``tests/test_frame.py`` checks every Metal2 of the cell against all three rails. The block case with a VDD stripe over each bar waits for the block (``plan:block:vdd_stripe_over_bar``).
+   * - R2
+     - medium
+     - The contention point (ss, 125 C) is not the hardest one for the pull-downs: slow NMOS against fast PMOS at -40 C is. In a schematic probe at VDD 1.08 V and VDDH 3.3 V, pull-downs of 3 um with latch PMOS of 0.45 um switched at the contention point and stuck at sf, -40 C.
+     - ``signoff/ovel_skew.toml`` runs the contention row at tt, sf and fs, each at -40 C and 125 C, with VDD 1.08 V and VDDH 3.3 V. The loop gate is to use the same points.
+     - ``signoff run signoff/ovel_skew.toml`` passes for ``ovel_lsup_1`` (pull-downs of 3.6 um, latch PMOS of 0.30 um). The loop gate waits for the sizing loop issue.
+   * - R3
+     - high
+     - The block flow may buffer a 3.3 V net with a 1.2 V kit cell, which routed DRC and LVS accept while the thin gate is destroyed.
+     - Keep every 3.3 V net don't-touch with no port buffering, and fail the block if a kit cell pin is on a 3.3 V net.
+     - Not yet built: waits for the block (``plan:block:thick_nets``).
+   * - R4
+     - medium
+     - No row bounds static supply current, so a stage that rests with 8 to 40 uA from VDDH passes every planned row.
+     - Rows ``static_vdd`` and ``static_vddh`` bound the current from each supply at 100 nA in both settled input states, at tt and ss in ``signoff/ovel.toml`` and at tt, sf and fs, -40 C and 125 C, in ``signoff/ovel_skew.toml``. The loop is to reject a candidate over the bound.
+     - ``benches/static.sp``; ``tests/test_benches.py`` checks the worse state is taken in both orders and a current just past 100 nA is reported as such. ``ovel_lsup_1`` draws at most 6.2 nA (VDD, sf, 125 C) in ``signoff run signoff/ovel_skew.toml``.
