@@ -60,8 +60,25 @@ def test_static_current_into_a_supply_counts_by_magnitude(tmp_path):
     assert measures["idd_vdd_na"] == pytest.approx(120, rel=0.01)
 
 
-@pytest.mark.parametrize("bench", ["contention.sp", "static.sp"])
+@pytest.mark.parametrize("bench", ["contention.sp", "static.sp", "lowest_vdd.sp"])
 def test_bench_without_its_cell_fails(tmp_path, bench):
     result, measures = run_bench(tmp_path, bench, "")
-    assert "switches" not in measures and "idd_vdd_na" not in measures
+    assert not {"switches", "idd_vdd_na", "lowest_vdd_v"} & set(measures)
     assert re.search(r"unknown subckt|error", result.stdout + result.stderr, re.I)
+
+
+def lowest_vdd_stub(threshold):
+    return (".subckt ovel_lsup_1 A X VDD VDDH VSS\n"
+            f"bx X VSS v = v(VDD) > {threshold} ? (v(A) > 0.5 * v(VDD) ? v(VDDH) : 0) : 0\n.ends")
+
+
+@pytest.mark.parametrize("threshold, lowest", [(0.71, 0.72), (0.69, 0.70), (0.29, 0.30)])
+def test_lowest_vdd_is_the_last_step_that_switches(tmp_path, threshold, lowest):
+    result, measures = run_bench(tmp_path, "lowest_vdd.sp", lowest_vdd_stub(threshold))
+    assert measures["lowest_vdd_v"] == pytest.approx(lowest, abs=1e-6), result.stdout[-2000:]
+
+
+def test_lowest_vdd_prints_nothing_for_a_shifter_that_never_switches(tmp_path):
+    result, measures = run_bench(tmp_path, "lowest_vdd.sp", lowest_vdd_stub(1.5))
+    assert result.returncode == 0
+    assert "lowest_vdd_v" not in measures
