@@ -5,10 +5,10 @@ import klayout.db as db
 from ovel import kit
 
 MODELS = {
-    "sg13_lv_nmos": {"thick": False, "p": False},
-    "sg13_lv_pmos": {"thick": False, "p": True},
-    "sg13_hv_nmos": {"thick": True, "p": False},
-    "sg13_hv_pmos": {"thick": True, "p": True},
+    "sg13_lv_nmos": {"thick": False},
+    "sg13_lv_pmos": {"thick": False},
+    "sg13_hv_nmos": {"thick": True},
+    "sg13_hv_pmos": {"thick": True},
 }
 
 # The process specification states the 3.3 V gate limit only from these lengths on (nm).
@@ -119,27 +119,12 @@ class Strip:
     def thick(self):
         return MODELS[self.model]["thick"]
 
-    @property
-    def p(self):
-        return MODELS[self.model]["p"]
-
-    def top(self, finger):
-        return self.y + self.widths[finger]
-
     def column_top(self, column):
         return self.y + min(self.widths[max(0, column - 1):column + 1])
 
     @property
     def box(self):
         return self.activ.bbox()
-
-
-def pitch(length):
-    return kit.rule("Cnt_a") + 2 * kit.rule("Cnt_f") + length
-
-
-def strip_width(length, fingers):
-    return fingers * pitch(length) + kit.rule("Cnt_a") + 2 * kit.rule("Cnt_c")
 
 
 def draw_strip(drawing, model, length, widths, x, y, columns=None):
