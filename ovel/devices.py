@@ -63,16 +63,13 @@ class Drawing:
     def label(self, name, text, x, y):
         self.cell.shapes(self.index(name)).insert(db.Text(text, db.Trans(x, y)))
 
-    def shapes(self, name):
-        return db.Region(self.cell.shapes(self.index(name)))
-
 
 def contact_count(span):
     size, space = kit.rule("Cnt_a"), kit.rule("Cnt_b")
     return max(0, (span + space) // (size + space))
 
 
-def contact_column(drawing, left, bottom, top, layer="Cont.drawing"):
+def contact_column(drawing, left, bottom, top):
     """A column of contacts centred in [bottom, top], left edge at x = left; returns their span."""
     size, space = kit.rule("Cnt_a"), kit.rule("Cnt_b")
     count = contact_count(top - bottom)
@@ -83,7 +80,7 @@ def contact_column(drawing, left, bottom, top, layer="Cont.drawing"):
     start -= start % 5
     for number in range(count):
         y = start + number * (size + space)
-        drawing.box(layer, left, y, left + size, y + size)
+        drawing.box("Cont.drawing", left, y, left + size, y + size)
     return start, start + used
 
 
