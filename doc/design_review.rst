@@ -1,7 +1,7 @@
 Design review
 =============
 
-Every finding of the plan's design review is listed here with its failing case, severity, the fix and the test or run that covers it. A part that is not built yet names the issue that builds it, and its row stays on ``signoff/pending`` until then. The second review of the plan added four cases (R1 to R4), entered below in our own words.
+Every finding of the plan's design review is listed here with its failing case, severity, the fix and the test or run that covers it. A part that is not built yet names the issue that builds it, and its row stays on ``signoff/pending`` until then. The second review of the plan added four cases (R1 to R4), entered below in our own words. The changes made for them were reviewed once more, by one reader given only the requirements and the changed plan, and that reader's findings are RV1 to RV5.
 
 Findings of the first review
 ----------------------------
@@ -93,3 +93,41 @@ Cases of the second review
      - No row bounds static supply current, so a stage that rests with 8 to 40 uA from VDDH passes every planned row.
      - Rows ``static_vdd`` and ``static_vddh`` bound the current from each supply at 100 nA in both settled input states, at tt and ss in ``signoff/ovel.toml`` and at tt, sf and fs, -40 C and 125 C, in ``signoff/ovel_skew.toml``. The loop is to reject a candidate over the bound.
      - ``benches/static.sp``; ``tests/test_benches.py`` checks the worse state is taken in both orders and a current just past 100 nA is reported as such. ``ovel_lsup_1`` draws at most 6.2 nA (VDD, sf, 125 C) in ``signoff run signoff/ovel_skew.toml``.
+
+Review of the changes
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - RV1
+     - high
+     - One 100 nA static bound for every cell fails the current-mirror shifter of the first release, which draws static current by its topology with A high, and would make every loop candidate of it infeasible.
+     - Every spec row names its cell (``cell = "ovel_lsup_1"``), and each cell gets its own bench and rows. A mirror cell states its own bound, measured and given in its datasheet.
+     - ``signoff run`` on both configurations checks that each row's bench holds its cell. The mirror cell's rows come with it (``plan:cell:ovel_lsupcm_1``).
+   * - RV2
+     - medium
+     - The benches drive A from 0 to vdd and settle two states. An isolation cell, whose A is a 3.3 V input, would sit with a thick PMOS half on, and the ISO states would never be settled.
+     - Each cell's static bench lists all of its settled input states, ISO included, each driven at its own domain's level. Contention and lowest-VDD rows only exist for cells with a 1.2 V input.
+     - Not yet built: the isolation-clamped shifter and the isolation cells (``plan:cell:ovel_lsupiso_1``, ``plan:cell:ovel_isolo_1``, ``plan:cell:ovel_isohi_1``).
+   * - RV3
+     - medium
+     - Signals that cross the VDD rail on GatPoly carry resistance (about 110 ohm on the X jumper of ``ovel_lsup_1``) that a capacitance-only extraction drops, and the error grows with the output width.
+     - Both configurations extract with ``parasitics = "rc"``, so the netlist that the spec rows and the characterisation simulate holds the poly resistance. Output stages of larger drives are to keep X off poly.
+     - ``signoff run signoff/ovel.toml``: pex reports 42 resistors of wiring for ``ovel_lsup_1``. The larger drives are not drawn yet (``plan:cell:ovel_lsup_2``, ``plan:cell:ovel_lsup_4``).
+   * - RV4
+     - medium
+     - With the bar in one half and cells placed either way up, one VDDH stripe per row pair misses half of the bars, and a Metal3 stub across the VDD rail can meet the power grid's via stack there.
+     - VDDH Metal3 stripes run in every row, inside each bar's window, the block script joins every bar shape, and no VDDH shape on any layer comes within 0.50 um of a rail centre. A cell with a bar in each half lists VDDH in ``joined``.
+     - Not yet built: waits for the block (``plan:block:vdd_stripe_over_bar``).
+   * - RV5
+     - low
+     - Static current was judged only at VDD 1.08 V and at tt and ss, while leakage is largest with VDD at 1.32 V and hot.
+     - ``signoff/ovel_skew.toml`` runs the static rows at VDD 1.08 V and 1.32 V, -40 C and 125 C, at tt, sf, fs and ff.
+     - ``signoff run signoff/ovel_skew.toml``: the worst is 16.6 nA from VDD at ff, 1.32 V, 125 C, which a separate ngspice deck on the same extracted netlist also gave.

@@ -22,7 +22,9 @@ def build(cells, out):
             (out / part).mkdir(parents=True, exist_ok=True)
         gds = out / "gds" / f"{name}.gds"
         layout.write(str(gds))
-        (out / "cells" / f"{name}.spice").write_text(schematic.fill(library.template_path(name), size))
+        filled = schematic.fill(library.template_path(name), size)
+        (out / "cells" / f"{name}.spice").write_text(filled)
+        (out / "cells" / f"{name}.cdl").write_text(schematic.cdl(filled))
         lef.write(gds, name, entry["ports"], out / "lef" / f"{name}.lef")
         boundary = cell.dbbox_per_layer(layout.layer(*kit.layer("prBoundary.boundary")))
         print(f"built {name}: {boundary.width():g} by {boundary.height():g} um, {gds}")

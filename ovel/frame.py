@@ -60,8 +60,7 @@ def piece_width():
 def tie_width():
     """A tie under a rail keeps the kit's height, so it grows along the rail until it meets Act.d."""
     least = kit.rule("Cnt_a") + 2 * kit.rule("Cnt_c")
-    along = -(-kit.area_rule("Act_d") // (2 * RAIL_TAP))
-    return max(least, (along + 4) // 5 * 5)
+    return max(least, kit.up(-(-kit.area_rule("Act_d") // (2 * RAIL_TAP))))
 
 
 def rail_tie(drawing, left, right, y, p):

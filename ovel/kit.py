@@ -41,6 +41,11 @@ def rules():
     return {name: round(value * 1000) for name, value in rules_um().items() if not name.endswith("_nr")}
 
 
+def up(value, step=5):
+    """value rounded up to a whole number of steps (the 5 nm grid by default)."""
+    return -(-value // step) * step
+
+
 def area_rule(name):
     """An area rule in nm2."""
     if name not in rules_um():

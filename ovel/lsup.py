@@ -72,7 +72,8 @@ def build(sizing):
     # A PIN
     pin_a = box(THIN_X, PIN_A[0], AB_RISER[0] - metal_space, PIN_A[1])
     if pin_a.bottom < thin_n.metal[1].top + metal_space or pin_a.top > thin_p.metal[0].bottom - metal_space:
-        raise DeviceError(f"{sizing['path']}: no room for pin A between the inverter's transistors")
+        raise DeviceError(f"{sizing['path']}: no room for pin A between the inverter's transistors; "
+                          "input_n.w or input_p.w is too wide for this floorplan")
     poly_contact(drawing, (gate[0] + gate[1]) // 2, (pin_a.bottom + pin_a.top) // 2)
     for layer in ("Metal1.drawing", "Metal1.pin"):
         drawing.region(layer, db.Region(pin_a))
@@ -136,7 +137,10 @@ def build(sizing):
     drawing.box("Metal1.drawing", drain_n.left, drain_n.bottom, AB_RISER[1], drain_n.bottom + 230)
     drawing.box("Metal1.drawing", AB_RISER[0], drain_n.bottom, AB_RISER[1], ab_route[1])
     drawing.box("Metal1.drawing", drain_p.left, ab_route[0], gates[0][0] + 430, ab_route[1])
-    drawing.box("Metal1.drawing", drain_p.left, drain_p.bottom, drain_p.right, max(drain_p.top, ab_route[1]))
+    if ab_route[0] < pin_a.top + metal_space:
+        raise DeviceError(f"{sizing['path']}: pull_n.w per finger is too short for AB to pass above pin A")
+    drawing.box("Metal1.drawing", drain_p.left, min(drain_p.bottom, ab_route[0]), drain_p.right,
+                max(drain_p.top, ab_route[1]))
     ab_bar = (strip_top + poly_to_activ, strip_top + poly_to_activ + endcap)
     drawing.box("GatPoly.drawing", gates[0][0], ab_bar[0], gates[1][1], ab_bar[1])
     ab_contact_y = strip_top + to_activ + contact // 2
@@ -191,6 +195,10 @@ def build(sizing):
     via1(drawing, bar_x, bar.bottom + 100, m2_along="x")
     via_y = (row2.y + row2.y + out_p[0]) // 2
     via1(drawing, bar_x, via_y, m2_along="x")
+    # Short output fingers leave the via's pad alone under M1.d, so it grows across the bar.
+    pad_height = rule("V1_a") + 2 * rule("V1_c")
+    pad = kit.up(-(-kit.area_rule("M1_d") // (2 * pad_height)))
+    drawing.box("Metal1.drawing", bar_x - pad, via_y - pad_height // 2, bar_x + pad, via_y + pad_height // 2)
     via1(drawing, tap_centre, via_y, m2_along="x")
     drawing.box("Metal2.drawing", tap_centre - 145, via_y - 100, bar_x + 145, via_y + 100)
 
@@ -216,6 +224,9 @@ def build(sizing):
     pin_x = box(x_metal.left - 120, PIN_X[0], frame.pin_reach(x_metal.left - 120), PIN_X[1])
     for layer in ("Metal1.drawing", "Metal1.pin"):
         drawing.region(layer, db.Region(pin_x))
+    gap = low_y - 80 - pin_x.top
+    if 0 < gap < metal_space:
+        drawing.box("Metal1.drawing", x_metal.left, pin_x.top, jumper_x + 130, low_y - 80)
     drawing.label("Metal1.text", "X", (pin_x.left + pin_x.right) // 2, (pin_x.bottom + pin_x.top) // 2)
 
     # THICK OXIDE over every hv device, and the frame around all

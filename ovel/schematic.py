@@ -37,3 +37,8 @@ def fill(template, sizing):
             line = re.sub(r"=(\w+)", lambda match: "=" + values.get(match[1], match[1]), line)
         lines.append(line)
     return "\n".join(lines) + "\n"
+
+
+def cdl(text):
+    """The filled schematic as the kit's KLayout LVS reads it: kit devices as M elements."""
+    return re.sub(r"^[xX](\S+)(?=(?:\s+\S+){4}\s+sg13_)", r"M\1", text, flags=re.M)

@@ -28,7 +28,7 @@ The project needs `signoff` on the PATH. Only a last line of `SIGNOFF PASS` is s
 | Configuration | Kind | Corners | What it holds |
 |---|---|---|---|
 | `signoff/ovel.toml` | cells | tt (1.2 V, VDDH 3.3 V, 25 C), ss (1.08 V, VDDH 3.0 V, 125 C) | drawn checks, views, spec rows for contention and static current |
-| `signoff/ovel_skew.toml` | analog | tt, sf and fs at 1.08 V and VDDH 3.3 V, -40 C and 125 C | the contention and static current rows where slow NMOS meet fast PMOS; characterises nothing |
+| `signoff/ovel_skew.toml` | analog | tt, sf, fs and ff, VDDH 3.3 V, -40 C and 125 C | the contention and static current rows where slow NMOS meet fast PMOS, and static current at the fast and hot end; characterises nothing |
 
 ## Needs
 
