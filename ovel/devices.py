@@ -84,21 +84,6 @@ def contact_column(drawing, left, bottom, top):
     return start, start + used
 
 
-def contact_row(drawing, bottom, left, right):
-    """A row of contacts along x, centred in [left, right]; returns their span."""
-    size, space = kit.rule("Cnt_a"), kit.rule("Cnt_b")
-    count = contact_count(right - left)
-    if count < 1:
-        raise DeviceError(f"no room for a contact between x = {left} and {right}")
-    used = count * size + (count - 1) * space
-    start = left + (right - left - used) // 2
-    start -= start % 5
-    for number in range(count):
-        x = start + number * (size + space)
-        drawing.box("Cont.drawing", x, bottom, x + size, bottom + size)
-    return start, start + used
-
-
 @dataclass
 class Strip:
     """A row of fingers sharing source and drain columns, gates vertical, bottoms aligned."""
@@ -189,20 +174,14 @@ def thick_box(strip):
     return db.Box(box.left - side, box.bottom - ends, box.right + side, box.top + ends)
 
 
-def tap(drawing, left, bottom, right, top, p):
-    """A substrate (p) or well tie: Activ, contacts in a grid, Metal1 over them."""
-    enclosure = kit.rule("Cnt_c")
+def well_tie(drawing, left, bottom, right, top):
+    """An N+ tie inside an NWell: Activ, a column of contacts and Metal1 over it; returns the Metal1 box."""
+    enclosure, size = kit.rule("Cnt_c"), kit.rule("Cnt_a")
     drawing.box("Activ.drawing", left, bottom, right, top)
-    size, space = kit.rule("Cnt_a"), kit.rule("Cnt_b")
-    if right - left >= top - bottom:
-        for row in range(contact_count(top - bottom - 2 * enclosure)):
-            contact_row(drawing, bottom + enclosure + row * (size + space), left + enclosure, right - enclosure)
-    else:
-        for column in range(contact_count(right - left - 2 * enclosure)):
-            contact_column(drawing, left + enclosure + column * (size + space), bottom + enclosure, top - enclosure)
-    if p:
-        grow = kit.rule("pSD_c1")
-        drawing.box("pSD.drawing", left - grow, bottom - grow, right + grow, top + grow)
+    column = left + (right - left - size) // 2
+    first, last = contact_column(drawing, column, bottom + enclosure, top - enclosure)
+    end = kit.rule("M1_c1")
+    return drawing.box("Metal1.drawing", column, first - end, column + size, last + end)
 
 
 def poly_contact(drawing, x, y):

@@ -1,7 +1,7 @@
 import klayout.db as db
 
 from ovel import frame, kit
-from ovel.devices import DeviceError, draw_strip, implant_box, poly_contact, tap, thick_box, via1, well_box
+from ovel.devices import DeviceError, draw_strip, implant_box, poly_contact, thick_box, via1, well_box, well_tie
 from ovel.frame import HEIGHT, ROW, RAIL, RAIL_TAP
 from ovel.sizing import expect
 
@@ -105,10 +105,8 @@ def build(sizing):
     row1 = draw_strip(drawing, "sg13_hv_pmos", latch_length, latch_p * 2, pmos_x, row1_bottom)
     row2 = draw_strip(drawing, "sg13_hv_pmos", out_p_length, out_p, pmos_x, row2_bottom)
     vddh_tap = box(pmos_x - rule("Act_b") - tap_width, row1_bottom, pmos_x - rule("Act_b"), row2_top)
-    tap(drawing, vddh_tap.left, vddh_tap.bottom, vddh_tap.right, vddh_tap.top, p=False)
+    well_tie(drawing, vddh_tap.left, vddh_tap.bottom, vddh_tap.right, vddh_tap.top)
     tap_centre = (vddh_tap.left + vddh_tap.right) // 2
-    drawing.box("Metal1.drawing", tap_centre - contact // 2, vddh_tap.bottom + enclosure - 50,
-                tap_centre + contact // 2, vddh_tap.top - enclosure + 50)
     pmos_implant = implant_box(row1) + implant_box(row2)
     drawing.region("pSD.drawing", db.Region(pmos_implant))
     well = box(vddh_tap.left - rule("NW_c1"), row1_bottom - rule("NW_c1"), row1.box.right + rule("NW_c1"), well_top)
