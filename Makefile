@@ -2,7 +2,7 @@ PYTHON ?= python3
 CELL ?= ovel_lsup_1
 CONFIGS = signoff/ovel.toml signoff/ovel_skew.toml
 
-.PHONY: setup cells views extract signoff size test pytest clean
+.PHONY: setup cells lib views extract signoff size test pytest clean
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
@@ -10,14 +10,17 @@ setup:
 cells:
 	$(PYTHON) -m ovel build
 
-views: cells
-	$(PYTHON) -m ovel views
-
 extract: cells
 	signoff extract signoff/ovel.toml
 
+lib: extract
+	$(PYTHON) -m ovel lib
+
+views: lib
+	$(PYTHON) -m ovel views
+
 # Only a last line of SIGNOFF PASS is signed off; OPEN leaves the rows of signoff/pending.
-signoff: cells
+signoff: lib
 	@status=0; for config in $(CONFIGS); do \
 		signoff run $$config | tee build/$$(basename $$config .toml).signoff.txt; \
 		verdict=$$(tail -n 1 build/$$(basename $$config .toml).signoff.txt); \

@@ -1,13 +1,15 @@
 import argparse
+import os
 import shutil
 import sys
 from pathlib import Path
 
-from ovel import kit, lef, library, schematic, sizing
+from ovel import kit, lef, liberty, library, schematic, sizing, verilog
 from ovel.devices import DeviceError
 from ovel.frame import FrameError
 from ovel.kit import KitError
 from ovel.lef import LefError
+from ovel.ngspice import SimulationError
 from ovel.sizing import SizingError
 
 
@@ -31,18 +33,23 @@ def build(cells, out):
 
 
 def commit_views(cells, out):
-    for name in cells:
-        shutil.copyfile(out / "lef" / f"{name}.lef", library.ROOT / "lef" / f"{name}.lef")
-        print(f"lef/{name}.lef renewed from {out / 'lef'}")
+    views = [("lef", f"{name}.lef") for name in cells] + [("verilog", f"{name}.v") for name in cells]
+    views += [("lib", path.name) for path in sorted((out / "lib").glob("ovel_*.lib"))]
+    for folder, name in views:
+        (library.ROOT / folder).mkdir(exist_ok=True)
+        shutil.copyfile(out / folder / name, library.ROOT / folder / name)
+        print(f"{folder}/{name} renewed from {out / folder}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ovel")
     commands = parser.add_subparsers(dest="command", required=True)
-    for command in ("build", "views"):
+    for command in ("build", "lib", "views"):
         sub = commands.add_parser(command)
         sub.add_argument("cells", nargs="*", default=sorted(library.CELLS))
         sub.add_argument("--out", default=str(library.ROOT / "build"))
+        if command == "lib":
+            sub.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice processes at once")
     args = parser.parse_args(argv)
     unknown = [name for name in args.cells if name not in library.CELLS]
     if unknown:
@@ -51,9 +58,14 @@ def main(argv=None):
     try:
         if args.command == "build":
             build(args.cells, out)
+        elif args.command == "lib":
+            for path in liberty.build(args.cells, out, args.jobs):
+                print(f"wrote {path}")
+            for path in verilog.write(args.cells, out / "lib" / "ovel_tt.lib", out / "verilog"):
+                print(f"wrote {path}")
         else:
             commit_views(args.cells, out)
-    except (SizingError, DeviceError, FrameError, KitError, LefError) as error:
+    except (SizingError, DeviceError, FrameError, KitError, LefError, SimulationError) as error:
         print(f"ovel: {error}", file=sys.stderr)
         return 1
     return 0

@@ -9,6 +9,13 @@ CELLS = {
         "generator": lsup,
         "ports": {"A": ("INPUT", "SIGNAL"), "X": ("OUTPUT", "SIGNAL"), "VDD": ("INOUT", "POWER"),
                   "VDDH": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND")},
+        "inputs": {"A": "VDD"},                  # related power pin of each input
+        "outputs": {"X": ("VDDH", "A")},         # related power pin and function
+        "ground": "VSS",
+        "arcs": [("A", "X", "positive_unate")],
+        "sides": {},                             # other inputs held while an arc is measured
+        "input_range": (1.08, 1.32),
+        "output_range": (3.0, 3.3),
     },
 }
 

@@ -1,0 +1,96 @@
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from ovel import kit
+
+CONFIG = Path(__file__).resolve().parent.parent / "signoff" / "ovel.toml"
+SECTIONS = {"cornerMOSlv.lib": "mos_{process}", "cornerMOShv.lib": "mos_{process}",
+            "cornerRES.lib": "res_typ", "cornerCAP.lib": "cap_typ"}
+# ngspice reports most faults in its output and still exits 0, so its words are searched as well.
+FAULTS = re.compile(r"^.*(error|unknown model|unable to find|could not find|not found|timestep too small|"
+                    r"singular matrix|simulation interrupted|aborted|no such vector|cannot open).*$", re.I | re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    vddh: float
+    temp: float
+
+
+def corners(config=CONFIG):
+    """The corners of a signoff configuration, which the characterisation must share."""
+    path = Path(config)
+    try:
+        table = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise SimulationError(f"{path}: no such configuration") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SimulationError(f"{path}: not readable as TOML ({error})") from None
+    found = {}
+    for entry in table.get("corner", []):
+        try:
+            found[entry["name"]] = Corner(entry["name"], entry["process"], float(entry["vdd"]),
+                                          float(entry["params"]["vddh"]), float(entry["temp"]))
+        except (KeyError, TypeError, ValueError):
+            raise SimulationError(f"{path}: corner {entry.get('name', '?')} needs process, vdd, temp and params.vddh") from None
+    if not found:
+        raise SimulationError(f"{path}: no [[corner]]")
+    return found
+
+
+def header(corner):
+    folder = kit.tech_path("ngspice", "models")
+    lines = [f".lib {folder / name} {section.format(process=corner.process)}" for name, section in SECTIONS.items()]
+    return "\n".join(lines + [f".temp {corner.temp:g}"]) + "\n"
+
+
+def prepare(folder):
+    """A run folder with the kit's start-up file beside the deck, so that the OSDI models load."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(kit.tech_path("ngspice", ".spiceinit"), folder / ".spiceinit")
+    with open(folder / ".spiceinit", "a") as init:
+        init.write("\nset num_threads=1\n")
+    return folder
+
+
+def run(deck, folder, name="deck", limit_steps=None):
+    """Runs a deck in batch mode in its own folder and returns what ngspice printed."""
+    folder = prepare(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1", SPICE_ASCIIRAWFILE="1")
+    try:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise SimulationError("ngspice is not on the PATH") from None
+    output = result.stdout + result.stderr
+    (folder / f"{name}.out").write_text(output)
+    fault = FAULTS.search(output)
+    if result.returncode or fault:
+        said = fault[0].strip() if fault else f"exit status {result.returncode}"
+        raise SimulationError(f"ngspice failed on {path}: {said}")
+    return output
+
+
+def values(output):
+    """Every 'name = number' line that ngspice printed, as {name: [numbers]}."""
+    found = {}
+    for name, number in re.findall(r"^\s*(\w+)\s*=\s*(\S+)", output, re.M):
+        try:
+            found.setdefault(name.lower(), []).append(float(number))
+        except ValueError:
+            raise SimulationError(f"ngspice printed {name} = {number}, which is no number") from None
+    return found
