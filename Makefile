@@ -2,7 +2,7 @@ PYTHON ?= python3
 CELL ?= ovel_lsup_1
 CONFIGS = signoff/ovel.toml signoff/ovel_skew.toml
 
-.PHONY: setup cells lib views extract signoff size test pytest clean
+.PHONY: setup cells lib kit datasheet views extract signoff size test pytest clean
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
@@ -16,11 +16,19 @@ extract: cells
 lib: extract
 	$(PYTHON) -m ovel lib
 
-views: lib
+# The kit's shifter is written out of the IO library into build/kit for the datasheet comparison.
+kit:
+	$(PYTHON) -m ovel kit
+	signoff extract signoff/levelup.toml
+
+datasheet: lib kit
+	$(PYTHON) -m ovel datasheet
+
+views: datasheet
 	$(PYTHON) -m ovel views
 
 # Only a last line of SIGNOFF PASS is signed off; OPEN leaves the rows of signoff/pending.
-signoff: lib
+signoff: datasheet
 	@status=0; for config in $(CONFIGS); do \
 		signoff run $$config | tee build/$$(basename $$config .toml).signoff.txt; \
 		verdict=$$(tail -n 1 build/$$(basename $$config .toml).signoff.txt); \

@@ -4,7 +4,7 @@ import shutil
 import sys
 from pathlib import Path
 
-from ovel import kit, lef, liberty, library, schematic, sizing, verilog
+from ovel import datasheet, kit, lef, liberty, library, schematic, sizing, verilog
 from ovel.devices import DeviceError
 from ovel.frame import FrameError
 from ovel.kit import KitError
@@ -35,20 +35,21 @@ def build(cells, out):
 def commit_views(cells, out):
     views = [("lef", f"{name}.lef") for name in cells] + [("verilog", f"{name}.v") for name in cells]
     views += [("lib", path.name) for path in sorted((out / "lib").glob("ovel_*.lib"))]
+    views += [("doc/datasheets", path.name) for path in sorted((out / "datasheets").glob("*.*"))]
     for folder, name in views:
-        (library.ROOT / folder).mkdir(exist_ok=True)
-        shutil.copyfile(out / folder / name, library.ROOT / folder / name)
-        print(f"{folder}/{name} renewed from {out / folder}")
+        (library.ROOT / folder).mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(out / Path(folder).name / name, library.ROOT / folder / name)
+        print(f"{folder}/{name} renewed from {out / Path(folder).name}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ovel")
     commands = parser.add_subparsers(dest="command", required=True)
-    for command in ("build", "lib", "views"):
+    for command in ("build", "lib", "kit", "datasheet", "views"):
         sub = commands.add_parser(command)
         sub.add_argument("cells", nargs="*", default=sorted(library.CELLS))
         sub.add_argument("--out", default=str(library.ROOT / "build"))
-        if command == "lib":
+        if command in ("lib", "datasheet"):
             sub.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice processes at once")
     args = parser.parse_args(argv)
     unknown = [name for name in args.cells if name not in library.CELLS]
@@ -62,6 +63,11 @@ def main(argv=None):
             for path in liberty.build(args.cells, out, args.jobs):
                 print(f"wrote {path}")
             for path in verilog.write(args.cells, out / "lib" / "ovel_tt.lib", out / "verilog"):
+                print(f"wrote {path}")
+        elif args.command == "kit":
+            print(f"wrote {datasheet.kit_layout(out)}")
+        elif args.command == "datasheet":
+            for path in datasheet.build(args.cells, out, args.jobs):
                 print(f"wrote {path}")
         else:
             commit_views(args.cells, out)

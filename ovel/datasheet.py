@@ -1,0 +1,187 @@
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import klayout.db as db
+
+from ovel import kit, liberty, library, ngspice
+from ovel.ngspice import SimulationError
+
+KIT_CELL = "sg13g2_LevelUp"
+KIT_GDS = Path("libs.ref/sg13g2_io/gds/sg13g2_io.gds")
+KIT_PINS = {"A": "i", "X": "o", "VDD": "vdd", "VDDH": "iovdd", "VSS": "vss"}    # the kit cell's ports by our pin names
+SLEW = 0.1               # ns, input transition of every datasheet figure
+LOADS = (0.002, 0.01)    # pF
+AGREE = 0.01             # our figures must match the Liberty tables this closely
+EXTENT = ("Activ.drawing", "GatPoly.drawing", "Metal1.drawing")
+COMMAND = "python3 -m ovel datasheet"
+
+
+def kit_layout(out):
+    """Writes the kit cell alone into out/kit/, for signoff extract; the copy is never committed."""
+    source = kit.kit_root() / KIT_GDS
+    if not source.exists():
+        raise SimulationError(f"{source}: the kit's IO library GDS is missing")
+    layout = db.Layout()
+    layout.read(str(source))
+    if not layout.has_cell(KIT_CELL):
+        raise SimulationError(f"{source}: no cell {KIT_CELL}")
+    single = db.Layout()
+    single.dbu = layout.dbu
+    single.create_cell(KIT_CELL).copy_tree(layout.cell(KIT_CELL))
+    path = Path(out) / "kit" / f"{KIT_CELL}.gds"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    single.write(str(path))
+    return path
+
+
+def extent(gds, name):
+    """Width and height (um) of the cell's Activ, GatPoly and Metal1, and of its placement boundary if it has one."""
+    layout = db.Layout()
+    layout.read(str(gds))
+    cell = layout.cell(name)
+    if cell is None:
+        raise SimulationError(f"{gds}: no cell {name}")
+    box = db.DBox()
+    for layer in EXTENT:
+        box += cell.dbbox_per_layer(layout.layer(*kit.layer(layer)))
+    boundary = cell.dbbox_per_layer(layout.layer(*kit.layer("prBoundary.boundary")))
+    return (box.width(), box.height()), (None if boundary.empty() else (boundary.width(), boundary.height()))
+
+
+# MEASUREMENT
+
+def measure(cell, netlist, corner, folder, pool):
+    """Both arcs at SLEW and LOADS and the leakage per state, as ({(edge, load): Point}, {when: {supply: pW}})."""
+    grid = [(SLEW, load) for load in LOADS]
+    jobs = {arc.edge: pool.submit(liberty.run_arc, arc, netlist, corner, grid, {}, Path(folder) / arc.name)
+            for arc in liberty.arcs_of(cell)}
+    leakage = pool.submit(liberty.run_leakage, cell, netlist, corner, Path(folder) / "leakage")
+    points = {(edge, load): job.result()[(SLEW, load)] for edge, job in jobs.items() for load in LOADS}
+    return points, leakage.result()
+
+
+def agree(cell, points, library_path):
+    """Fails unless our datasheet figures equal the Liberty's at the same grid points."""
+    top = liberty.read(library_path)
+    groups = top.find("cell", cell)
+    if not groups:
+        raise SimulationError(f"{library_path}: no cell {cell}")
+    for pin in groups[0].find("pin"):
+        for timing in pin.find("timing"):
+            for edge in ("rise", "fall"):
+                table = timing.find(f"cell_{edge}")[0]
+                slews, loads, rows = liberty.index(table, 1), liberty.index(table, 2), liberty.values(table)
+                for load in LOADS:
+                    if SLEW not in slews or load not in loads:
+                        raise SimulationError(f"{library_path}: cell_{edge} has no entry at {SLEW:g} ns, {load:g} pF")
+                    stored, measured = rows[slews.index(SLEW)][loads.index(load)], points[(edge, load)].delay
+                    if abs(stored - measured) > AGREE * stored:
+                        raise SimulationError(f"{library_path}: cell_{edge} at {load:g} pF is {stored:g} ns, "
+                                              f"the datasheet bench gives {measured:g} ns")
+
+
+# PAGE
+
+def picoseconds(value):
+    return f"{value * 1000:.0f}"
+
+
+def femtojoules(value):
+    return f"{value * 1000:.1f}"
+
+
+def figures_table(results, cells, corners):
+    lines = ["| Corner | Load | Cell | Rise delay (ps) | Fall delay (ps) | Rise slew (ps) | Fall slew (ps) "
+             "| VDD energy, rise / fall (fJ) | VDDH energy, rise / fall (fJ) |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for corner in corners:
+        for load in LOADS:
+            for cell in cells:
+                points = results[(cell, corner)][0]
+                rise, fall = points[("rise", load)], points[("fall", load)]
+                lines.append(f"| {corner} | {load * 1000:g} fF | `{cell}` | {picoseconds(rise.delay)} | "
+                             f"{picoseconds(fall.delay)} | {picoseconds(rise.slew)} | {picoseconds(fall.slew)} | "
+                             f"{femtojoules(rise.energy['VDD'])} / {femtojoules(fall.energy['VDD'])} | "
+                             f"{femtojoules(rise.energy['VDDH'])} / {femtojoules(fall.energy['VDDH'])} |")
+    return lines
+
+
+def leakage_table(results, cells, corners):
+    lines = ["| Corner | Cell | A low, VDD / VDDH (pW) | A high, VDD / VDDH (pW) | Input capacitance at 2 fF (fF) |",
+             "|---|---|---|---|---|"]
+    for corner in corners:
+        for cell in cells:
+            points, leakage = results[(cell, corner)]
+            volts = ngspice.corners()[corner].vdd
+            charge = max(abs(points[(edge, LOADS[0])].charge) for edge in ("rise", "fall"))
+            low, high = leakage["!A"], leakage["A"]
+            lines.append(f"| {corner} | `{cell}` | {low['VDD']:.1f} / {low['VDDH']:.1f} | "
+                         f"{high['VDD']:.1f} / {high['VDDH']:.1f} | {charge / volts * 1000:.1f} |")
+    return lines
+
+
+def page(cell, results, corners, sizes):
+    entry = library.CELLS[cell]
+    (width, height), boundary = sizes[cell]
+    (kit_width, kit_height), _ = sizes[KIT_CELL]
+    delays = {corner: max(results[(cell, corner)][0][(edge, LOADS[1])].delay for edge in ("rise", "fall")) for corner in corners}
+    slowest = liberty.worst_corner(delays)
+    lines = [f"<!-- Generated by ovel/datasheet.py ({COMMAND}); do not edit. -->", f"# {cell}", "",
+             f"`{cell}` shifts a signal of the VDD domain up to VDDH. X follows A (X = {entry['outputs']['X'][1]}). "
+             "A thin-oxide inverter on VDD drives two thick-oxide pull-downs under a cross-coupled PMOS latch on VDDH, "
+             "and a VDDH inverter buffers the latch onto X.", "",
+             f"![layout of {cell}]({cell}.svg)", "", "## Pins", "",
+             "| Pin | Direction | Domain |", "|---|---|---|"]
+    for pin, (direction, use) in entry["ports"].items():
+        domain = entry["inputs"].get(pin) or entry["outputs"].get(pin, ("",))[0] or use.lower()
+        lines.append(f"| {pin} | {direction.lower()} | {domain} |")
+    lines += ["", "## Supplies", "",
+              "| Supply | Range (V) | tt (V) | ss (V) |", "|---|---|---|---|",
+              f"| VDD | {entry['input_range'][0]:g} to {entry['input_range'][1]:g} | "
+              + " | ".join(f"{ngspice.corners()[corner].vdd:g}" for corner in corners) + " |",
+              f"| VDDH | {entry['output_range'][0]:g} to {entry['output_range'][1]:g} | "
+              + " | ".join(f"{ngspice.corners()[corner].vddh:g}" for corner in corners) + " |",
+              "", "tt is 25 C, ss is 125 C. VSS is shared by both domains.", "", "## Area", ""]
+    lines.append(f"The placement boundary is {boundary[0]:.2f} by {boundary[1]:.2f} um ({boundary[0] * boundary[1]:.1f} um2), "
+                 f"on the double-height site. `{KIT_CELL}` has no boundary. Its Activ, GatPoly and Metal1 span "
+                 f"{kit_width:.2f} by {kit_height:.2f} um ({kit_width * kit_height:.1f} um2), against "
+                 f"{width:.2f} by {height:.2f} um ({width * height:.1f} um2) here. Both were read from the GDS by `{COMMAND}`.")
+    lines += ["", "## Delay, slew and energy", "",
+              f"Both cells were simulated on their extracted netlists (`signoff extract`) by the characteriser's arc benches, "
+              f"A driven by an ideal ramp of {SLEW * 1000:g} ps (20 to 80 %) and X loaded by a capacitor. Delays run from 50 % of A "
+              "to 50 % of X. Energy is what each supply delivers over one edge, less leakage, and on the rising edge less the "
+              "load's C VDDH2. The table was made by `" + COMMAND + "`, and our figures agree with the Liberty tables within 1 %.", ""]
+    lines += figures_table(results, [cell, KIT_CELL], corners)
+    lines += ["", f"The slowest corner is {slowest}, where the longer edge takes {picoseconds(delays[slowest])} ps at "
+              f"{LOADS[1] * 1000:g} fF. A negative VDD energy is charge that the rising edge of A pushes into VDD through the "
+              "gate-to-source capacitance of the input PMOS. The falling edge takes it back.", "", "## Leakage", "",
+              f"Leakage is the DC power drawn from each supply with A settled, from `{COMMAND}`.", ""]
+    lines += leakage_table(results, [cell, KIT_CELL], corners)
+    lines += ["", "## Not yet measured", "",
+              "The gate-stress bench is not built yet, so the worst overshoot and the highest VDDH that meets the device "
+              "limits are not given here. That bench stands in `signoff/pending`."]
+    return "\n".join(lines) + "\n"
+
+
+def build(cells, out, jobs):
+    out = Path(out)
+    corners = ngspice.corners()
+    kit_netlist = Path(out) / "extracted" / f"{KIT_CELL}.spice"
+    if not kit_netlist.exists():
+        raise SimulationError(f"{kit_netlist}: no extracted kit cell; make kit writes it")
+    written = []
+    for cell in cells:
+        netlists = {cell: liberty.extracted(cell, out), KIT_CELL: liberty.Netlist(kit_netlist, KIT_CELL, KIT_PINS)}
+        with ThreadPoolExecutor(max_workers=jobs) as pool, ThreadPoolExecutor(max_workers=2 * len(corners)) as cases:
+            started = {(name, corner): cases.submit(measure, cell, netlist, corners[corner],
+                                                     out / "datasheet" / name / corner, pool)
+                       for name, netlist in netlists.items() for corner in corners}
+            results = {key: job.result() for key, job in started.items()}
+        for corner in corners:
+            agree(cell, results[(cell, corner)][0], out / "lib" / f"ovel_{corner}.lib")
+        sizes = {cell: extent(out / "gds" / f"{cell}.gds", cell), KIT_CELL: extent(out / "kit" / f"{KIT_CELL}.gds", KIT_CELL)}
+        path = out / "datasheets" / f"{cell}.md"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(page(cell, results, list(corners), sizes))
+        written.append(path)
+    return written
