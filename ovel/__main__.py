@@ -10,6 +10,7 @@ from ovel.frame import FrameError
 from ovel.kit import KitError
 from ovel.lef import LefError
 from ovel.ngspice import SimulationError
+from ovel.plot import PlotError
 from ovel.sizing import SizingError
 
 
@@ -71,7 +72,7 @@ def main(argv=None):
                 print(f"wrote {path}")
         else:
             commit_views(args.cells, out)
-    except (SizingError, DeviceError, FrameError, KitError, LefError, SimulationError) as error:
+    except (SizingError, DeviceError, FrameError, KitError, LefError, SimulationError, PlotError) as error:
         print(f"ovel: {error}", file=sys.stderr)
         return 1
     return 0

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from ovel import kit, liberty, library, ngspice
+from ovel import kit, liberty, library, ngspice, plot
 from ovel.ngspice import SimulationError
 
 KIT_CELL = "sg13g2_LevelUp"
@@ -183,5 +183,6 @@ def build(cells, out, jobs):
         path = out / "datasheets" / f"{cell}.md"
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(page(cell, results, list(corners), sizes))
-        written.append(path)
+        plot.write(out / "gds" / f"{cell}.gds", cell, out / "datasheets" / f"{cell}.svg")
+        written += [path, path.with_suffix(".svg")]
     return written
