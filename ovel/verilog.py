@@ -53,9 +53,9 @@ def output(pin, powers, name):
         related = timing.attributes["related_pin"]
         rise = entry(timing.find("cell_rise")[0], name)
         fall = entry(timing.find("cell_fall")[0], name)
-        arrow = "=>" if timing.attributes.get("timing_sense") == "positive_unate" else "*>"
-        polarity = "-" if timing.attributes.get("timing_sense") == "negative_unate" else ""
-        lines.append(f"    ({related} {polarity}{arrow} {pin.args[0]}) = ({rise:.3f}, {fall:.3f});")
+        sense = timing.attributes.get("timing_sense")
+        arrow = {"positive_unate": "=>", "negative_unate": "-=>"}.get(sense, "*>")
+        lines.append(f"    ({related} {arrow} {pin.args[0]}) = ({rise:.3f}, {fall:.3f});")
     lines.append("  endspecify")
     return lines
 
