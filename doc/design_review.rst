@@ -34,7 +34,7 @@ Findings of the first review
      - medium
      - signoff drives a 3.3 V input from 0 to vdd, so a thick-oxide PMOS gated by it never turns off.
      - Every 3.3 V pin states its levels in the configuration.
-     - ``ovel_lsup_1`` has no 3.3 V input; its output X states its levels in ``signoff/ovel.toml``. The logic run itself waits for the characterisation issue (``ovel:logic``), and the cells with ISO, CLK and 3.3 V A inputs are not drawn yet.
+     - ``ovel_lsup_1`` has no 3.3 V input; its output X states its levels in ``signoff/ovel.toml``, and its Liberty ties X to VDDH and A to VDD. ``signoff run signoff/ovel.toml``: logic passes for ``ovel_lsup_1`` against both Liberty files and the Verilog model. The cells with ISO, CLK and 3.3 V A inputs are not drawn yet (``plan:cell:ovel_lsupiso_1``, ``plan:cell:ovel_isolo_1``, ``plan:cell:ovel_isohi_1``, ``plan:cell:ovel_clk4ph_1``).
    * - DR5
      - medium
      - signoff holds each vector 6 ns, while the floating shifter's OUT settles only after its second sampling phase.

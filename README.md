@@ -11,15 +11,28 @@ make test     # set up, rebuild every cell, run signoff on every configuration, 
 
 `make size` does not search yet. The sizing loop (`ovel size`) is a later part of the plan; until then the target builds the cell from `cells/ovel_lsup_1/sizing.yaml` and runs the drawn and spec checks on it. `make size CELL=...` takes any cell of `ovel/library.py`.
 
-Other targets: `make cells` writes `build/gds`, `build/cells` (the schematics filled in from the sizing files) and `build/lef`; `make views` renews the committed LEF in `lef/` from the build; `make extract` writes the netlists that signoff simulates to `build/extracted`.
+Other targets: `make cells` writes `build/gds`, `build/cells` (the schematics filled in from the sizing files) and `build/lef`; `make extract` writes the netlists that signoff simulates to `build/extracted`; `make lib` characterises those netlists into `build/lib/ovel_tt.lib` and `build/lib/ovel_ss.lib` and writes the Verilog models to `build/verilog`; `make kit` copies the kit's `sg13g2_LevelUp` out of the IO library's GDS into `build/kit` and extracts it; `make datasheet` writes `build/datasheets`; `make views` renews the committed LEF, Liberty, Verilog and datasheets from the build. signoff holds every committed view equal to the rebuilt one.
+
+## Views
+
+| View | Files | Made by |
+|---|---|---|
+| Liberty | `lib/ovel_tt.lib`, `lib/ovel_ss.lib`, one file per corner for every row cell | `ovel/liberty.py` (`python3 -m ovel lib`) |
+| Verilog | `verilog/CELL.v`, with a `specify` block from the tt tables and power pins under `USE_POWER_PINS` | `ovel/verilog.py`, from the tt Liberty |
+| LEF | `lef/CELL.lef`, `lef/ovel_site.lef` | `ovel/lef.py`, from the layout |
+| Datasheet | `doc/datasheets/CELL.md` and its layout picture | `ovel/datasheet.py` and `ovel/plot.py` (`python3 -m ovel datasheet`) |
+
+The characteriser runs our own ngspice benches on the netlist that `signoff extract` writes, never on another extraction. Each arc is one ngspice process, one thread, over a grid of 8 input slews (10 ps to 1.6 ns, 20 to 80 %) and 7 loads (1 to 100 fF). Where a table bends by more than 3% between three neighbouring points, up to three midpoints per axis are added and simulated in a second process. Delays are taken at 50 % and slews between 20 and 80 %. Energy is reported from VDD and VDDH apart, and leakage in every input state from each supply. A failed measure, an ngspice error or a missing value stops the run.
 
 ## Cells
 
 | Cell | Function | Size | State |
 |---|---|---|---|
-| `ovel_lsup_1` | X = A, cross-coupled up-shifter with input and output inverters | 9.60 by 7.56 um, 72.6 um2 | drawn, DRC, LVS, LEF, abutment and spec rows pass; Liberty, Verilog and the routed block are open |
+| `ovel_lsup_1` | X = A, cross-coupled up-shifter with input and output inverters | 9.60 by 7.56 um, 72.6 um2 | drawn, DRC, LVS, LEF, abutment, spec rows, logic, Liberty and arcs pass; the routed block is open |
 
-The kit's own shifter, `sg13g2_LevelUp` of the IO library, is 3.51 by 18.5 um of Activ and Metal1 (65 um2) and draws its thick-oxide devices at 0.45 um, shorter than the lengths at which the process specification states the 3.3 V gate limit. Every thick-oxide device of ovel is drawn at 0.6 um (NMOS) or 0.5 um (PMOS) or longer. The frame is described in `doc/frame.md`.
+The kit's own shifter, `sg13g2_LevelUp` of the IO library, spans 3.51 by 18.80 um of Activ, GatPoly and Metal1 (66.0 um2, from `python3 -m ovel datasheet`) and draws its thick-oxide devices at 0.45 um, shorter than the lengths at which the process specification states the 3.3 V gate limit. Every thick-oxide device of ovel is drawn at 0.6 um (NMOS) or 0.5 um (PMOS) or longer. The frame is described in `doc/frame.md`.
+
+The datasheet (`doc/datasheets/ovel_lsup_1.md`, from `python3 -m ovel datasheet`) sets `ovel_lsup_1` beside `sg13g2_LevelUp`, both extracted by `signoff extract` and simulated by the same arc benches. At tt with 10 fF and a 100 ps input edge, X of `ovel_lsup_1` rises 397 ps and falls 710 ps after A, against 561 ps and 633 ps for the kit cell, and draws 197 and 205 fJ from VDDH on the two edges against 338 and 307 fJ. At ss the figures are 832 and 1272 ps against 1377 and 1297 ps. Our fall is the slower edge, because the latch node that drives the output inverter is then pulled up by a latch PMOS of only 0.30 um, and only after the input inverter and the other pull-down have switched.
 
 ## Sign-off
 
