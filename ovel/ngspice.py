@@ -66,7 +66,7 @@ def prepare(folder):
     return folder
 
 
-def run(deck, folder, name="deck", limit_steps=None):
+def run(deck, folder, name="deck"):
     """Runs a deck in batch mode in its own folder and returns what ngspice printed."""
     folder = prepare(folder)
     path = folder / f"{name}.sp"
