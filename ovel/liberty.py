@@ -1,5 +1,4 @@
 import math
-import os
 import re
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -157,7 +156,10 @@ class Netlist:
     pins: dict           # library pin -> port of the subcircuit
 
     def ports(self):
-        text = Path(self.path).read_text()
+        try:
+            text = Path(self.path).read_text()
+        except FileNotFoundError:
+            raise SimulationError(f"{self.path}: no extracted netlist") from None
         found = re.search(rf"^\.subckt\s+{re.escape(self.subckt)}\s+(.*)$", text, re.I | re.M)
         if not found:
             raise SimulationError(f"{self.path}: no .subckt {self.subckt}")
@@ -231,6 +233,8 @@ def arc_deck(arc, netlist, corner, grid, side):
 def run_arc(arc, netlist, corner, grid, side, folder):
     """Every grid point of one arc in one ngspice process, as {(slew, load): Point}."""
     deck, vectors = arc_deck(arc, netlist, corner, grid, side)
+    for stale in Path(folder).glob("point*.txt"):
+        stale.unlink()
     ngspice.run(deck, folder, arc.name)
     swing = pin_volts(arc.cell, corner, arc.output)
     vdd = pin_volts(arc.cell, corner, arc.pin)

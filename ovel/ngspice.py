@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import shutil
@@ -78,7 +79,8 @@ def run(deck, folder, name="deck"):
         raise SimulationError("ngspice is not on the PATH") from None
     output = result.stdout + result.stderr
     (folder / f"{name}.out").write_text(output)
-    fault = FAULTS.search(output)
+    # The echoed title line is left out, so that a deck about an error budget is not taken for a failure.
+    fault = FAULTS.search("\n".join(line for line in output.splitlines() if not line.startswith("Circuit:")))
     if result.returncode or fault:
         said = fault[0].strip() if fault else f"exit status {result.returncode}"
         raise SimulationError(f"ngspice failed on {path}: {said}")
@@ -90,7 +92,10 @@ def values(output):
     found = {}
     for name, number in re.findall(r"^\s*(\w+)\s*=\s*(\S+)", output, re.M):
         try:
-            found.setdefault(name.lower(), []).append(float(number))
+            value = float(number)
         except ValueError:
-            raise SimulationError(f"ngspice printed {name} = {number}, which is no number") from None
+            value = math.nan
+        if not math.isfinite(value):
+            raise SimulationError(f"ngspice printed {name} = {number}, which is no finite number")
+        found.setdefault(name.lower(), []).append(value)
     return found
