@@ -3,7 +3,7 @@ from xml.sax.saxutils import escape
 
 import klayout.db as db
 
-from ovel import kit
+from ovel import kit, lef
 
 SCALE = 50                    # px per um, a 9.6 um cell is 480 px wide
 
@@ -35,27 +35,6 @@ LABEL_LAYERS = ("Metal1.text", "Metal1.label", "Metal1.pin", "Metal2.text", "Met
 
 class PlotError(ValueError):
     pass
-
-
-def read_cell(gds_path, cell_name):
-    path = Path(gds_path)
-    if not path.is_file():
-        raise PlotError(f"{path}: no such layout file")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise PlotError(f"{path}: not readable as a layout ({error})") from None
-    if not layout.has_cell(cell_name):
-        raise PlotError(f"{path}: no cell {cell_name}")
-    return layout, layout.cell(cell_name)
-
-
-def shapes(layout, cell, name):
-    index = layout.find_layer(*kit.layer(name))
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index)).merged()
 
 
 def labels(layout, cell):
@@ -130,11 +109,14 @@ def paint(colour, opacity):
 
 def svg(gds_path, cell_name):
     """The layout of one cell of a GDS file as an SVG picture."""
-    layout, cell = read_cell(gds_path, cell_name)
-    boundary = shapes(layout, cell, BOUNDARY)
+    try:
+        layout, cell = lef.read_cell(gds_path, cell_name)
+    except lef.LefError as error:
+        raise PlotError(str(error)) from None
+    boundary = lef.region(layout, cell, BOUNDARY)
     if boundary.is_empty():
         raise PlotError(f"{gds_path}: cell {cell_name} has no {BOUNDARY} shape")
-    drawn = [(name, colour, opacity, shapes(layout, cell, name)) for name, colour, opacity in LAYERS]
+    drawn = [(name, colour, opacity, lef.region(layout, cell, name)) for name, colour, opacity in LAYERS]
     drawn = [entry for entry in drawn if not entry[3].is_empty()]
     if not drawn:
         raise PlotError(f"{gds_path}: cell {cell_name} has none of the layers {', '.join(name for name, *_ in LAYERS)}")
