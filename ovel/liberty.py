@@ -188,9 +188,9 @@ def pin_volts(cell, corner, pin):
     return rails(cell, corner)[power]
 
 
-def bench(cell, netlist, corner, title):
+def bench(cell, netlist, corner, title, options=OPTIONS):
     entry = library.CELLS[cell]
-    lines = [f"* {title}", ngspice.header(corner).rstrip(), f".include {Path(netlist.path).resolve()}", OPTIONS]
+    lines = [f"* {title}", ngspice.header(corner).rstrip(), f".include {Path(netlist.path).resolve()}", options]
     for pin, volts in rails(cell, corner).items():
         lines.append(f"v{pin} {pin} 0 {volts:g}")
     lines.append(f"v{entry['ground']} {entry['ground']} 0 0")
@@ -272,25 +272,21 @@ def worst_corner(figures):
 
 # BENDS
 
-def bends(axis, values):
-    """Indices i of a sorted axis whose value lies off the chord of i - 1 and i + 1 by more than BEND."""
-    found = []
-    for index in range(1, len(axis) - 1):
-        share = (axis[index] - axis[index - 1]) / (axis[index + 1] - axis[index - 1])
-        chord = values[index - 1] + share * (values[index + 1] - values[index - 1])
-        if abs(values[index] - chord) > BEND * abs(values[index]):
-            found.append(index)
-    return found
+def bend(axis, values, index):
+    """How far a middle value lies off the chord of its neighbours, relative to itself."""
+    share = (axis[index] - axis[index - 1]) / (axis[index + 1] - axis[index - 1])
+    chord = values[index - 1] + share * (values[index + 1] - values[index - 1])
+    return abs(values[index] - chord) / abs(values[index])
 
 
 def midpoints(axis, tables):
-    """New axis values, halfway (geometrically) either side of the sharpest bends over all tables."""
+    """New axis values, halfway (geometrically) either side of the sharpest bends over BEND in any table."""
     scores = {}
     for values in tables:
-        for index in bends(axis, values):
-            share = (axis[index] - axis[index - 1]) / (axis[index + 1] - axis[index - 1])
-            chord = values[index - 1] + share * (values[index + 1] - values[index - 1])
-            scores[index] = max(scores.get(index, 0.0), abs(values[index] - chord) / abs(values[index]))
+        for index in range(1, len(axis) - 1):
+            score = bend(axis, values, index)
+            if score > BEND:
+                scores[index] = max(scores.get(index, 0.0), score)
     chosen = set()
     for index in sorted(scores, key=lambda index: (-scores[index], index)):
         for left, right in ((index - 1, index), (index, index + 1)):
@@ -324,8 +320,7 @@ def when(state):
 
 
 def leakage_deck(cell, netlist, corner):
-    lines = bench(cell, netlist, corner, f"{cell} leakage at {corner.name}")
-    lines[3] = LEAKAGE_OPTIONS
+    lines = bench(cell, netlist, corner, f"{cell} leakage at {corner.name}", LEAKAGE_OPTIONS)
     pins = sorted(library.CELLS[cell]["inputs"])
     for pin in pins:
         lines.append(f"v{pin} {pin} 0 0")

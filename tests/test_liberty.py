@@ -74,6 +74,39 @@ def test_a_glitch_counts_at_its_last_crossing():
     assert liberty.crossing(TIMES, values, 0.5 * VDDH, True, last=False) == pytest.approx((0.5 + 0.5 / 6) * 1e-9, abs=1e-16)
 
 
+# BENDS
+
+AXIS = [1.0, 2.0, 4.0, 8.0]
+
+
+def bent(share):
+    """Values on a straight line but for the one at 2.0, which lies off it by share of itself."""
+    return [1.0, 2.0 / (1 - share), 4.0, 8.0]
+
+
+def test_bend_just_past_its_limit_gets_midpoints():
+    assert liberty.midpoints(AXIS, [bent(0.029)]) == []
+    assert liberty.midpoints(AXIS, [bent(0.031)]) == [1.41, 2.83]
+
+
+def off_at(index, share, axis):
+    return [value / (1 - share) if place == index else value for place, value in enumerate(axis)]
+
+
+# A bent point also tilts its neighbours' chords: with the sharp bend at 16 the point at 8 scores
+# 0.17, ahead of the gentle bend at 2, whose midpoint 1.41 is left out.
+@pytest.mark.parametrize("sharp, gentle, expected", [
+    (1, 4, [1.41, 2.83, 11.3]),
+    (4, 1, [5.66, 11.3, 22.6]),
+])
+def test_sharpest_bend_is_refined_first_in_either_order(sharp, gentle, expected):
+    axis = [1.0, 2.0, 4.0, 8.0, 16.0, 32.0]
+    tables = [off_at(sharp, 0.2, axis), off_at(gentle, 0.1, axis)]
+    assert liberty.EXTRA == 3
+    assert liberty.midpoints(axis, tables) == expected
+    assert liberty.midpoints(axis, tables[::-1]) == expected
+
+
 # MEASURE
 
 @pytest.mark.parametrize("edge, load_pj", [("rise", 0.01 * VDDH ** 2), ("fall", 0.0)])
