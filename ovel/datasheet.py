@@ -70,11 +70,9 @@ def agree(cell, points, library_path):
         for timing in pin.find("timing"):
             for edge in ("rise", "fall"):
                 table = timing.find(f"cell_{edge}")[0]
-                slews, loads, rows = liberty.index(table, 1), liberty.index(table, 2), liberty.values(table)
                 for load in LOADS:
-                    if SLEW not in slews or load not in loads:
-                        raise SimulationError(f"{library_path}: cell_{edge} has no entry at {SLEW:g} ns, {load:g} pF")
-                    stored, measured = rows[slews.index(SLEW)][loads.index(load)], points[(edge, load)].delay
+                    stored = liberty.entry(table, SLEW, load, library_path)
+                    measured = points[(edge, load)].delay
                     if abs(stored - measured) > AGREE * stored:
                         raise SimulationError(f"{library_path}: cell_{edge} at {load:g} pF is {stored:g} ns, "
                                               f"the datasheet bench gives {measured:g} ns")
@@ -107,12 +105,13 @@ def figures_table(results, cells, corners):
 
 
 def leakage_table(results, cells, corners):
+    """Leakage and input capacitance; corners maps each corner's name to its Corner."""
     lines = ["| Corner | Cell | A low, VDD / VDDH (pW) | A high, VDD / VDDH (pW) | Input capacitance at 2 fF (fF) |",
              "|---|---|---|---|---|"]
     for corner in corners:
         for cell in cells:
             points, leakage = results[(cell, corner)]
-            volts = ngspice.corners()[corner].vdd
+            volts = corners[corner].vdd
             charge = max(abs(points[(edge, LOADS[0])].charge) for edge in ("rise", "fall"))
             low, high = leakage["!A"], leakage["A"]
             lines.append(f"| {corner} | `{cell}` | {low['VDD']:.1f} / {low['VDDH']:.1f} | "
@@ -138,9 +137,9 @@ def page(cell, results, corners, sizes):
     lines += ["", "## Supplies", "",
               "| Supply | Range (V) | tt (V) | ss (V) |", "|---|---|---|---|",
               f"| VDD | {entry['input_range'][0]:g} to {entry['input_range'][1]:g} | "
-              + " | ".join(f"{ngspice.corners()[corner].vdd:g}" for corner in corners) + " |",
+              + " | ".join(f"{corners[corner].vdd:g}" for corner in corners) + " |",
               f"| VDDH | {entry['output_range'][0]:g} to {entry['output_range'][1]:g} | "
-              + " | ".join(f"{ngspice.corners()[corner].vddh:g}" for corner in corners) + " |",
+              + " | ".join(f"{corners[corner].vddh:g}" for corner in corners) + " |",
               "", "tt is 25 C, ss is 125 C. VSS is shared by both domains.", "", "## Area", ""]
     lines.append(f"The placement boundary is {boundary[0]:.2f} by {boundary[1]:.2f} um ({boundary[0] * boundary[1]:.1f} um2), "
                  f"on the double-height site. `{KIT_CELL}` has no boundary. Its Activ, GatPoly and Metal1 span "
@@ -182,7 +181,7 @@ def build(cells, out, jobs):
         sizes = {cell: extent(out / "gds" / f"{cell}.gds", cell), KIT_CELL: extent(out / "kit" / f"{KIT_CELL}.gds", KIT_CELL)}
         path = out / "datasheets" / f"{cell}.md"
         path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(page(cell, results, list(corners), sizes))
+        path.write_text(page(cell, results, corners, sizes))
         plot.write(out / "gds" / f"{cell}.gds", cell, out / "datasheets" / f"{cell}.svg")
         written += [path, path.with_suffix(".svg")]
     return written

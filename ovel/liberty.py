@@ -4,7 +4,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ovel import library, ngspice
+from ovel import lef, library, ngspice
 from ovel.ngspice import SimulationError
 
 # GRID
@@ -416,15 +416,10 @@ def row(values):
     return ", ".join(number(value) for value in values)
 
 
-def area(cell, lef_folder):
-    path = Path(lef_folder) / f"{cell}.lef"
-    try:
-        found = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", path.read_text(), re.M)
-    except FileNotFoundError:
-        raise SimulationError(f"{path}: no LEF, so the cell has no area") from None
-    if not found:
-        raise SimulationError(f"{path}: no SIZE statement")
-    return float(found[1]) * float(found[2])
+def area(cell, gds_folder):
+    """The placement boundary in um2, read as the LEF writer reads it."""
+    box = lef.boundary(*lef.read_cell(Path(gds_folder) / f"{cell}.gds", cell))
+    return box.width() * box.height() / 1e6
 
 
 def header(name, corner, cells):
@@ -472,12 +467,12 @@ def table(tables, group, kind, arc, figure):
     return lines
 
 
-def cell_group(tables, lef_folder):
+def cell_group(tables, gds_folder):
     entry = library.CELLS[tables.cell]
     ground = entry["ground"]
     states = tables.leakage
     total = sum(sum(power.values()) for power in states.values()) / len(states)
-    lines = [f"  cell ({tables.cell}) {{", f"    area : {number(area(tables.cell, lef_folder))};",
+    lines = [f"  cell ({tables.cell}) {{", f"    area : {number(area(tables.cell, gds_folder))};",
              "    is_level_shifter : true;", "    level_shifter_type : LH;",
              f"    input_voltage_range ({entry['input_range'][0]:g}, {entry['input_range'][1]:g});",
              f"    output_voltage_range ({entry['output_range'][0]:g}, {entry['output_range'][1]:g});",
@@ -526,10 +521,10 @@ def output_group(tables, pin, power, function, ground):
     return lines
 
 
-def write(path, corner, cells, lef_folder):
+def write(path, corner, cells, gds_folder):
     lines = header(Path(path).stem, corner, cells)
     for tables in cells:
-        lines += cell_group(tables, lef_folder)
+        lines += cell_group(tables, gds_folder)
     lines.append("}")
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines) + "\n")
@@ -546,7 +541,7 @@ def build(cells, out, jobs):
                    for corner in corners for cell in cells}
         for corner in corners:
             path = out / "lib" / f"ovel_{corner}.lib"
-            write(path, corners[corner], [started[(corner, cell)].result() for cell in cells], out / "lef")
+            write(path, corners[corner], [started[(corner, cell)].result() for cell in cells], out / "gds")
             written.append(path)
     return written
 
@@ -654,6 +649,14 @@ def values(group):
         return [[float(text) for text in line.split(",")] for line in group.attributes["values"][0]]
     except (KeyError, ValueError, IndexError):
         raise SimulationError(f"table {group.kind} has no readable values") from None
+
+
+def entry(table, slew, load, path):
+    """The value of a table at one slew and load, which must be on its indices."""
+    slews, loads = index(table, 1), index(table, 2)
+    if slew not in slews or load not in loads:
+        raise SimulationError(f"{path}: table {table.kind} has no entry at {slew:g} ns and {load:g} pF")
+    return values(table)[slews.index(slew)][loads.index(load)]
 
 
 def index(group, number):

@@ -14,13 +14,6 @@ def expression(function):
     return re.sub(r"(?<=[\w)])\s+(?=[\w(~])", " & ", text.strip())
 
 
-def entry(table, path):
-    slews, loads = liberty.index(table, 1), liberty.index(table, 2)
-    if SLEW not in slews or LOAD not in loads:
-        raise SimulationError(f"{path}: table {table.kind} has no entry at {SLEW:g} ns and {LOAD:g} pF")
-    return liberty.values(table)[slews.index(SLEW)][loads.index(LOAD)]
-
-
 def model(cell, library_path):
     top = liberty.read(library_path)
     groups = top.find("cell", cell)
@@ -51,8 +44,8 @@ def output(pin, powers, name):
              f"    // cell_rise and cell_fall of {name} at {SLEW:g} ns input transition and {LOAD:g} pF load"]
     for timing in pin.find("timing"):
         related = timing.attributes["related_pin"]
-        rise = entry(timing.find("cell_rise")[0], name)
-        fall = entry(timing.find("cell_fall")[0], name)
+        rise = liberty.entry(timing.find("cell_rise")[0], SLEW, LOAD, name)
+        fall = liberty.entry(timing.find("cell_fall")[0], SLEW, LOAD, name)
         sense = timing.attributes.get("timing_sense")
         arrow = {"positive_unate": "=>", "negative_unate": "-=>"}.get(sense, "*>")
         lines.append(f"    ({related} {arrow} {pin.args[0]}) = ({rise:.3f}, {fall:.3f});")
