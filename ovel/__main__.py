@@ -4,7 +4,7 @@ import shutil
 import sys
 from pathlib import Path
 
-from ovel import block, datasheet, kit, lef, liberty, library, netlist, schematic, sizing, verilog
+from ovel import block, datasheet, kit, lef, liberty, library, netlist, schematic, sizing, stress, verilog
 from ovel.block import BlockError
 from ovel.devices import DeviceError
 from ovel.frame import FrameError
@@ -14,6 +14,7 @@ from ovel.netlist import NetlistError
 from ovel.ngspice import SimulationError
 from ovel.plot import PlotError
 from ovel.sizing import SizingError
+from ovel.stress import StressError
 
 
 def build(cells, out):
@@ -62,6 +63,10 @@ def main(argv=None):
     sub.add_argument("plan")
     sub = commands.add_parser("thick-nets", help="fail where a kit cell or a 1.2 V pin is on a 3.3 V net of a netlist")
     sub.add_argument("netlist")
+    sub = commands.add_parser("stress", help="judge a stress run's terminal voltages against limits/devices.toml")
+    sub.add_argument("folder", nargs="?", help="the run folder (default: $SIGNOFF_DIR)")
+    sub.add_argument("--deck", default="run.sp")
+    sub.add_argument("--limits", default=str(stress.LIMITS))
     args = parser.parse_args(argv)
     unknown = [name for name in getattr(args, "cells", []) if name not in library.CELLS]
     if unknown:
@@ -88,6 +93,10 @@ def main(argv=None):
         elif args.command == "straps":
             Path(args.plan).write_text(block.plan(block.read_geometry(args.geometry)))
             print(f"wrote {args.plan}")
+        elif args.command == "stress":
+            report, lines = stress.post(args.folder, args.deck, stress.RAW, args.limits)
+            print("\n".join(lines))
+            return 1 if report.outside else 0
         else:
             faults = netlist.thick_faults(netlist.read(args.netlist))
             for fault in faults:
@@ -95,7 +104,7 @@ def main(argv=None):
             print(f"{args.netlist}: {len(faults)} faults on 3.3 V nets")
             return 1 if faults else 0
     except (SizingError, DeviceError, FrameError, KitError, LefError, SimulationError, PlotError,
-            BlockError, NetlistError) as error:
+            BlockError, NetlistError, StressError) as error:
         print(f"ovel: {error}", file=sys.stderr)
         return 1
     return 0
