@@ -3,7 +3,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from ovel import kit, liberty, library, ngspice, plot
+from ovel import kit, liberty, library, ngspice, plot, stress
 from ovel.ngspice import SimulationError
 
 KIT_CELL = "sg13g2_LevelUp"
@@ -78,6 +78,14 @@ def agree(cell, points, library_path):
                                               f"the datasheet bench gives {measured:g} ns")
 
 
+def stress_figures(netlist, corner, top, folder):
+    """The stress run at the corner's own VDDH, and the highest VDDH up to top that meets the limits."""
+    report, switched = stress.measure(netlist, corner, corner.vddh, folder)
+    if not switched:
+        raise SimulationError(f"{folder}: {netlist.subckt} does not switch in the stress bench at {corner.name}")
+    return report, stress.highest_vddh(netlist, corner, folder, top)
+
+
 # PAGE
 
 def picoseconds(value):
@@ -119,7 +127,34 @@ def leakage_table(results, cells, corners):
     return lines
 
 
-def page(cell, results, corners, sizes):
+def stress_table(stresses, cells, corners):
+    lines = ["| Corner | VDDH (V) | Cell | Worst pair | Nets | Largest (V) | Limit (V) | Overshoot (mV) "
+             "| Highest VDDH meeting the limits (V) |", "|---|---|---|---|---|---|---|---|---|"]
+    for corner in corners:
+        for cell in cells:
+            report, highest = stresses[(cell, corner)]
+            worst = report.worst()
+            over = f"{-worst.margin_mv:.0f}" if worst.margin_mv < 0 else "none"
+            reach = f"below {stress.LOWEST_VDDH:g}" if highest is None else f"{highest:.2f}"
+            lines.append(f"| {corner} | {corners[corner].vddh:.1f} | `{cell}` | {worst.device} {worst.pair} | "
+                         f"{' to '.join(worst.nets)} | {worst.peak_v:.3f} | {worst.row.limit_v:g} | {over} | {reach} |")
+    return lines
+
+
+def conditions(stresses, cells):
+    lines = []
+    for cell in cells:
+        # one line per device of the cell, whichever load's instance it sits in
+        outside = sorted({entry.split(".", 1)[1] for (name, _), (report, _) in stresses.items() if name == cell
+                          for entry in report.outside})
+        if outside:
+            lines += ["", f"`{cell}` has devices outside the stated conditions of their rows, where the specification "
+                      "states no limit at all, so it fails the check at every VDDH. The voltages above are judged as "
+                      "if the row applied.", ""] + [f"- {entry}" for entry in outside]
+    return lines
+
+
+def page(cell, results, corners, sizes, stresses):
     entry = library.CELLS[cell]
     (width, height), boundary = sizes[cell]
     (kit_width, kit_height), _ = sizes[KIT_CELL]
@@ -156,9 +191,16 @@ def page(cell, results, corners, sizes):
               "gate-to-source capacitance of the input PMOS. The falling edge takes it back.", "", "## Leakage", "",
               f"Leakage is the DC power drawn from each supply with A settled, from `{COMMAND}`.", ""]
     lines += leakage_table(results, [cell, KIT_CELL], corners)
-    lines += ["", "## Not yet measured", "",
-              "The gate-stress bench is not built yet, so the worst overshoot and the highest VDDH that meets the device "
-              "limits are not given here. That bench stands in `signoff/pending`."]
+    lines += ["", "## Device stress", "",
+              f"`benches/stress.sp` drives A through both edges with a {liberty.SLEWS[0] * 1000:g} ps ramp (20 to 80 %), "
+              f"the fastest of the Liberty grid, into {liberty.LOADS[-1] * 1000:g} fF (xlarge) and "
+              f"{liberty.LOADS[0] * 1000:g} fF (xsmall). `ovel stress` takes the largest magnitude of every terminal pair "
+              "of every device over the run and judges it against `limits/devices.toml`. The overshoot is how far the "
+              f"worst pair goes past its limit. The highest VDDH is found by {stress.HALVINGS} halvings between "
+              f"{stress.LOWEST_VDDH:g} V and {entry['output_range'][1]:g} V, X having to switch as well. The table was "
+              f"made by `{COMMAND}`.", ""]
+    lines += stress_table(stresses, [cell, KIT_CELL], corners)
+    lines += conditions(stresses, [cell, KIT_CELL])
     return "\n".join(lines) + "\n"
 
 
@@ -171,17 +213,22 @@ def build(cells, out, jobs):
     written = []
     for cell in cells:
         netlists = {cell: liberty.extracted(cell, out), KIT_CELL: liberty.Netlist(kit_netlist, KIT_CELL, KIT_PINS)}
+        top = library.CELLS[cell]["output_range"][1]
         with ThreadPoolExecutor(max_workers=jobs) as pool, ThreadPoolExecutor(max_workers=2 * len(corners)) as cases:
             started = {(name, corner): cases.submit(measure, cell, netlist, corners[corner],
                                                      out / "datasheet" / name / corner, pool)
                        for name, netlist in netlists.items() for corner in corners}
+            stressed = {(name, corner): pool.submit(stress_figures, netlist, corners[corner], top,
+                                                    out / "datasheet" / name / corner / "stress")
+                        for name, netlist in netlists.items() for corner in corners}
             results = {key: job.result() for key, job in started.items()}
+            stresses = {key: job.result() for key, job in stressed.items()}
         for corner in corners:
             agree(cell, results[(cell, corner)][0], out / "lib" / f"ovel_{corner}.lib")
         sizes = {cell: extent(out / "gds" / f"{cell}.gds", cell), KIT_CELL: extent(out / "kit" / f"{KIT_CELL}.gds", KIT_CELL)}
         path = out / "datasheets" / f"{cell}.md"
         path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(page(cell, results, corners, sizes))
+        path.write_text(page(cell, results, corners, sizes, stresses))
         plot.write(out / "gds" / f"{cell}.gds", cell, out / "datasheets" / f"{cell}.svg")
         written += [path, path.with_suffix(".svg")]
     return written

@@ -6,10 +6,14 @@ from array import array
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ovel import kit, library
+from ovel import kit, library, ngspice
+from ovel.ngspice import SimulationError
 
 LIMITS = library.ROOT / "limits" / "devices.toml"
+BENCH = library.ROOT / "benches" / "stress.sp"
 RAW = "stress.raw"                      # what benches/stress.sp writes beside itself
+LOWEST_VDDH = 2.0                       # V, the floor of the search for the highest VDDH that meets the limits
+HALVINGS = 7                            # about 10 mV of VDDH between 2.0 and 3.3 V
 GROUND = {"0"}
 WIRING = re.compile(r"^[rcl]")          # parasitic elements of an extracted netlist carry a value, no model
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
@@ -46,6 +50,12 @@ class Finding:
     pair: str
     peak_v: float
     row: Row
+    nodes: tuple = ()
+
+    @property
+    def nets(self):
+        """The pair's two nets by their names in the cell, without the instance path or the extracted piece."""
+        return tuple(node.rsplit(".", 1)[-1].split("__")[0] for node in self.nodes)
 
     @property
     def margin_mv(self):
@@ -358,9 +368,11 @@ def judge(found, waves, rows, unjudged):
     for device in found:
         pairs = pairs_of(device.model, rows, unjudged)
         for pair, row in pairs.items():
-            first, second = (voltage(device, terminal, waves) for terminal in pair.split("-"))
+            ends = pair.split("-")
+            first, second = (voltage(device, terminal, waves) for terminal in ends)
             peak = max(abs(a - b) for a, b in zip(first, second))
-            report.findings.append(Finding(device.name, device.model, pair, peak, row))
+            report.findings.append(Finding(device.name, device.model, pair, peak, row,
+                                           tuple(device.nodes[terminal] for terminal in ends)))
         for row in set(pairs.values()):
             if row.min_length_um is not None and not (device.length_um is not None
                                                       and device.length_um >= row.min_length_um - 1e-9):
@@ -407,3 +419,60 @@ def post(folder=None, deck="run.sp", raw=RAW, limits=LIMITS):
     if not report.outside:
         lines.append(f"margin_mv = {worst.margin_mv:.1f}")
     return report, lines
+
+
+# BENCH
+
+def deck(netlist, corner, vddh):
+    """benches/stress.sp for one extracted netlist at a corner and VDDH, its cells rewired to the netlist's ports."""
+    lines = BENCH.read_text().splitlines()
+    out = [f"* stress of {netlist.subckt} at {corner.name}, VDDH {vddh:g} V", ngspice.header(corner).rstrip(),
+           f".param vdd={corner.vdd:g} vddh={vddh:g}", f".include {Path(netlist.path).resolve()}"]
+    for line in lines[1:]:
+        words = line.split()
+        if words and words[0].lower().startswith("x") and words[-1] in library.CELLS:
+            line = rewired(words, netlist)
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def rewired(words, netlist):
+    pins = list(library.CELLS[words[-1]]["ports"])
+    if len(pins) != len(words) - 2:
+        raise StressError(f"{BENCH}: {words[0]} has {len(words) - 2} nodes for the {len(pins)} pins of {words[-1]}")
+    nets = dict(zip(pins, words[1:-1]))
+    pin_of = {port.lower(): pin for pin, port in netlist.pins.items()}
+    ports = netlist.ports()
+    missing = [port for port in ports if port.lower() not in pin_of]
+    if missing:
+        raise StressError(f"{netlist.path}: port {missing[0]} of {netlist.subckt} has no library pin")
+    return f"{words[0]} {' '.join(nets[pin_of[port.lower()]] for port in ports)} {netlist.subckt}"
+
+
+def measure(netlist, corner, vddh, folder):
+    """One stress run, as (Report, whether X reached both rails)."""
+    folder = Path(folder)
+    (folder / RAW).unlink(missing_ok=True)
+    output = ngspice.run(deck(netlist, corner, vddh), folder, "stress")
+    switches = ngspice.values(output).get("switches")
+    if not switches:
+        raise SimulationError(f"{folder}: the stress bench printed no switches figure")
+    return check(folder / "stress.sp", folder / RAW), switches[0] == 1
+
+
+def highest_vddh(netlist, corner, folder, top):
+    """The highest VDDH up to top at which every pair keeps its margin and X still switches, by a fixed count of
+    halvings, or None if even LOWEST_VDDH fails. Stated conditions are not looked at here."""
+    def meets(vddh):
+        report, switched = measure(netlist, corner, vddh, folder)
+        return switched and report.worst().margin_mv >= 0
+
+    if meets(top):
+        return top
+    if not meets(LOWEST_VDDH):
+        return None
+    low, high = LOWEST_VDDH, top
+    for _ in range(HALVINGS):
+        middle = (low + high) / 2
+        low, high = (middle, high) if meets(middle) else (low, middle)
+    return low

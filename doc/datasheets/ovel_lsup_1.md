@@ -56,6 +56,22 @@ Leakage is the DC power drawn from each supply with A settled, from `python3 -m 
 | ss | `ovel_lsup_1` | 131.9 / 169.9 | 470.7 / 84.5 | 13.1 |
 | ss | `sg13g2_LevelUp` | 765.7 / 274.1 | 1901.9 / 132.6 | 18.6 |
 
-## Not yet measured
+## Device stress
 
-The gate-stress bench is not built yet, so the worst overshoot and the highest VDDH that meets the device limits are not given here. That bench stands in `signoff/pending`.
+`benches/stress.sp` drives A through both edges with a 10 ps ramp (20 to 80 %), the fastest of the Liberty grid, into 100 fF (xlarge) and 1 fF (xsmall). `ovel stress` takes the largest magnitude of every terminal pair of every device over the run and judges it against `limits/devices.toml`. The overshoot is how far the worst pair goes past its limit. The highest VDDH is found by 7 halvings between 2 V and 3.3 V, X having to switch as well. The table was made by `python3 -m ovel datasheet`.
+
+| Corner | VDDH (V) | Cell | Worst pair | Nets | Largest (V) | Limit (V) | Overshoot (mV) | Highest VDDH meeting the limits (V) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 3.3 | `ovel_lsup_1` | xlarge.x3 g-b | n2 to vddh | 3.849 | 3.3 | 549 | 2.74 |
+| tt | 3.3 | `sg13g2_LevelUp` | xlarge.x1 g-b | lvld to iovdd | 3.822 | 3.3 | 522 | 2.77 |
+| ss | 3.0 | `ovel_lsup_1` | xlarge.x3 g-b | n2 to vddh | 3.475 | 3.3 | 175 | 2.82 |
+| ss | 3.0 | `sg13g2_LevelUp` | xlarge.x1 g-b | lvld to iovdd | 3.447 | 3.3 | 147 | 2.85 |
+
+`sg13g2_LevelUp` has devices outside the stated conditions of their rows, where the specification states no limit at all, so it fails the check at every VDDH. The voltages above are judged as if the row applied.
+
+- x0 (sg13_hv_pmos) has L 0.45 um; row hv_pmos_gate states its 3.3 V only for L of 0.5 um or more
+- x1 (sg13_hv_pmos) has L 0.45 um; row hv_pmos_gate states its 3.3 V only for L of 0.5 um or more
+- x2 (sg13_hv_nmos) has L 0.45 um; row hv_nmos_gate states its 3.3 V only for L of 0.6 um or more
+- x5 (sg13_hv_nmos) has L 0.45 um; row hv_nmos_gate states its 3.3 V only for L of 0.6 um or more
+- x6 (sg13_hv_pmos) has L 0.45 um; row hv_pmos_gate states its 3.3 V only for L of 0.5 um or more
+- x7 (sg13_hv_nmos) has L 0.45 um; row hv_nmos_gate states its 3.3 V only for L of 0.6 um or more
