@@ -1,6 +1,6 @@
 PYTHON ?= python3
 CELL ?= ovel_lsup_1
-CONFIGS = signoff/ovel.toml signoff/ovel_skew.toml
+CONFIGS = signoff/ovel.toml signoff/ovel_skew.toml signoff/ovel_fast.toml
 FLOW_HOME ?= /opt/orfs/flow
 BLOCK = build/block
 FINAL = $(BLOCK)/results/ihp-sg13g2/ovel_block/base

@@ -24,12 +24,12 @@ Findings of the first review
      - high
      - At VDDH 3.3 V a full-swing latch node overshoots the 3.3 V thick-oxide gate limit, and a loop that ignores stress favours the small PMOS that make it worse.
      - Stress becomes a fourth loop criterion and a bench with a zero-margin row; an unmet margin stays pending with the measured overshoot.
-     - Not yet built: the stress bench comes with the device voltage stress issue, the loop criterion with the sizing loop issue. Both are on ``signoff/pending`` (``plan:bench:stress``, ``plan:loop:size``).
+     - ``benches/stress.sp`` with ``ovel stress`` as its post script: the rows ``stress`` and ``stress_switches`` in ``signoff/ovel.toml`` (tt and ss, VDDH 3.0 and 3.3 V) and ``signoff/ovel_fast.toml`` (ff). ``ovel_lsup_1`` misses by 549 mV at tt and VDDH 3.3 V, and both rows stand on ``signoff/pending`` with the measured figures (``ovel:spec:stress``, ``ovel_fast:spec:stress``). The datasheet gives the overshoot and the highest VDDH that meets the limits (2.74 V at tt). ``tests/test_stress.py`` holds every row of ``limits/devices.toml`` 5 mV inside and past its limit. The loop criterion waits for the sizing loop issue (``plan:loop:size``).
    * - DR3
      - medium
      - A thick-oxide NMOS at L = 0.45 um passes a limit that the specification states only from 0.6 um.
      - The generators refuse thick-oxide NMOS below 0.6 um and PMOS below 0.5 um. The limits file will carry each row's conditions.
-     - ``tests/test_devices.py``: a thick-oxide NMOS at 0.59 um is refused and one at 0.60 um is drawn; a PMOS at 0.495 um is refused. ``tests/test_sizing.py`` refuses a sizing at 0.59 um. The stress case at 0.59 um waits for the device voltage stress issue (``plan:fault:stress_limits``).
+     - ``tests/test_devices.py``: a thick-oxide NMOS at 0.59 um is refused and one at 0.60 um is drawn; a PMOS at 0.495 um is refused. ``tests/test_sizing.py`` refuses a sizing at 0.59 um. ``limits/devices.toml`` states L of 0.6 um (NMOS) and 0.5 um (PMOS) on the thick-oxide gate rows, and ``tests/test_stress.py`` fails an NMOS at 0.59 um and a PMOS at 0.49 um with a legal 3.0 V on the gate and passes them at 0.60 and 0.50 um. ``sg13g2_LevelUp``, drawn at 0.45 um, fails the check on this count (``doc/stress.md``).
    * - DR4
      - medium
      - signoff drives a 3.3 V input from 0 to vdd, so a thick-oxide PMOS gated by it never turns off.
@@ -44,12 +44,12 @@ Findings of the first review
      - medium
      - A 12 V junction row passes the floating shifter near 11.9 V, though 12 V is only a typical value.
      - The junction row is 11 V, our own derating, and the shift range follows from it.
-     - Not yet built: the limits file comes with the device voltage stress issue, the range with ``ovel_fls``.
+     - ``limits/devices.toml`` holds the junction row at 11 V with a note that it derates a typical value, and ``tests/test_stress.py`` runs it 5 mV inside and past. The shift range waits for ``ovel_fls`` (``plan:cell:ovel_fls``).
    * - DR7
      - medium
      - The loop scored ss at VDDH 3.0 V, while the contention row judges ss at 3.3 V; overshoot and non-overlap are worst at the fast end, which tt and ss never see.
      - Candidates are gated on the contention point, and stress and non-overlap also run at ff in a second configuration.
-     - The contention row runs in ``signoff/ovel.toml`` on ss at VDDH 3.3 V (``benches/contention.sp``) and passes. The loop gate waits for the sizing loop issue; ``signoff/ovel_fast.toml`` waits for the stress bench (``plan:config:ovel_fast``).
+     - The contention row runs in ``signoff/ovel.toml`` on ss at VDDH 3.3 V (``benches/contention.sp``) and passes. ``signoff/ovel_fast.toml`` runs the stress rows at ff (VDD 1.32 V, VDDH 3.3 V, -40 C) in CI and characterises nothing; its cost is in ``doc/ci_time.md``. The loop gate waits for the sizing loop issue, and non-overlap at ff for ``ovel_clk4ph_1`` (``plan:bench:clk4ph``).
    * - DR8
      - high
      - The loop fault rebuilt the whole default run in CI, 12 min on 2 cores that the budget did not hold.

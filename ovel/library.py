@@ -23,12 +23,12 @@ CELLS = {
 
 
 def read_config(path, error):
-    """A signoff configuration as a table; a missing or unreadable file raises error."""
+    """A TOML file (a signoff configuration or a limits table) as a table; a missing or unreadable file raises error."""
     path = Path(path)
     try:
         return tomllib.loads(path.read_text())
     except FileNotFoundError:
-        raise error(f"{path}: no such configuration") from None
+        raise error(f"{path}: no such file") from None
     except tomllib.TOMLDecodeError as problem:
         raise error(f"{path}: not readable as TOML ({problem})") from None
 

@@ -1,7 +1,6 @@
 import math
 import os
 import re
-import tomllib
 from array import array
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -77,13 +76,7 @@ class Report:
 
 def read_limits(path=LIMITS):
     """The rows of the limits table and the pairs it leaves out on purpose, as ({(model, pair): Row}, {(model, pair)})."""
-    path = Path(path)
-    try:
-        table = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise StressError(f"{path}: no limits table") from None
-    except tomllib.TOMLDecodeError as problem:
-        raise StressError(f"{path}: not readable as TOML ({problem})") from None
+    table = library.read_config(path, StressError)
     unknown = set(table) - {"row", "unjudged", "soa"}
     if unknown:
         raise StressError(f"{path}: unknown section {sorted(unknown)[0]}")

@@ -74,7 +74,7 @@ def test_a_garbled_limits_table_fails(tmp_path):
     limits.write_text("[[row]\n")
     with pytest.raises(stress.StressError, match="not readable"):
         stress.read_limits(limits)
-    with pytest.raises(stress.StressError, match="no limits table"):
+    with pytest.raises(stress.StressError, match="no such file"):
         stress.read_limits(tmp_path / "none.toml")
 
 

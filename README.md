@@ -28,7 +28,7 @@ The characteriser runs our own ngspice benches on the netlist that `signoff extr
 
 | Cell | Function | Size | State |
 |---|---|---|---|
-| `ovel_lsup_1` | X = A, cross-coupled up-shifter with input and output inverters | 9.60 by 7.56 um, 72.6 um2 | drawn, DRC, LVS, LEF, abutment, spec rows, logic, Liberty, arcs and the routed block pass |
+| `ovel_lsup_1` | X = A, cross-coupled up-shifter with input and output inverters | 9.60 by 7.56 um, 72.6 um2 | drawn, DRC, LVS, LEF, abutment, contention and static rows, logic, Liberty, arcs and the routed block pass; the stress rows miss by 549 mV at tt and VDDH 3.3 V (`doc/stress.md`) |
 
 The kit's own shifter, `sg13g2_LevelUp` of the IO library, spans 3.51 by 18.80 um of Activ, GatPoly and Metal1 (66.0 um2, from `python3 -m ovel datasheet`) and draws its thick-oxide devices at 0.45 um, shorter than the lengths at which the process specification states the 3.3 V gate limit. Every thick-oxide device of ovel is drawn at 0.6 um (NMOS) or 0.5 um (PMOS) or longer. The frame is described in `doc/frame.md`.
 
@@ -42,6 +42,9 @@ The project needs `signoff` on the PATH. Only a last line of `SIGNOFF PASS` is s
 |---|---|---|---|
 | `signoff/ovel.toml` | cells | tt (1.2 V, VDDH 3.3 V, 25 C), ss (1.08 V, VDDH 3.0 V, 125 C) | drawn checks, views, spec rows for contention and static current, and the routed block |
 | `signoff/ovel_skew.toml` | analog | tt, sf, fs and ff, VDDH 3.3 V, -40 C and 125 C | the contention and static current rows where slow NMOS meet fast PMOS, and static current at the fast and hot end; characterises nothing |
+| `signoff/ovel_fast.toml` | analog | ff (1.32 V, VDDH 3.3 V, -40 C); tt and ss are named because the kind needs them | the device stress rows at the fast end; characterises nothing |
+
+Device voltages are our own check, because signoff does not judge them. `limits/devices.toml` holds the limits of the process specification, one row per device class and terminal pair with its stated conditions, and `python3 -m ovel stress` judges a run of `benches/stress.sp` against it (signoff calls it as the bench's post script). `doc/stress.md` describes both and gives the results. `ovel_lsup_1` and `sg13g2_LevelUp` both overshoot the 3.3 V thick-oxide gate limit at VDDH 3.3 V, so the stress rows stand on `signoff/pending`.
 
 ## Needs
 

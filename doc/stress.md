@@ -1,0 +1,62 @@
+# Device stress
+
+Every device of a cell must keep its terminal voltages inside the limits of the SG13G2 Process Specification Rev. 1.2, section 2. signoff does not judge voltages across devices, so we do it ourselves: `benches/stress.sp` runs the extracted cell through both edges of its input and writes every node voltage, and `ovel stress` judges the largest magnitude of every terminal pair of every device against `limits/devices.toml`. The cross-coupled stage of `ovel_lsup_1` does not meet the thick-oxide gate limit at VDDH 3.3 V, and neither does the kit's `sg13g2_LevelUp`.
+
+## Limits
+
+| Row | Devices | Pairs | Limit (V) | Stated conditions | Source (section) |
+|---|---|---|---|---|---|
+| lv_gate | `sg13_lv_nmos`, `sg13_lv_pmos` | g-s, g-d, g-b | 1.65 | 125 C | 2.1 to 2.3 |
+| lv_nmos_drain | `sg13_lv_nmos` | d-s | 2.0 | minimum breakdown | 2.1, 2.3 |
+| lv_pmos_drain | `sg13_lv_pmos` | d-s | 2.2 | minimum breakdown | 2.2 |
+| hv_nmos_gate | `sg13_hv_nmos` | g-s, g-d, g-b | 3.3 | 27 C, L of 0.6 um or more | 2.4, 2.6 |
+| hv_pmos_gate | `sg13_hv_pmos` | g-s, g-d, g-b | 3.3 | 27 C, L of 0.5 um or more | 2.5 |
+| hv_nmos_drain | `sg13_hv_nmos` | d-s | 5.2 | minimum breakdown | 2.4, 2.6 |
+| hv_pmos_drain | `sg13_hv_pmos` | d-s | 5.3 | minimum breakdown | 2.5 |
+| junction | every MOS | d-b, s-b | 11 | our derating of 12 V typical | 2.1, 2.2, 2.4, 2.5 |
+| isolation_junction | `isolbox` | isosub-nwell, nwell-bn | 11 | our derating, no value stated | 2 |
+| mim | `cap_cmim` | plus-minus | 15 | minimum breakdown | 2.12 |
+
+The values were read from the specification's tables, which the kit carries among its documents. The specification states the gate limits as VGS only, and we hold VGD and VGB to the same value, because drain and bulk face the same oxide. It gives 5.3 V for the plain thick-oxide NMOS and 5.2 V for the isolated one, and a netlist does not tell them apart, so 5.2 V holds for both. The junction rows are typical values with no minimum, and the specification gives none at all for the well junctions of the isolation box, so 11 V is our own choice for all of them. The gate limits are stated at one temperature and are applied at every corner. The terminal names and their order come from the kit's `.subckt` lines at run time. Every pair of a device's terminals has a row or a written reason (`[[unjudged]]`: the isolation box's isosub-bn pair, which is two junctions in series).
+
+The model cards carry their own safe operating area (VGS_MAX 3.0 V, VDB_MAX 1.6 V on the thick-oxide devices). The kit's IO cells exceed those at their 3.3 V supply, so the file records them as the models' statement and the specification is the limit.
+
+## Bench and check
+
+`benches/stress.sp` drives A with a 16.67 ps ramp (10 ps from 20 to 80 %, the fastest slew of the Liberty grid) up at 1 ns and down at 9 ns. Two copies of the cell drive 100 fF (`xlarge`) and 1 fF (`xsmall`), the ends of the Liberty load axis. The deck writes all node voltages to a binary raw file and measures X after each edge, and `switches` must be 1 for the margin to count. A 5 ps step moves the worst peak by less than 1 mV against a 1 ps step.
+
+`ovel stress` reads the deck and the netlists it includes, expands every instance of our own subcircuits down to the kit's devices and maps each terminal to its node in the waveform. Parasitic R and C elements are wiring. It fails, with a message and no figure, on a device model with no row, a pair with no row, a node that is not in the waveform, an empty, truncated or garbled waveform, and a thick-oxide device shorter than its row's stated length. It prints `margin_mv`, the least margin of any pair in mV, and writes every pair to `stress.md` in the run folder.
+
+signoff runs the bench as a `[[bench]]` with `ovel stress` as its post script. `signoff/ovel.toml` holds the rows `stress` (margin_mv at least 0) and `stress_switches` at tt and ss, each at VDDH 3.0 and 3.3 V. `signoff/ovel_fast.toml` holds the same rows at ff, VDD 1.32 V, VDDH 3.3 V and -40 C, and nothing else.
+
+## Results
+
+| Corner | VDDH (V) | Worst pair of `ovel_lsup_1` | Largest (V) | Margin (mV) |
+|---|---|---|---|---|
+| tt, 1.2 V, 25 C | 3.0 | x3 g-b (n2 to VDDH) | 3.549 | -248.6 |
+| tt | 3.3 | x3 g-b | 3.849 | -548.7 |
+| ss, 1.08 V, 125 C | 3.0 | x3 g-b | 3.475 | -174.9 |
+| ss | 3.3 | x3 g-b | 3.775 | -475.2 |
+| ff, 1.32 V, -40 C | 3.3 | x3 g-b | 3.867 | -567.2 |
+
+These were made by `signoff sim signoff/ovel.toml stress` and `signoff sim signoff/ovel_fast.toml stress --corner ff`. The worst pair is the gate of the latch PMOS x3 against its bulk at VDDH. Its gate, the latch node n2, dips to -0.55 V just after A rises, while the pull-downs take it and the latch has not yet turned, and it reaches 3.46 V when A falls. The output NMOS x10 sees 3.70 V from gate to drain and the latch node n1 reaches 3.47 V. Every thin-oxide pair, drain and junction keeps margin (433 mV or more on the thin-oxide gates at tt).
+
+| Corner | Cell | Worst pair | Largest (V) | Overshoot (mV) | Highest VDDH meeting the limits (V) |
+|---|---|---|---|---|---|
+| tt | `ovel_lsup_1` | x3 g-b (n2 to VDDH) | 3.849 | 549 | 2.74 |
+| tt | `sg13g2_LevelUp` | x1 g-b (lvld to iovdd) | 3.822 | 522 | 2.77 |
+| ss, VDDH 3.0 V | `ovel_lsup_1` | x3 g-b | 3.475 | 175 | 2.82 |
+| ss, VDDH 3.0 V | `sg13g2_LevelUp` | x1 g-b | 3.447 | 147 | 2.85 |
+| ff, VDDH 3.3 V | `sg13g2_LevelUp` | x1 g-b | 3.841 | 541 | |
+
+The tt and ss rows are from `python3 -m ovel datasheet`, which runs the same deck on both extracted netlists (`signoff extract`) and searches VDDH by 7 halvings between 2.0 and 3.3 V for the highest value at which every pair keeps its margin and X still switches. The ff row of the kit cell was run once with `stress.measure` at ff, 1.32 V, -40 C and VDDH 3.3 V. The kit cell overshoots as ours does, on the same pair of its latch. It also fails on a second count: its thick-oxide devices are drawn at L 0.45 um, where the specification states no gate limit at all. Both cells meet the limits only below about 2.75 V at tt.
+
+The rows stay in `signoff/pending` with these figures. The limit is not loosened. A stage that keeps every thick-oxide gate off the full swing is the work of the stress study.
+
+## Tests
+
+`tests/test_stress.py` runs, for every row of the table, every device and pair 5 mV inside and 5 mV past the limit (`tests/cases/stress/`, written by `make_cases.py` there), and thick-oxide NMOS at 0.59 and 0.60 um and PMOS at 0.49 and 0.50 um with 3.0 V on the gate. It picks the worst of two unequal devices and of two pairs of one device, each in both orders, and fails a garbled, truncated or empty waveform, an unknown device, a missing node and a limits table that leaves a pair out. Two figures are compared with a second source. A DC bias of one NMOS and one PMOS at six distinct node voltages gives the twelve margins worked out by hand, and the worst pair of the bench on the extracted `ovel_lsup_1` at tt agrees within 0.1 mV with ngspice's own `.meas` of that pair, with its nodes taken from the netlist line by the test itself. The highest VDDH on the datasheet is run again: it meets the limits, and one search step above it does not.
+
+## Not judged
+
+The NWell of a PMOS against the substrate is not a terminal of any device in the netlist, so that junction is not judged. The input is an ideal ramp, so the 1.2 V driver that a block would use is not part of the run.
