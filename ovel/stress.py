@@ -289,7 +289,7 @@ def read_raw(path):
             count = header_int(header, "No. Variables", path)
             for _ in range(count):
                 end = data.find(b"\n", position)
-                fields = data[position:end].decode(errors="replace").split()
+                fields = data[position:end].decode(errors="replace").split() if end >= 0 else []
                 position = end + 1
                 if len(fields) < 3:
                     raise StressError(f"{path}: a garbled variable line")

@@ -1,3 +1,4 @@
+import importlib.util
 import re
 import subprocess
 import sys
@@ -11,10 +12,23 @@ from ovel import liberty, ngspice, stress
 CASES = ROOT / "tests" / "cases" / "stress"
 TABLE = tomllib.loads((ROOT / "limits" / "devices.toml").read_text())
 ROWS = [row["name"] for row in TABLE["row"]]
+GATE_AT_3V = {"d": 0.0, "g": 3.0, "s": 0.0, "b": 0.0}   # the length cases' nodes
+
+spec = importlib.util.spec_from_file_location("make_cases", CASES / "make_cases.py")
+make_cases = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(make_cases)
 
 
-def check(deck, raw="length.raw", limits=stress.LIMITS):
-    return stress.check(CASES / deck, CASES / raw, limits)
+def waveform(tmp_path, levels=GATE_AT_3V, edit=None):
+    """The cases' waveforms are written here, never committed; edit changes the text first."""
+    text = make_cases.raw(levels)
+    path = tmp_path / "case.raw"
+    path.write_text(edit(text) if edit else text)
+    return path
+
+
+def check(deck, raw, limits=stress.LIMITS):
+    return stress.check(CASES / deck, raw, limits)
 
 
 def row_findings(report, name):
@@ -23,9 +37,16 @@ def row_findings(report, name):
 
 # LIMITS
 
+def test_committed_decks_are_those_the_generator_writes():
+    rows = make_cases.rows()
+    for row in rows:
+        assert (CASES / f"{row.name}.sp").read_text() == make_cases.deck(row, make_cases.lengths(rows)), row.name
+
+
 @pytest.mark.parametrize("name", ROWS)
-def test_each_row_passes_just_inside_and_fails_just_past_its_limit(name):
-    report = check(f"{name}.sp", f"{name}.raw")
+def test_each_row_passes_just_inside_and_fails_just_past_its_limit(tmp_path, name):
+    row = next(row for row in make_cases.rows() if row.name == name)
+    report = check(f"{name}.sp", waveform(tmp_path, make_cases.levels(row)))
     found = row_findings(report, name)
     inside = [finding for finding in found if finding.device.startswith("xinside")]
     past = [finding for finding in found if finding.device.startswith("xpast")]
@@ -52,8 +73,8 @@ def test_rows_cite_the_process_specification_and_state_their_conditions():
     ("length_nmos_059.sp", True), ("length_nmos_060.sp", False),
     ("length_pmos_049.sp", True), ("length_pmos_050.sp", False),
 ])
-def test_thick_oxide_shorter_than_the_stated_length_fails(deck, outside):
-    report = check(deck)
+def test_thick_oxide_shorter_than_the_stated_length_fails(tmp_path, deck, outside):
+    report = check(deck, waveform(tmp_path))
     assert bool(report.outside) == outside
     assert report.worst().margin_mv == pytest.approx(300.0)
 
@@ -63,7 +84,7 @@ def test_a_pair_with_no_row_fails(tmp_path):
     limits = tmp_path / "devices.toml"
     limits.write_text(text.replace('pairs = ["d-b", "s-b"]', 'pairs = ["d-b"]'))
     with pytest.raises(stress.StressError, match="no limits row for the pair"):
-        check("length_nmos_060.sp", limits=limits)
+        check("length_nmos_060.sp", waveform(tmp_path), limits=limits)
 
 
 def test_a_garbled_limits_table_fails(tmp_path):
@@ -80,22 +101,49 @@ def test_a_garbled_limits_table_fails(tmp_path):
 
 # NETLIST AND WAVEFORM
 
-@pytest.mark.parametrize("raw, message", [
-    ("garbled.raw", "no number"),
-    ("truncated.raw", "truncated"),
-    ("empty.raw", "empty waveform"),
-    ("none.raw", "no waveform"),
+def garble(text):
+    return text.replace("\t3.000000000e+00", "\t3.0x")
+
+
+def cut_in_the_first_point(text):
+    return text[:text.index(" 1\t")].rstrip().rsplit("\n", 1)[0] + "\n"
+
+
+def no_points(text):
+    return text.replace("No. Points: 2", "No. Points: 0").split("Values:")[0] + "Values:\n"
+
+
+@pytest.mark.parametrize("edit, message", [
+    (garble, "no number"),
+    (cut_in_the_first_point, "truncated"),
+    (no_points, "empty waveform"),
 ])
-def test_a_bad_waveform_fails(raw, message):
+def test_a_bad_waveform_fails(tmp_path, edit, message):
     with pytest.raises(stress.StressError, match=message):
-        check("length_nmos_060.sp", raw)
+        check("length_nmos_060.sp", waveform(tmp_path, edit=edit))
+
+
+def test_a_missing_waveform_fails(tmp_path):
+    with pytest.raises(stress.StressError, match="no waveform"):
+        check("length_nmos_060.sp", tmp_path / "none.raw")
 
 
 def test_a_truncated_binary_waveform_fails(tmp_path):
-    text = (CASES / "length.raw").read_text().split("Values:")[0]
+    text = make_cases.raw(GATE_AT_3V).split("Values:")[0]
     raw = tmp_path / "cut.raw"
     raw.write_bytes(text.encode() + b"Binary:\n" + b"\0" * (5 * 8 + 3))
     with pytest.raises(stress.StressError, match="truncated"):
+        stress.read_raw(raw)
+
+
+def test_a_header_cut_short_fails(tmp_path):
+    text = make_cases.raw(GATE_AT_3V)
+    raw = tmp_path / "cut.raw"
+    raw.write_text(text[:text.index("\t2\tv(")])
+    with pytest.raises(stress.StressError, match="garbled variable line"):
+        stress.read_raw(raw)
+    raw.write_text(text.split("Variables:")[0])
+    with pytest.raises(stress.StressError, match="header ends"):
         stress.read_raw(raw)
 
 
@@ -104,9 +152,9 @@ def test_a_truncated_binary_waveform_fails(tmp_path):
     ("missing_node.sp", "node source of terminal s is not in the waveform"),
     ("none.sp", "no such netlist"),
 ])
-def test_a_bad_netlist_fails(deck, message):
+def test_a_bad_netlist_fails(tmp_path, deck, message):
     with pytest.raises(stress.StressError, match=message):
-        check(deck)
+        check(deck, waveform(tmp_path))
 
 
 # WORST PICK
@@ -199,7 +247,7 @@ def test_bench_switches_needs_both_rails(tmp_path, high, low, switches):
 def test_post_prints_the_margin_and_fails_outside_the_conditions(tmp_path):
     for name in ("length_nmos_060.sp", "length_nmos_059.sp"):
         (tmp_path / name).write_text((CASES / name).read_text())
-    (tmp_path / stress.RAW).write_bytes((CASES / "length.raw").read_bytes())
+    (tmp_path / stress.RAW).write_text(make_cases.raw(GATE_AT_3V))
     command = [sys.executable, "-m", "ovel", "stress", str(tmp_path), "--deck"]
     legal = subprocess.run(command + ["length_nmos_060.sp"], cwd=ROOT, capture_output=True, text=True)
     assert legal.returncode == 0 and "margin_mv = 300.0" in legal.stdout

@@ -55,7 +55,7 @@ The rows stay in `signoff/pending` with these figures. The limit is not loosened
 
 ## Tests
 
-`tests/test_stress.py` runs, for every row of the table, every device and pair 5 mV inside and 5 mV past the limit (`tests/cases/stress/`, written by `make_cases.py` there), and thick-oxide NMOS at 0.59 and 0.60 um and PMOS at 0.49 and 0.50 um with 3.0 V on the gate. It picks the worst of two unequal devices and of two pairs of one device, each in both orders, and fails a garbled, truncated or empty waveform, an unknown device, a missing node and a limits table that leaves a pair out. Two figures are compared with a second source. A DC bias of one NMOS and one PMOS at six distinct node voltages gives the twelve margins worked out by hand, and the worst pair of the bench on the extracted `ovel_lsup_1` at tt agrees within 0.1 mV with ngspice's own `.meas` of that pair, with its nodes taken from the netlist line by the test itself. The highest VDDH on the datasheet is run again: it meets the limits, and one search step above it does not.
+`tests/test_stress.py` runs, for every row of the table, every device and pair 5 mV inside and 5 mV past the limit. The decks are in `tests/cases/stress/`, written by `make_cases.py` there, and the tests write the two-point waveforms from the same generator into a temporary folder, because waveforms are never committed, and thick-oxide NMOS at 0.59 and 0.60 um and PMOS at 0.49 and 0.50 um with 3.0 V on the gate. It picks the worst of two unequal devices and of two pairs of one device, each in both orders, and fails a garbled, truncated or empty waveform (one-line edits of a generated one), an unknown device, a missing node and a limits table that leaves a pair out. Two figures are compared with a second source. A DC bias of one NMOS and one PMOS at six distinct node voltages gives the twelve margins worked out by hand, and the worst pair of the bench on the extracted `ovel_lsup_1` at tt agrees within 0.1 mV with ngspice's own `.meas` of that pair, with its nodes taken from the netlist line by the test itself. The highest VDDH on the datasheet is run again: it meets the limits, and one search step above it does not.
 
 ## Not judged
 
