@@ -23,7 +23,7 @@ The model cards carry their own safe operating area (VGS_MAX 3.0 V, VDB_MAX 1.6 
 
 ## Bench and check
 
-`benches/stress.sp` drives A with a 16.67 ps ramp (10 ps from 20 to 80 %, the fastest slew of the Liberty grid) up at 1 ns and down at 9 ns. Two copies of the cell drive 100 fF (`xlarge`) and 1 fF (`xsmall`), the ends of the Liberty load axis. The deck writes all node voltages to a binary raw file and measures X after each edge, and `switches` must be 1 for the margin to count. A 5 ps step moves the worst peak by less than 1 mV against a 1 ps step.
+`benches/stress.sp` drives A with a 16.67 ps ramp (10 ps from 20 to 80 %, the fastest slew of the Liberty grid) up at 1 ns and down at 9 ns. Two copies of the cell drive 100 fF (`xlarge`) and 1 fF (`xsmall`), the ends of the Liberty load axis. The deck writes all node voltages to a binary raw file and measures X after each edge, and `switches` must be 1 for the margin to count. The deck's 5 ps step was chosen from one tt run of each step size: with a 1 ps step the worst peak was 3.8489 V, with 5 ps 3.8487 V, and with 20 ps 3.8455 V.
 
 `ovel stress` reads the deck and the netlists it includes, expands every instance of our own subcircuits down to the kit's devices and maps each terminal to its node in the waveform. Parasitic R and C elements are wiring. It fails, with a message and no figure, on a device model with no row, a pair with no row, a node that is not in the waveform, an empty, truncated or garbled waveform, and a thick-oxide device shorter than its row's stated length. It prints `margin_mv`, the least margin of any pair in mV, and writes every pair to `stress.md` in the run folder.
 
