@@ -91,3 +91,30 @@ def values(output):
             raise SimulationError(f"ngspice printed {name} = {number}, which is no finite number")
         found.setdefault(name.lower(), []).append(value)
     return found
+
+
+def bench_deck(bench, netlist, corner, vddh):
+    """One of our signoff benches run on a netlist by us: our own header, then its body with every instance of a
+    library cell rewired to the netlist's own port order."""
+    lines = Path(bench).read_text().splitlines()
+    out = [f"* {Path(bench).stem} of {netlist.subckt} at {corner.name}, VDDH {vddh:g} V", header(corner).rstrip(),
+           f".param vdd={corner.vdd:g} vddh={vddh:g}", f".include {Path(netlist.path).resolve()}"]
+    for line in lines[1:]:
+        words = line.split()
+        if words and words[0].lower().startswith("x") and words[-1] in library.CELLS:
+            line = rewired(words, netlist, bench)
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def rewired(words, netlist, bench):
+    pins = list(library.CELLS[words[-1]]["ports"])
+    if len(pins) != len(words) - 2:
+        raise SimulationError(f"{bench}: {words[0]} has {len(words) - 2} nodes for the {len(pins)} pins of {words[-1]}")
+    nets = dict(zip(pins, words[1:-1]))
+    pin_of = {port.lower(): pin for pin, port in netlist.pins.items()}
+    ports = netlist.ports()
+    missing = [port for port in ports if port.lower() not in pin_of]
+    if missing:
+        raise SimulationError(f"{netlist.path}: port {missing[0]} of {netlist.subckt} has no library pin")
+    return f"{words[0]} {' '.join(nets[pin_of[port.lower()]] for port in ports)} {netlist.subckt}"

@@ -417,29 +417,8 @@ def post(folder=None, deck="run.sp", raw=RAW, limits=LIMITS):
 # BENCH
 
 def deck(netlist, corner, vddh):
-    """benches/stress.sp for one extracted netlist at a corner and VDDH, its cells rewired to the netlist's ports."""
-    lines = BENCH.read_text().splitlines()
-    out = [f"* stress of {netlist.subckt} at {corner.name}, VDDH {vddh:g} V", ngspice.header(corner).rstrip(),
-           f".param vdd={corner.vdd:g} vddh={vddh:g}", f".include {Path(netlist.path).resolve()}"]
-    for line in lines[1:]:
-        words = line.split()
-        if words and words[0].lower().startswith("x") and words[-1] in library.CELLS:
-            line = rewired(words, netlist)
-        out.append(line)
-    return "\n".join(out) + "\n"
-
-
-def rewired(words, netlist):
-    pins = list(library.CELLS[words[-1]]["ports"])
-    if len(pins) != len(words) - 2:
-        raise StressError(f"{BENCH}: {words[0]} has {len(words) - 2} nodes for the {len(pins)} pins of {words[-1]}")
-    nets = dict(zip(pins, words[1:-1]))
-    pin_of = {port.lower(): pin for pin, port in netlist.pins.items()}
-    ports = netlist.ports()
-    missing = [port for port in ports if port.lower() not in pin_of]
-    if missing:
-        raise StressError(f"{netlist.path}: port {missing[0]} of {netlist.subckt} has no library pin")
-    return f"{words[0]} {' '.join(nets[pin_of[port.lower()]] for port in ports)} {netlist.subckt}"
+    """benches/stress.sp for one extracted netlist at a corner and VDDH."""
+    return ngspice.bench_deck(BENCH, netlist, corner, vddh)
 
 
 def measure(netlist, corner, vddh, folder):
