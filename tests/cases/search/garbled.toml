@@ -1,0 +1,4 @@
+[search]
+seed = 1
+popsize = 2
+generations = 

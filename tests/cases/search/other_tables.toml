@@ -1,0 +1,10 @@
+[search]
+seed = 1
+popsize = 2
+generations = 3
+max_evaluations = 48
+weights = [[1.0, 1.0, 1.0]]
+
+[recheck]
+
+[bounds.ovel_lsup_1]

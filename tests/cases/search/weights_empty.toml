@@ -1,0 +1,6 @@
+[search]
+seed = 1
+popsize = 2
+generations = 3
+max_evaluations = 48
+weights = []
