@@ -2,6 +2,8 @@ PYTHON ?= python3
 CELL ?= ovel_lsup_1
 CONFIGS = signoff/ovel.toml signoff/ovel_skew.toml signoff/ovel_fast.toml
 FLOW_HOME ?= /opt/orfs/flow
+KPEX_PYTHON ?= /root/.pyenv/versions/3.12.1/bin/python
+KPEX_VENV = build/kpex/venv
 BLOCK = build/block
 FINAL = $(BLOCK)/results/ihp-sg13g2/ovel_block/base
 
@@ -9,6 +11,8 @@ FINAL = $(BLOCK)/results/ihp-sg13g2/ovel_block/base
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
+	test -x $(KPEX_VENV)/bin/python || $(KPEX_PYTHON) -m venv $(KPEX_VENV)
+	$(KPEX_VENV)/bin/python -m pip install --no-cache-dir --quiet -r requirements-kpex.txt
 
 cells:
 	$(PYTHON) -m ovel build
