@@ -4,8 +4,12 @@ import shutil
 import sys
 from pathlib import Path
 
-from ovel import block, datasheet, kit, lef, liberty, library, netlist, schematic, sizing, stress, verilog
+from ovel import block, datasheet, kit, lef, liberty, library, loop, netlist, recheck, schematic, search, sizing, stress, verilog
 from ovel.block import BlockError
+from ovel.extract import ExtractError
+from ovel.loop import LoopError
+from ovel.recheck import RecheckError
+from ovel.search import SearchError
 from ovel.devices import DeviceError
 from ovel.frame import FrameError
 from ovel.kit import KitError
@@ -67,8 +71,15 @@ def main(argv=None):
     sub.add_argument("folder", nargs="?", help="the run folder (default: $SIGNOFF_DIR)")
     sub.add_argument("--deck", default="run.sp")
     sub.add_argument("--limits", default=str(stress.LIMITS))
+    sub = commands.add_parser("size", help="size a cell from its hand-sized start: draw, check, extract, simulate, search")
+    sub.add_argument("cell", nargs="?", default="ovel_lsup_1")
+    sub.add_argument("--workers", type=int, default=os.cpu_count() or 1, help="candidates evaluated at once")
+    sub.add_argument("--start-only", action="store_true", help="evaluate the start alone and commit its scores")
+    sub = commands.add_parser("recheck", help="rebuild, extract and re-simulate the committed sizing against its scores")
+    sub.add_argument("cell", nargs="?", default="ovel_lsup_1")
     args = parser.parse_args(argv)
-    unknown = [name for name in getattr(args, "cells", []) if name not in library.CELLS]
+    unknown = [name for name in getattr(args, "cells", []) + [getattr(args, "cell", None)] if name
+               and name not in library.CELLS]
     if unknown:
         parser.error(f"unknown cell {unknown[0]}; the library has {', '.join(sorted(library.CELLS))}")
     out = Path(args.out) if "out" in args else None
@@ -93,6 +104,14 @@ def main(argv=None):
         elif args.command == "straps":
             Path(args.plan).write_text(block.plan(block.read_geometry(args.geometry)))
             print(f"wrote {args.plan}")
+        elif args.command == "size":
+            loop.size(args.cell, args.workers, args.start_only)
+        elif args.command == "recheck":
+            faults, lines = recheck.run(args.cell)
+            print("\n".join(lines))
+            for fault in faults:
+                print(f"ovel: recheck fails on {fault}", file=sys.stderr)
+            return 1 if faults else 0
         elif args.command == "stress":
             report, lines = stress.post(args.folder, args.deck, stress.RAW, args.limits)
             print("\n".join(lines))
@@ -104,7 +123,7 @@ def main(argv=None):
             print(f"{args.netlist}: {len(faults)} faults on 3.3 V nets")
             return 1 if faults else 0
     except (SizingError, DeviceError, FrameError, KitError, LefError, SimulationError, PlotError,
-            BlockError, NetlistError, StressError) as error:
+            BlockError, NetlistError, StressError, ExtractError, LoopError, RecheckError, SearchError) as error:
         print(f"ovel: {error}", file=sys.stderr)
         return 1
     return 0

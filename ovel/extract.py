@@ -11,7 +11,6 @@ from ovel import kit, library
 KPEX = library.ROOT / "build" / "kpex" / "venv" / "bin" / "kpex"
 MAGIC = "magic"
 KLAYOUT = "klayout"
-TIMEOUT = 600                           # s, so that a hung extractor ends a sizing step instead of the loop
 MOSFETS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}      # the kit's models with pre_layout
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?f?", re.I)
@@ -122,14 +121,12 @@ def run_magic(gds, cell, folder):
 # BOTH ENGINES
 
 def run(command, folder, log, environment=None):
-    """Runs an extractor with its output in log; a missing program, a timeout or an exit status other than 0 raises."""
+    """Runs an extractor with its output in log; a missing program or an exit status other than 0 raises."""
     try:
         result = subprocess.run(command, cwd=folder, env=environment, stdin=subprocess.DEVNULL,
-                                capture_output=True, text=True, timeout=TIMEOUT)
+                                capture_output=True, text=True)
     except FileNotFoundError:
         raise ExtractError(f"{command[0]} cannot be run") from None
-    except subprocess.TimeoutExpired:
-        raise ExtractError(f"{Path(command[0]).name} ran longer than {TIMEOUT} s") from None
     output = result.stdout + result.stderr
     log.write_text(output)
     if result.returncode:
