@@ -110,7 +110,7 @@ def main(argv=None):
             faults, lines = recheck.run(args.cell)
             print("\n".join(lines))
             for fault in faults:
-                print(f"ovel: recheck fails on {fault}", file=sys.stderr)
+                print(f"recheck fails on {fault}")
             return 1 if faults else 0
         elif args.command == "stress":
             report, lines = stress.post(args.folder, args.deck, stress.RAW, args.limits)

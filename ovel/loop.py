@@ -63,11 +63,12 @@ def bounds(cell, path=SETTINGS):
 
 
 def widths_of(start, vector, spans):
-    """The sizing for a point of the unit cube, each width snapped to the 5 nm grid of every finger."""
+    """The sizing for a point of the unit cube, each finger's width snapped to 10 nm, so that the generator's
+    centred shapes stay on the 5 nm grid."""
     chosen = copy.deepcopy(start)
     for value, (device, (least, greatest)) in zip(vector, spans.items()):
         fingers = chosen["devices"][device]["fingers"]
-        step = 5 * fingers
+        step = 10 * fingers
         nm = (least + min(max(value, 0.0), 1.0) * (greatest - least)) * 1000
         chosen["devices"][device]["w"] = int(round(nm / step)) * step
     return chosen

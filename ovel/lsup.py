@@ -114,6 +114,8 @@ def build(sizing):
 
     # LOWER STRIP: pull-downs on AB and A, then the output pull-down
     strip_x = pmos_x - STRIP_LEAD
+    if out_n[0] > pull_n[0]:
+        raise DeviceError(f"{sizing['path']}: out_n.w may not exceed a pull_n finger, whose top sets the AB and N1 bars")
     lower = draw_strip(drawing, "sg13_hv_nmos", pull_length, pull_n * 2 + out_n, strip_x, STRIP_Y)
     if well_box(thin_p).right + rule("NW_d1") > strip_x:
         raise DeviceError(f"{sizing['path']}: the lower strip is too close to the VDD NWell")
@@ -189,6 +191,9 @@ def build(sizing):
     bar = frame.vddh_bar(drawing, bar_track, "upper")
     bar_x = bar_track * frame.TRACK_X
     source = row1.metal[1]
+    if source.top + 5 + metal_space > TRACK_N2[0]:
+        raise DeviceError(f"{sizing['path']}: latch_p.w per finger leaves no Metal1 space between the VDDH strap "
+                          "and the N2 track")
     drawing.box("Metal1.drawing", bar_x - 180, source.bottom, bar_x + 180, source.top + 5)
     via1(drawing, bar_x, bar.bottom + 100, m2_along="x")
     via_y = (row2.y + row2.y + out_p[0]) // 2
