@@ -192,7 +192,8 @@ def evaluate(chosen, folder, corners=None):
     folder.mkdir(parents=True, exist_ok=True)
     cell = chosen["cell"]
     corners = corners or ngspice.corners()
-    (folder / "sizing.yaml").write_text(sizing_text(chosen, f"candidate of ovel size {cell}"))
+    chosen = {**chosen, "path": folder / "sizing.yaml"}
+    chosen["path"].write_text(sizing_text(chosen, f"candidate of ovel size {cell}"))
     try:
         gds, area = draw(chosen, folder)
     except (DeviceError, SizingError) as error:
@@ -243,7 +244,7 @@ class Evaluator:
                 for number, vector in enumerate(vectors)]
         found = [None] * len(jobs)
         with ProcessPoolExecutor(max_workers=self.workers) as pool:
-            started = {pool.submit(evaluate, chosen, place): number for number, (chosen, place) in enumerate(jobs)}
+            started = {pool.submit(candidate, chosen, place): number for number, (chosen, place) in enumerate(jobs)}
             for job in as_completed(started):
                 number = started[job]
                 try:
@@ -263,6 +264,11 @@ class Evaluator:
         else:
             said = f"infeasible: {result.reason}"
         print(f"candidate {index:3d}: {said}", flush=True)
+
+
+def candidate(chosen, folder):
+    """The work of one process of the pool; evaluate is looked up there, so that a test can stand in for it."""
+    return evaluate(chosen, folder)
 
 
 def archive_row(chosen, result, spans):

@@ -133,7 +133,9 @@ def build(sizing):
         drawing.box("GatPoly.drawing", gates[number][0], deep_bar[0], gates[number][1], lower.y - endcap)
 
     # AB: inverter drains to the pull-down gates
-    ab_route = (strip_top + 110, strip_top + 330)
+    # A strip whose contacts reach higher pushes the route up, to keep Metal1 space over the source column.
+    ab_low = max(strip_top + 110, lower.metal[0].top + metal_space)
+    ab_route = (ab_low, ab_low + 220)
     drawing.box("Metal1.drawing", drain_n.left, drain_n.bottom, AB_RISER[1], drain_n.bottom + 230)
     drawing.box("Metal1.drawing", AB_RISER[0], drain_n.bottom, AB_RISER[1], ab_route[1])
     drawing.box("Metal1.drawing", drain_p.left, ab_route[0], gates[0][0] + 430, ab_route[1])
