@@ -18,7 +18,7 @@ def kit_run(script, arguments, folder):
     return result.returncode, result.stdout + result.stderr
 
 
-@pytest.mark.parametrize("case", ["ovel_lsup_1_small", "ovel_lsup_1_long"])
+@pytest.mark.parametrize("case", ["ovel_lsup_1_small", "ovel_lsup_1_long", "ovel_lsup_1_tall_contacts"])
 def test_other_sizings_pass_the_kits_drc_and_lvs(tmp_path, case):
     size = sizing.load(CASES / f"{case}.yaml")
     layout, cell = lsup.build(size)
