@@ -7,7 +7,7 @@ KPEX_VENV = build/kpex/venv
 BLOCK = build/block
 FINAL = $(BLOCK)/results/ihp-sg13g2/ovel_block/base
 
-.PHONY: setup cells lib kit datasheet views extract block signoff size test pytest clean
+.PHONY: setup cells lib kit datasheet views extract block signoff size recheck test pytest clean
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
@@ -55,9 +55,12 @@ signoff: datasheet block
 	echo "== signoff/pending"; grep -v '^[[:space:]]*$$' signoff/pending; \
 	exit $$status
 
+# The default search (limits/loop.toml) from the hand-sized start; the chosen sizing and its scores go to cells/CELL.
 size: setup
-	$(PYTHON) -m ovel build $(CELL)
-	signoff run signoff/ovel.toml --only drc,lvs,pex,spec
+	$(PYTHON) -m ovel size $(CELL)
+
+recheck:
+	$(PYTHON) -m ovel recheck $(CELL)
 
 pytest:
 	$(PYTHON) -m pytest -q tests

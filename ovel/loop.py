@@ -192,8 +192,8 @@ def evaluate(chosen, folder, corners=None):
     folder.mkdir(parents=True, exist_ok=True)
     cell = chosen["cell"]
     corners = corners or ngspice.corners()
-    chosen = {**chosen, "path": folder / "sizing.yaml"}
-    chosen["path"].write_text(sizing_text(chosen, f"candidate of ovel size {cell}"))
+    (folder / "sizing.yaml").write_text(sizing_text(chosen, f"candidate of ovel size {cell}"))
+    chosen = {**chosen, "path": Path(os.path.relpath(folder / "sizing.yaml", library.ROOT))}
     try:
         gds, area = draw(chosen, folder)
     except (DeviceError, SizingError) as error:
