@@ -260,7 +260,7 @@ class Evaluator:
     def progress(self, index, result):
         if result.feasible:
             said = (f"delay {result.delay * 1000:.0f} ps, energy {result.energy:.1f} fJ, area {result.area:.2f} um2, "
-                    f"margin {result.margin:.0f} mV")
+                    f"margin {result.margin:.0f} mV, extracted by {result.engine}")
         else:
             said = f"infeasible: {result.reason}"
         print(f"candidate {index:3d}: {said}", flush=True)

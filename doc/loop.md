@@ -1,0 +1,63 @@
+# Sizing loop
+
+`ovel size CELL` (`make size CELL=...`, default `ovel_lsup_1`) searches the device widths of a cell from its hand-sized start (`cells/CELL/sizing.yaml`). Each candidate is drawn, checked, extracted and simulated in its own folder under `runs/CELL/candidates/`, and scored. The search ends on the best candidate that is no worse than the start in any score, and `ovel recheck CELL` measures that result again by its own means.
+
+## One candidate
+
+| Step | Tool | A candidate is infeasible when |
+|---|---|---|
+| layout and schematic | the cell's generator, the hand-written schematic filled in | the generator refuses the sizing |
+| DRC | the kit's `run_drc.py`, main rules (`--no_density`, one part) | any violation |
+| LVS | the kit's `run_lvs.py --run_mode=deep` | the netlists do not match |
+| extraction | klayout-pex 0.6.12, `kpex --pdk ihp-sg13g2 --2.5D`, in `build/kpex/venv` (made by `make setup`), Magic if kpex fails | both extractors fail |
+| switching | `benches/contention.sp` at tt, ss, the contention point (ss, 1.08 V, VDDH 3.3 V, 125 C) and sf at 1.08 V and VDDH 3.3 V, -40 C and 125 C | X misses a rail at any of them |
+| static current | `benches/static.sp` at tt and ss | more than 100 nA from either supply in either state |
+| delay and energy | the characteriser's arc bench, a 100 ps input edge (20 to 80 %) and the sizing's load (10 fF) | a measure fails |
+| stress | `benches/stress.sp` and `ovel stress` at tt and ss | X does not switch in it |
+
+kpex writes capacitance only, and its devices lack `pre_layout=0`, so `ovel/extract.py` adds it. Left at 1, the models would add their own overlap and fringe capacitance on top of the extracted wiring. Nets that kpex names `\$3` are renamed `net3`, because ngspice's control language takes `$` for a variable. The progress line of each candidate names the extractor that served.
+
+The scores are the delay (the worse edge over tt and ss), the energy per transition (VDD plus VDDH, the mean of both edges at tt, each supply also kept) and the area (placement width times 7.56 um). The stress margin is a fourth criterion. The run ends on the archive point that is at least as good as the start in all four and better in one, with the least weighted sum of delay, energy and area, each over the start's value. A candidate worse than the start in margin is therefore never chosen, and once a start meets the stress limits no candidate with a negative margin can be. If nothing beats the start, the run ends on it and prints `MISS cell score start result`.
+
+## Search
+
+The search is scipy's `differential_evolution` over the unit cube of the widths, with the settings of `limits/loop.toml`: seed 1, popsize 2, 3 generations, `polish=False`, `tol=0` and the start as one member of the first population. For six widths that is exactly 48 evaluations per weight vector, and settings that need more are refused. Each generation is handed to a process pool at once, one candidate per worker (`--workers`, default all cores). An exception in a candidate costs that candidate only, with its reason. The candidates' ngspice runs are bounded by their fixed stop times and time steps and by ngspice's own convergence limits, but there is no count of steps after which a candidate is dropped (on `signoff/pending`).
+
+Widths snap to 10 nm per finger, so that the generator's centred shapes stay on the 5 nm grid. The bounds follow the floorplan of `ovel_lsup_1`. The latch PMOS fits between its VDDH strap and the N2 track only up to 0.31 um, so that width barely moves, and the generator refuses an output pull-down taller than a pull_n finger. Area does not move at all, because the widths grow upwards inside the fixed frame and the finger counts are fixed.
+
+The first runs found three generator faults, each now refused or fixed and kept as a test:
+
+- 47 of 48 candidates failed DRC. A latch PMOS wider than 0.31 um crowded the N2 track (M1.b), an output pull-down taller than the pull-down fingers broke the poly rules, and odd widths put via and metal edges off grid.
+- 13 of 48 failed M1.b where tall pull-down fingers raised their contact columns to within 0.16 um of the AB route. The route now keeps Metal1 space above the column (`tests/cases/ovel_lsup_1_tall_contacts.yaml` through the kit's DRC and LVS).
+
+## Result on `ovel_lsup_1`
+
+| | Start | Chosen (candidate 27) |
+|---|---|---|
+| input_n, input_p (um) | 0.74, 1.12 | 0.60, 0.89 |
+| pull_n, latch_p (um) | 3.60, 0.30 | 3.56, 0.30 |
+| out_n, out_p (um) | 1.00, 2.00 | 1.22, 0.66 |
+| delay, worst edge (ps) | 1176.0 (ss fall) | 1032.2 (ss fall) |
+| energy, VDD plus VDDH (fJ) | 190.9 (8.5 plus 182.4) | 161.1 (8.2 plus 152.9) |
+| area (um2) | 72.58 | 72.58 |
+| stress margin (mV) | -549.6 | -547.8 |
+
+The default run (`python3 -m ovel size`, 8 workers on 8 cores) took 377 s: 48 candidates, 38 feasible, 10 refused by the generator for out_n, none failing DRC or LVS. A second run gave the same choice. The chosen sizing and its scores are in `cells/ovel_lsup_1/chosen.yaml` and `scores.toml`, and every candidate is in `runs/ovel_lsup_1/pareto.csv`, all three written by `ovel size`.
+
+The library's `ovel_lsup_1` is still drawn from the start. The loop scores 10 fF only, and the chosen output PMOS is a third of the start's, so its rise at the Liberty grid's 100 fF would be far slower. Adopting a loop result for the library needs a score over the load range.
+
+## Re-check
+
+`ovel recheck CELL` rebuilds `chosen.yaml` from source, extracts it with `ovel/extract.py` in `runs/CELL/recheck/`, and measures delay and energy with a deck of its own: one transient with both edges, delays by `.meas` trig and targ, and each supply's charge by `.meas integ` less its settled current, with the load's charge taken off the rising edge. It fails when delay, energy or total wiring capacitance differs from `scores.toml` by more than the tolerances of `limits/loop.toml`.
+
+| Figure | Loop | Re-check | Apart | Schematic, not extracted | Gap | Tolerance |
+|---|---|---|---|---|---|---|
+| delay of the start (ps) | 1175.98 | 1176.01 | 0.003 % | 1150.22 | 2.2 % | 0.5 % |
+| energy of the start (fJ) | 190.943 | 190.933 | 0.005 % | 182.131 | 4.6 % | 0.5 % |
+| delay of the result (ps) | 1032.24 | 1032.25 | 0.001 % | | | 0.5 % |
+| energy of the result (fJ) | 161.066 | 161.056 | 0.006 % | | | 0.5 % |
+| wiring of the start (fF) | 6.934 | 6.934 | 0 | 0 | 100 % | 1 % |
+
+The loop's figures come from `python3 -m ovel size --start-only` and the default run, the re-check's from `python3 -m ovel recheck`, and the schematic figures from the start evaluated with the schematic in place of the extraction. Both sides run kpex on the same layout and gear integration with a 5 ps largest step and no random element, so the scatter is in the deck methods alone and stays below 0.01 %. The tolerances sit well above that and several times below the schematic's gap. The wiring total alone would catch an unextracted netlist.
+
+The fault `unextracted_loop` in `signoff/ovel.toml` patches the loop to score the schematic (`tests/faults/unextracted_loop.patch`), builds by running the patched loop on the start alone, and must make `ovel recheck` fail.
