@@ -20,7 +20,8 @@ SETTINGS = library.ROOT / "limits" / "loop.toml"
 RUNS = library.ROOT / "runs"
 SLEW = 0.1               # ns, 20 to 80 %, the input edge of the scored delay and energy
 CONTENTION = ngspice.Corner("contention", "ss", 1.08, 3.3, 125)
-SKEW = (ngspice.Corner("sf_cold", "sf", 1.08, 3.3, -40), ngspice.Corner("sf_hot", "sf", 1.08, 3.3, 125))
+SKEW = tuple(ngspice.Corner(f"{process}_{name}", process, 1.08, 3.3, temp)
+             for process in ("sf", "fs") for name, temp in (("cold", -40), ("hot", 125)))
 STATIC_NA = 100          # nA from either supply in either settled state
 SWITCH_BENCH = library.ROOT / "benches" / "contention.sp"
 STATIC_BENCH = library.ROOT / "benches" / "static.sp"

@@ -85,7 +85,7 @@ def gate_stub(monkeypatch, fails_at=None, current=0.0):
     monkeypatch.setattr(loop, "arcs", no_arcs)
 
 
-@pytest.mark.parametrize("corner", ["contention", "sf_cold", "sf_hot", "tt", "ss"])
+@pytest.mark.parametrize("corner", ["contention", "sf_cold", "sf_hot", "fs_cold", "fs_hot", "tt", "ss"])
 def test_a_candidate_that_fails_to_switch_at_one_point_is_rejected(monkeypatch, tmp_path, corner):
     gate_stub(monkeypatch, fails_at=corner)
     result = loop.scores("ovel_lsup_1", None, ngspice.corners(), 0.01, tmp_path)
