@@ -24,7 +24,7 @@ Findings of the first review
      - high
      - At VDDH 3.3 V a full-swing latch node overshoots the 3.3 V thick-oxide gate limit, and a loop that ignores stress favours the small PMOS that make it worse.
      - Stress becomes a fourth loop criterion and a bench with a zero-margin row; an unmet margin stays pending with the measured overshoot.
-     - ``benches/stress.sp`` with ``ovel stress`` as its post script: the rows ``stress`` and ``stress_switches`` in ``signoff/ovel.toml`` (tt and ss, VDDH 3.0 and 3.3 V) and ``signoff/ovel_fast.toml`` (ff). ``ovel_lsup_1`` misses by 549 mV at tt and VDDH 3.3 V, and both rows stand on ``signoff/pending`` with the measured figures (``ovel:spec:stress``, ``ovel_fast:spec:stress``). The datasheet gives the overshoot and the highest VDDH that meets the limits (2.74 V at tt). ``tests/test_stress.py`` holds every row of ``limits/devices.toml`` 5 mV inside and past its limit. The loop criterion waits for the sizing loop issue (``plan:loop:size``).
+     - ``benches/stress.sp`` with ``ovel stress`` as its post script: the rows ``stress`` and ``stress_switches`` in ``signoff/ovel.toml`` (tt and ss, VDDH 3.0 and 3.3 V) and ``signoff/ovel_fast.toml`` (ff). ``ovel_lsup_1`` misses by 549 mV at tt and VDDH 3.3 V, and both rows stand on ``signoff/pending`` with the measured figures (``ovel:spec:stress``, ``ovel_fast:spec:stress``). The datasheet gives the overshoot and the highest VDDH that meets the limits (2.74 V at tt). ``tests/test_stress.py`` holds every row of ``limits/devices.toml`` 5 mV inside and past its limit. ``ovel size`` measures the stress margin of every candidate at tt and ss and chooses only a point no worse than the start in it; ``tests/test_search.py`` holds a candidate better in delay, energy and area but worse in margin, which is not chosen, and one with a negative margin, which is not chosen when the start's margin is not negative.
    * - DR3
      - medium
      - A thick-oxide NMOS at L = 0.45 um passes a limit that the specification states only from 0.6 um.
@@ -49,17 +49,17 @@ Findings of the first review
      - medium
      - The loop scored ss at VDDH 3.0 V, while the contention row judges ss at 3.3 V; overshoot and non-overlap are worst at the fast end, which tt and ss never see.
      - Candidates are gated on the contention point, and stress and non-overlap also run at ff in a second configuration.
-     - The contention row runs in ``signoff/ovel.toml`` on ss at VDDH 3.3 V (``benches/contention.sp``) and passes. ``signoff/ovel_fast.toml`` runs the stress rows at ff (VDD 1.32 V, VDDH 3.3 V, -40 C) in CI and characterises nothing; its cost is in ``doc/ci_time.md``. The loop gate waits for the sizing loop issue, and non-overlap at ff for ``ovel_clk4ph_1`` (``plan:bench:clk4ph``).
+     - The contention row runs in ``signoff/ovel.toml`` on ss at VDDH 3.3 V (``benches/contention.sp``) and passes. ``signoff/ovel_fast.toml`` runs the stress rows at ff (VDD 1.32 V, VDDH 3.3 V, -40 C) in CI and characterises nothing; its cost is in ``doc/ci_time.md``. Every loop candidate must switch at the contention point and at sf and fs, -40 C and 125 C, before it is scored; ``tests/test_loop.py`` rejects a candidate that fails at one point only, for each point. Non-overlap at ff waits for ``ovel_clk4ph_1`` (``plan:bench:clk4ph``).
    * - DR8
      - high
      - The loop fault rebuilt the whole default run in CI, 12 min on 2 cores that the budget did not hold.
      - The fault runs the patched loop on the start point alone, and CI time is measured on all cores and under ``taskset -c 0,1``.
-     - ``doc/ci_time.md`` records ``make test`` and ``signoff run`` on 8 cores and on 2. The fault waits for the loop (``plan:fault:unextracted_loop``).
+     - The ``[[fault]]`` ``unextracted_loop`` in ``signoff/ovel.toml`` patches the loop to score the schematic, builds by running it on the start alone (``ovel size --start-only``) and is caught by ``ovel recheck``, which fails on delay (2.2 %), energy (4.6 %) and wiring (100 %) against tolerances of 0.5, 0.5 and 1 % (``doc/loop.md``). ``doc/ci_time.md`` records ``make test`` and ``signoff run`` on 8 cores and on 2.
    * - DR9
      - medium
      - ``differential_evolution`` at its default popsize and with polish runs 5.6 to 11 times the budgeted evaluations.
      - popsize, maxiter, ``polish=False`` and the weights live in ``limits/loop.toml``; the default is exactly 48 evaluations.
-     - Not yet built: the evaluation-count test comes with the sizing loop issue.
+     - ``tests/test_search.py`` counts exactly 48 evaluations of a stub objective for the default settings and refuses generations = 4 (60) and popsize = 3 (72).
 
 Cases of the second review
 --------------------------
@@ -81,8 +81,8 @@ Cases of the second review
    * - R2
      - medium
      - The contention point (ss, 125 C) is not the hardest one for the pull-downs: slow NMOS against fast PMOS at -40 C is. In a schematic probe at VDD 1.08 V and VDDH 3.3 V, pull-downs of 3 um with latch PMOS of 0.45 um switched at the contention point and stuck at sf, -40 C.
-     - ``signoff/ovel_skew.toml`` runs the contention row at tt, sf and fs, each at -40 C and 125 C, with VDD 1.08 V and VDDH 3.3 V. The loop gate is to use the same points.
-     - ``signoff run signoff/ovel_skew.toml`` passes for ``ovel_lsup_1`` (pull-downs of 3.6 um, latch PMOS of 0.30 um). The loop gate waits for the sizing loop issue.
+     - ``signoff/ovel_skew.toml`` runs the contention row at tt, sf and fs, each at -40 C and 125 C, with VDD 1.08 V and VDDH 3.3 V. The loop gate uses the same points.
+     - ``signoff run signoff/ovel_skew.toml`` passes for ``ovel_lsup_1`` (pull-downs of 3.6 um, latch PMOS of 0.30 um). ``ovel size`` gates every candidate on the contention bench at sf and fs, -40 C and 125 C, and ``tests/test_loop.py`` rejects a candidate that fails at one of them.
    * - R3
      - high
      - The block flow may buffer a 3.3 V net with a 1.2 V kit cell, which routed DRC and LVS accept while the thin gate is destroyed.
@@ -91,8 +91,8 @@ Cases of the second review
    * - R4
      - medium
      - No row bounds static supply current, so a stage that rests with 8 to 40 uA from VDDH passes every planned row.
-     - Rows ``static_vdd`` and ``static_vddh`` bound the current from each supply at 100 nA in both settled input states, at tt and ss in ``signoff/ovel.toml`` and at tt, sf and fs, -40 C and 125 C, in ``signoff/ovel_skew.toml``. The loop is to reject a candidate over the bound.
-     - ``benches/static.sp``; ``tests/test_benches.py`` checks the worse state is taken in both orders and a current just past 100 nA is reported as such. ``ovel_lsup_1`` draws at most 6.2 nA (VDD, sf, 125 C) in ``signoff run signoff/ovel_skew.toml``.
+     - Rows ``static_vdd`` and ``static_vddh`` bound the current from each supply at 100 nA in both settled input states, at tt and ss in ``signoff/ovel.toml`` and at tt, sf and fs, -40 C and 125 C, in ``signoff/ovel_skew.toml``. The loop rejects a candidate over the bound at tt or ss.
+     - ``benches/static.sp``; ``tests/test_loop.py`` rejects a loop candidate 1 nA past the bound; ``tests/test_benches.py`` checks the worse state is taken in both orders and a current just past 100 nA is reported as such. ``ovel_lsup_1`` draws at most 6.2 nA (VDD, sf, 125 C) in ``signoff run signoff/ovel_skew.toml``.
 
 Review of the changes
 ---------------------

@@ -73,7 +73,7 @@ def main(argv=None):
     sub.add_argument("--limits", default=str(stress.LIMITS))
     sub = commands.add_parser("size", help="size a cell from its hand-sized start: draw, check, extract, simulate, search")
     sub.add_argument("cell", nargs="?", default="ovel_lsup_1")
-    sub.add_argument("--workers", type=int, default=os.cpu_count() or 1, help="candidates evaluated at once")
+    sub.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)), help="candidates evaluated at once")
     sub.add_argument("--start-only", action="store_true", help="evaluate the start alone and commit its scores")
     sub = commands.add_parser("recheck", help="rebuild, extract and re-simulate the committed sizing against its scores")
     sub.add_argument("cell", nargs="?", default="ovel_lsup_1")

@@ -5,11 +5,11 @@ ovel is a level-shifter cell library for IHP SG13G2. A signal of the 1.2 V domai
 ## Use
 
 ```
-make size     # set up, build ovel_lsup_1 at its hand-sized point and check it (DRC, LVS, extraction, spec rows)
+make size     # set up and size ovel_lsup_1 from its hand-sized start on the default budget of 48 candidates
 make test     # set up, rebuild every cell and the routed block, run signoff on every configuration, then pytest
 ```
 
-`make size` does not search yet. The sizing loop (`ovel size`) is a later part of the plan; until then the target builds the cell from `cells/ovel_lsup_1/sizing.yaml` and runs the drawn and spec checks on it. `make size CELL=...` takes any cell of `ovel/library.py`.
+`make size CELL=...` runs `ovel size` on any cell of `ovel/library.py` that has bounds in `limits/loop.toml`. Each candidate is drawn, checked with the kit's DRC and LVS, extracted with klayout-pex (Magic where kpex fails), gated on switching and static current and scored on delay, energy, area and stress margin at tt and ss. The run ends on the best candidate that is no worse than the start in all four, writes it with its scores to `cells/CELL/chosen.yaml` and `scores.toml`, and every candidate to `runs/CELL/pareto.csv`. `make recheck` (`ovel recheck`) measures the committed result again with its own extraction and decks. `doc/loop.md` describes both and the result on `ovel_lsup_1`: 12 % less delay and 16 % less energy than the start at the same area and a stress margin no worse, measured at 10 fF. The library's cell is still drawn from the start, because the loop scores one load only.
 
 Other targets: `make cells` writes `build/gds`, `build/cells` (the schematics filled in from the sizing files) and `build/lef`; `make extract` writes the netlists that signoff simulates to `build/extracted`; `make lib` characterises those netlists into `build/lib/ovel_tt.lib` and `build/lib/ovel_ss.lib` and writes the Verilog models to `build/verilog`; `make kit` copies the kit's `sg13g2_LevelUp` out of the IO library's GDS into `build/kit` and extracts it; `make datasheet` writes `build/datasheets`; `make block` places and routes every row cell beside kit cells in `build/block` (`doc/block.md`); `make views` renews the committed LEF, Liberty, Verilog, datasheets and block top from the build. signoff holds every committed view equal to the rebuilt one.
 
@@ -48,4 +48,4 @@ Device voltages are our own check, because signoff does not judge them. `limits/
 
 ## Needs
 
-The machine's image provides the kit (`$PDK_ROOT/ihp-sg13g2`), ngspice with the kit's OSDI models, Magic, Netgen, KLayout, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME` (`/opt/orfs/flow` by default) and `signoff`. `make setup` installs the Python packages of `requirements.txt` (klayout, PyYAML, pytest) into `python3`. The CI script `.ci/run` installs make from Debian and calls `make test`.
+The machine's image provides the kit (`$PDK_ROOT/ihp-sg13g2`), ngspice with the kit's OSDI models, Magic, Netgen, KLayout, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME` (`/opt/orfs/flow` by default) and `signoff`. `make setup` installs the Python packages of `requirements.txt` (klayout, PyYAML, scipy, pytest) into `python3`, and klayout-pex (`requirements-kpex.txt`) into a Python 3.12 venv in `build/kpex/venv`, made with the machine's `/root/.pyenv/versions/3.12.1/bin/python`. The CI script `.ci/run` installs make from Debian and calls `make test`.

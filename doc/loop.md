@@ -10,7 +10,7 @@
 | DRC | the kit's `run_drc.py`, main rules (`--no_density`, one part) | any violation |
 | LVS | the kit's `run_lvs.py --run_mode=deep` | the netlists do not match |
 | extraction | klayout-pex 0.6.12, `kpex --pdk ihp-sg13g2 --2.5D`, in `build/kpex/venv` (made by `make setup`), Magic if kpex fails | both extractors fail |
-| switching | `benches/contention.sp` at tt, ss, the contention point (ss, 1.08 V, VDDH 3.3 V, 125 C) and sf at 1.08 V and VDDH 3.3 V, -40 C and 125 C | X misses a rail at any of them |
+| switching | `benches/contention.sp` at tt, ss, the contention point (ss, 1.08 V, VDDH 3.3 V, 125 C) and sf and fs at 1.08 V and VDDH 3.3 V, -40 C and 125 C | X misses a rail at any of them |
 | static current | `benches/static.sp` at tt and ss | more than 100 nA from either supply in either state |
 | delay and energy | the characteriser's arc bench, a 100 ps input edge (20 to 80 %) and the sizing's load (10 fF) | a measure fails |
 | stress | `benches/stress.sp` and `ovel stress` at tt and ss | X does not switch in it |
@@ -21,7 +21,7 @@ The scores are the delay (the worse edge over tt and ss), the energy per transit
 
 ## Search
 
-The search is scipy's `differential_evolution` over the unit cube of the widths, with the settings of `limits/loop.toml`: seed 1, popsize 2, 3 generations, `polish=False`, `tol=0` and the start as one member of the first population. For six widths that is exactly 48 evaluations per weight vector, and settings that need more are refused. Each generation is handed to a process pool at once, one candidate per worker (`--workers`, default all cores). An exception in a candidate costs that candidate only, with its reason. The candidates' ngspice runs are bounded by their fixed stop times and time steps and by ngspice's own convergence limits, but there is no count of steps after which a candidate is dropped (on `signoff/pending`).
+The search is scipy's `differential_evolution` over the unit cube of the widths, with the settings of `limits/loop.toml`: seed 1, popsize 2, 3 generations, `polish=False`, `tol=0` and the start as one member of the first population. For six widths that is exactly 48 evaluations per weight vector, and settings that need more are refused. Each generation is handed to a process pool at once, one candidate per worker (`--workers`, default the cores the process may use). An exception in a candidate costs that candidate only, with its reason. The candidates' ngspice runs are bounded by their fixed stop times and time steps and by ngspice's own convergence limits, but there is no count of steps after which a candidate is dropped (`plan:loop:step_limit` on `signoff/pending`).
 
 Widths snap to 10 nm per finger, so that the generator's centred shapes stay on the 5 nm grid. The bounds follow the floorplan of `ovel_lsup_1`. The latch PMOS fits between its VDDH strap and the N2 track only up to 0.31 um, so that width barely moves, and the generator refuses an output pull-down taller than a pull_n finger. Area does not move at all, because the widths grow upwards inside the fixed frame and the finger counts are fixed.
 
@@ -42,7 +42,7 @@ The first runs found three generator faults, each now refused or fixed and kept 
 | area (um2) | 72.58 | 72.58 |
 | stress margin (mV) | -549.6 | -547.8 |
 
-The default run (`python3 -m ovel size`, 8 workers on 8 cores) took 377 s: 48 candidates, 38 feasible, 10 refused by the generator for out_n, none failing DRC or LVS. A second run gave the same choice. The chosen sizing and its scores are in `cells/ovel_lsup_1/chosen.yaml` and `scores.toml`, and every candidate is in `runs/ovel_lsup_1/pareto.csv`, all three written by `ovel size`.
+The default run (`python3 -m ovel size`, 8 workers on 8 cores) took 377 s: 48 candidates, 38 feasible, 10 refused by the generator for out_n, none failing DRC or LVS. A second and a third run (the third with fs added to the gate) chose the same candidate with the same scores to ten significant digits. The chosen sizing and its scores are in `cells/ovel_lsup_1/chosen.yaml` and `scores.toml`, and every candidate is in `runs/ovel_lsup_1/pareto.csv`, all three written by `ovel size`.
 
 The library's `ovel_lsup_1` is still drawn from the start. The loop scores 10 fF only, and the chosen output PMOS is a third of the start's, so its rise at the Liberty grid's 100 fF would be far slower. Adopting a loop result for the library needs a score over the load range.
 
