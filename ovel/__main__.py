@@ -4,7 +4,7 @@ import shutil
 import sys
 from pathlib import Path
 
-from ovel import block, datasheet, kit, lef, liberty, library, loop, netlist, recheck, schematic, search, sizing, stress, verilog
+from ovel import block, datasheet, kit, lef, liberty, library, loop, netlist, recheck, schematic, sizing, stress, verilog
 from ovel.block import BlockError
 from ovel.extract import ExtractError
 from ovel.loop import LoopError

@@ -7,7 +7,6 @@ from concurrent.futures.process import BrokenProcessPool
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import klayout.db as db
 import yaml
 
 from ovel import extract, kit, liberty, library, ngspice, schematic, search, sizing, stress

@@ -42,7 +42,7 @@ The first runs found three generator faults, each now refused or fixed and kept 
 | area (um2) | 72.58 | 72.58 |
 | stress margin (mV) | -549.6 | -547.8 |
 
-The default run (`python3 -m ovel size`, 8 workers on 8 cores) took 377 s: 48 candidates, 38 feasible, 10 refused by the generator for out_n, none failing DRC or LVS. A second and a third run (the third with fs added to the gate) chose the same candidate with the same scores to ten significant digits. The chosen sizing and its scores are in `cells/ovel_lsup_1/chosen.yaml` and `scores.toml`, and every candidate is in `runs/ovel_lsup_1/pareto.csv`, all three written by `ovel size`.
+The default run (`python3 -m ovel size`, 8 workers on 8 cores) took 439 s: 48 candidates, 38 feasible, 10 refused by the generator for out_n, none failing DRC or LVS. A second and a third run (the third with fs added to the gate) chose the same candidate with the same scores to ten significant digits. The chosen sizing and its scores are in `cells/ovel_lsup_1/chosen.yaml` and `scores.toml`, and every candidate is in `runs/ovel_lsup_1/pareto.csv`, all three written by `ovel size`.
 
 The library's `ovel_lsup_1` is still drawn from the start. The loop scores 10 fF only, and the chosen output PMOS is a third of the start's, so its rise at the Liberty grid's 100 fF would be far slower. Adopting a loop result for the library needs a score over the load range.
 
