@@ -15,7 +15,7 @@
 | delay and energy | the characteriser's arc bench, a 100 ps input edge (20 to 80 %) and the sizing's load (10 fF) | a measure fails |
 | stress | `benches/stress.sp` and `ovel stress` at tt and ss | X does not switch in it |
 
-kpex writes capacitance only, and its devices lack `pre_layout=0`, so `ovel/extract.py` adds it. Left at 1, the models would add their own overlap and fringe capacitance on top of the extracted wiring. Nets that kpex names `\$3` are renamed `net3`, because ngspice's control language takes `$` for a variable. The progress line of each candidate names the extractor that served.
+The input is the characteriser's ideal ramp rather than a 1.2 V inverter, so that the loop's figures compare with the Liberty tables and the datasheet. kpex writes capacitance only, and its devices lack `pre_layout=0`, so `ovel/extract.py` adds it. Left at 1, the models would add their own overlap and fringe capacitance on top of the extracted wiring. Nets that kpex names `\$3` are renamed `net3`, because ngspice's control language takes `$` for a variable. The progress line of each candidate names the extractor that served.
 
 The scores are the delay (the worse edge over tt and ss), the energy per transition (VDD plus VDDH, the mean of both edges at tt, each supply also kept) and the area (placement width times 7.56 um). The stress margin is a fourth criterion. The run ends on the archive point that is at least as good as the start in all four and better in one, with the least weighted sum of delay, energy and area, each over the start's value. A candidate worse than the start in margin is therefore never chosen, and once a start meets the stress limits no candidate with a negative margin can be. If nothing beats the start, the run ends on it and prints `MISS cell score start result`.
 
