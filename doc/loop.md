@@ -42,7 +42,7 @@ The first runs found three generator faults, each now refused or fixed and kept 
 | area (um2) | 72.58 | 72.58 |
 | stress margin (mV) | -549.6 | -547.8 |
 
-The default run (`python3 -m ovel size`, 8 workers on 8 cores) took 439 s: 48 candidates, 38 feasible, 10 refused by the generator for out_n, none failing DRC or LVS. A second and a third run (the third with fs added to the gate) chose the same candidate with the same scores to ten significant digits. The chosen sizing and its scores are in `cells/ovel_lsup_1/chosen.yaml` and `scores.toml`, and every candidate is in `runs/ovel_lsup_1/pareto.csv`, all three written by `ovel size`.
+The default run (`python3 -m ovel size`, 8 workers on 8 cores) took 439 s: 48 candidates, 38 feasible, 10 refused by the generator for out_n, none failing DRC or LVS. A second and a third run (the third with fs added to the gate) chose the same candidate with the same scores to ten significant digits. The same run under `taskset -c 0,1` (2 workers, in a fresh clone) took 1185 s and chose the same candidate. Both are over the plan's budgets of 4 and 12 minutes, because one candidate costs 45 to 60 s serial against the 30 s planned (`plan:loop:budget` on `signoff/pending`). kpex and the kit's DRC take about 10 s each, and the switching gate at seven points, the static rows, four arcs and two stress runs take most of the rest. The chosen sizing and its scores are in `cells/ovel_lsup_1/chosen.yaml` and `scores.toml`, and every candidate is in `runs/ovel_lsup_1/pareto.csv`, all three written by `ovel size`.
 
 The library's `ovel_lsup_1` is still drawn from the start. The loop scores 10 fF only, and the chosen output PMOS is a third of the start's, so its rise at the Liberty grid's 100 fF would be far slower. Adopting a loop result for the library needs a score over the load range.
 
