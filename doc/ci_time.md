@@ -4,7 +4,11 @@ CI's limit is 60 minutes. Every step that adds work to CI records its measured t
 
 | Run | 8 cores | 2 cores (`taskset -c 0,1`) | Measured with |
 |---|---|---|---|
-| `bash .ci/run` whole (apt, pip, build, extraction, characterisation, datasheet, block, three signoff runs, pytest) | 412.9 s | 561.3 s | the stress bench |
+| `bash .ci/run` whole (apt, pip and the kpex venv, build, extraction, characterisation, datasheet, block, three signoff runs with the loop fault, pytest) | 615.3 s | 699.7 s | the sizing loop |
+| the loop fault inside `signoff run signoff/ovel.toml` (the patched loop on the start, the re-check on the fault and on a clean copy) | 63 s | 66 s | the sizing loop |
+| pytest inside `.ci/run` | 277.6 s | 235.8 s | the sizing loop |
+| `python3 -m ovel size` (48 candidates, not part of CI) | 439.3 s | 1185.1 s | the sizing loop |
+| `bash .ci/run` whole, before the sizing loop | 412.9 s | 561.3 s | the stress bench |
 | `signoff run signoff/ovel_fast.toml` (drc, lvs, pex and the stress rows at ff) | 8.9 s | 14.9 s | the stress bench |
 | `python3 -m ovel datasheet` (with `sg13g2_LevelUp` and the stress figures) | 23.2 s | 40.0 s | the stress bench |
 | `signoff run signoff/ovel.toml` (with the routed check and the stress rows) | 32.0 s | 92.3 s | the stress bench |
@@ -17,6 +21,8 @@ CI's limit is 60 minutes. Every step that adds work to CI records its measured t
 | `signoff run signoff/ovel_skew.toml` | 44.5 s | 93.5 s | the characterisation |
 
 The library holds one cell, `ovel_lsup_1`, with its Liberty at tt and ss, its Verilog model and datasheet, and the routed block `ovel_block` with four copies of it. `signoff run signoff/ovel.toml` covers drc, lvs, pex (with wire resistance), lef, original, abutment, logic, liberty, arcs, rebuilt, routed and the spec rows (contention, static current, device stress and the lowest-VDD stretch row). `signoff/ovel_fast.toml` runs the drawn checks again and the stress rows at ff. The block's flow spends most of its time starting OpenROAD, Yosys and KLayout for each of its 19 steps, so two cores take no longer than eight. The routed check runs the kit's DRC and LVS on the block's GDS and is the longest check of `signoff/ovel.toml` (37 s to 42 s on 8 cores).
+
+The rows of the sizing loop were measured at the commit that made the command line import the loop only for size and recheck, both whole runs in fresh clones. The fault's time is what `signoff run` printed for the faults check in those runs, and the loop's own runs were made in the work tree (8 cores) and in a fresh clone under `taskset -c 0,1`. pytest grew by the loop's and the extractor's tests and by a third sizing through the kit's DRC and LVS in `tests/test_variants.py`.
 
 The rows of the stress bench were measured at the commit that made the stress cases' waveforms in the tests: both whole runs in fresh clones, and the step rows one after the other in those clones once their `.ci/run` had finished. The datasheet now runs 40 stress decks besides its arcs, most of them in the search for the highest VDDH, and that is the larger part of its time.
 
