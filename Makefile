@@ -40,7 +40,7 @@ block: cells
 	$(PYTHON) -m ovel block --out $(BLOCK)
 	rm -rf $(BLOCK)/results $(BLOCK)/logs $(BLOCK)/reports $(BLOCK)/objects
 	cd $(BLOCK) && $(MAKE) -f $(FLOW_HOME)/Makefile FLOW_HOME=$(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk \
-		> flow.log 2>&1 || { tail -n 40 flow.log; exit 1; }
+		OVEL_PYTHON=$$($(PYTHON) -c 'import sys; print(sys.executable)') > flow.log 2>&1 || { tail -n 40 flow.log; exit 1; }
 	$(PYTHON) -m ovel thick-nets $(FINAL)/6_final.v
 	openroad -python -exit block/neighbours.py $(FINAL)/6_final.odb $(BLOCK)/neighbours.txt > /dev/null
 	cat $(BLOCK)/neighbours.txt

@@ -1,5 +1,8 @@
 export OVEL_ROOT := $(abspath $(dir $(DESIGN_CONFIG))..)
 export OVEL_BUILD ?= $(OVEL_ROOT)/build/block
+# OpenROAD puts /opt/sys, with a python3 that lacks the project's packages, first on the PATH of its scripts, so the
+# straps are planned by the python that runs make.
+export OVEL_PYTHON ?= python3
 include $(OVEL_BUILD)/cells.mk
 
 export DESIGN_NAME = ovel_block

@@ -49,7 +49,7 @@ foreach inst [$block getInsts] {
 }
 close $out
 
-exec env PYTHONPATH=$::env(OVEL_ROOT) python3 -m ovel straps $geometry $plan >@ stdout 2>@ stderr
+exec env PYTHONPATH=$::env(OVEL_ROOT) $::env(OVEL_PYTHON) -m ovel straps $geometry $plan >@ stdout 2>@ stderr
 
 # PLAN IN
 set vddh [$block findNet VDDH]

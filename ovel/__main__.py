@@ -4,16 +4,19 @@ import shutil
 import sys
 from pathlib import Path
 
-from ovel import block, datasheet, kit, lef, liberty, library, netlist, schematic, sizing, stress, verilog
+from ovel import block, datasheet, kit, lef, liberty, library, loop, netlist, recheck, schematic, sizing, stress, verilog
 from ovel.block import BlockError
 from ovel.extract import ExtractError
 from ovel.devices import DeviceError
 from ovel.frame import FrameError
 from ovel.kit import KitError
 from ovel.lef import LefError
+from ovel.loop import LoopError
 from ovel.netlist import NetlistError
 from ovel.ngspice import SimulationError
 from ovel.plot import PlotError
+from ovel.recheck import RecheckError
+from ovel.search import SearchError
 from ovel.sizing import SizingError
 from ovel.stress import StressError
 
@@ -46,26 +49,6 @@ def commit_views(cells, out):
         (library.ROOT / folder).mkdir(parents=True, exist_ok=True)
         shutil.copyfile(out / Path(folder).name / name, library.ROOT / folder / name)
         print(f"{folder}/{name} renewed from {out / Path(folder).name}")
-
-
-def sizing_loop(args):
-    """ovel size and ovel recheck; scipy is imported here only, because the block flow runs ovel under a Python
-    that lacks it."""
-    from ovel import loop, recheck
-    from ovel.search import SearchError
-    try:
-        if args.command == "size":
-            loop.size(args.cell, args.workers, args.start_only)
-            return 0
-        faults, lines = recheck.run(args.cell)
-    except (loop.LoopError, recheck.RecheckError, SearchError, ExtractError, SimulationError, SizingError,
-            DeviceError) as error:
-        print(f"ovel: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    for fault in faults:
-        print(f"recheck fails on {fault}")
-    return 1 if faults else 0
 
 
 def main(argv=None):
@@ -121,8 +104,14 @@ def main(argv=None):
         elif args.command == "straps":
             Path(args.plan).write_text(block.plan(block.read_geometry(args.geometry)))
             print(f"wrote {args.plan}")
-        elif args.command in ("size", "recheck"):
-            return sizing_loop(args)
+        elif args.command == "size":
+            loop.size(args.cell, args.workers, args.start_only)
+        elif args.command == "recheck":
+            faults, lines = recheck.run(args.cell)
+            print("\n".join(lines))
+            for fault in faults:
+                print(f"recheck fails on {fault}")
+            return 1 if faults else 0
         elif args.command == "stress":
             report, lines = stress.post(args.folder, args.deck, stress.RAW, args.limits)
             print("\n".join(lines))
@@ -134,7 +123,7 @@ def main(argv=None):
             print(f"{args.netlist}: {len(faults)} faults on 3.3 V nets")
             return 1 if faults else 0
     except (SizingError, DeviceError, FrameError, KitError, LefError, SimulationError, PlotError,
-            BlockError, NetlistError, StressError, ExtractError) as error:
+            BlockError, NetlistError, StressError, ExtractError, LoopError, RecheckError, SearchError) as error:
         print(f"ovel: {error}", file=sys.stderr)
         return 1
     return 0

@@ -6,14 +6,12 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from ovel import kit, library
+from ovel import kit, library, ngspice
 
 KPEX = library.ROOT / "build" / "kpex" / "venv" / "bin" / "kpex"
 MAGIC = "magic"
 KLAYOUT = "klayout"
 MOSFETS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}      # the kit's models with pre_layout
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?f?", re.I)
 
 
 class ExtractError(RuntimeError):
@@ -206,8 +204,7 @@ def wiring_capacitance(path):
 
 
 def farads(word, path):
-    found = NUMBER.fullmatch(word)
-    if not found:
+    value = ngspice.number(word)
+    if value is None:
         raise ExtractError(f"{path}: capacitance {word} is not a number")
-    scale = SCALE[found[2].lower()] if found[2] else 1.0
-    return float(found[1]) * scale
+    return value

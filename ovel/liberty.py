@@ -544,11 +544,16 @@ def build(cells, out, jobs):
     return written
 
 
+def own_netlist(cell, path):
+    """A netlist of a library cell whose ports carry the library's pin names."""
+    return Netlist(Path(path), cell, {pin: pin for pin in library.CELLS[cell]["ports"]})
+
+
 def extracted(cell, out):
     path = Path(out) / "extracted" / f"{cell}.spice"
     if not path.exists():
         raise SimulationError(f"{path}: no extracted netlist; make extract writes it")
-    return Netlist(path, cell, {pin: pin for pin in library.CELLS[cell]["ports"]})
+    return own_netlist(cell, path)
 
 
 # READING

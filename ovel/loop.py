@@ -207,7 +207,7 @@ def evaluate(chosen, folder, corners=None):
         wiring = extract.wiring_capacitance(extracted.path)
     except extract.ExtractError as error:
         return Result(False, f"extraction: {error}", area=area)
-    netlist = netlist_of(cell, extracted.path)
+    netlist = liberty.own_netlist(cell, extracted.path)
     try:
         result = scores(cell, netlist, corners, chosen["load_ff"] * 1e-3, folder)
     except (SimulationError, stress.StressError) as error:
@@ -216,10 +216,6 @@ def evaluate(chosen, folder, corners=None):
     result.engine = extracted.engine
     result.wiring = wiring
     return result
-
-
-def netlist_of(cell, path):
-    return liberty.Netlist(Path(path), cell, {pin: pin for pin in library.CELLS[cell]["ports"]})
 
 
 def netlist_for(cell, gds, folder):

@@ -14,8 +14,20 @@ FAULTS = re.compile(r"^.*(error|unknown model|unable to find|could not find|not 
                     r"singular matrix|simulation interrupted|aborted|no such vector|cannot open).*$", re.I | re.M)
 
 
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?f?", re.I)
+
+
 class SimulationError(RuntimeError):
     pass
+
+
+def number(text):
+    """A SPICE number with its scale suffix (0.6u, 57f, 1e-15), or None if it is not one."""
+    found = NUMBER.fullmatch(text)
+    if not found:
+        return None
+    return float(found[1]) * (SCALE[found[2].lower()] if found[2] else 1.0)
 
 
 @dataclass(frozen=True)

@@ -2,7 +2,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from ovel import extract, library, loop, ngspice, sizing
+from ovel import extract, liberty, library, loop, ngspice, sizing
 
 # TIMELINE (ns): A rises at RISE and falls at FALL; each edge's energy is taken up to the next edge
 RISE, FALL, STOP = 1.0, 11.0, 21.0
@@ -104,7 +104,7 @@ def measure(cell, chosen, folder):
     folder.mkdir(parents=True, exist_ok=True)
     gds, _ = loop.draw(chosen, folder)
     extracted = extract.extract(gds, cell, folder / f"{cell}.cdl", folder)
-    netlist = loop.netlist_of(cell, extracted.path)
+    netlist = liberty.own_netlist(cell, extracted.path)
     corners = ngspice.corners()
     load = chosen["load_ff"] * 1e-3
     found = {}

@@ -15,7 +15,6 @@ LOWEST_VDDH = 2.0                       # V, the floor of the search for the hig
 HALVINGS = 7                            # about 10 mV of VDDH between 2.0 and 3.3 V
 GROUND = {"0"}
 WIRING = re.compile(r"^[rcl]")          # parasitic elements of an extracted netlist carry a value, no model
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 
 
 class StressError(RuntimeError):
@@ -151,10 +150,10 @@ def pairs_of(model, rows, unjudged):
 # NETLIST
 
 def number(text):
-    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*", text.lower())
-    if not match:
+    value = ngspice.number(text)
+    if value is None:
         raise StressError(f"{text!r} is not a SPICE number")
-    return float(match[1]) * SCALE.get(match[2], 1.0)
+    return value
 
 
 def logical_lines(path, seen=()):

@@ -3,7 +3,7 @@ import copy
 import pytest
 
 from conftest import ROOT
-from ovel import library, loop, ngspice, recheck, sizing
+from ovel import liberty, library, loop, ngspice, recheck, sizing
 from ovel.devices import DeviceError
 
 CASES = ROOT / "tests" / "cases"
@@ -116,7 +116,7 @@ def test_a_crashed_candidate_costs_that_candidate_only(monkeypatch, tmp_path):
 # SECOND SIMULATION
 
 def test_loop_delay_and_energy_agree_with_the_recheck_decks(tmp_path):
-    netlist = loop.netlist_of("ovel_lsup_1", ROOT / "build" / "extracted" / "ovel_lsup_1.spice")
+    netlist = liberty.own_netlist("ovel_lsup_1", ROOT / "build" / "extracted" / "ovel_lsup_1.spice")
     load = 0.01
     ours = loop.arcs("ovel_lsup_1", netlist, TT, load, tmp_path / "loop")
     printed = ngspice.values(ngspice.run(recheck.deck("ovel_lsup_1", netlist, TT, load), tmp_path / "recheck", "recheck"))

@@ -14,7 +14,7 @@
 
 The die is 170 by 170 um and the core 119.52 by 117.18 um, 25 um inside the die, because the kit's power ring carries VDDH as a third net and needs 23.5 um. The floorplan has 31 `CoreSite` rows, and `ADDITIONAL_SITES = ovel_dh` adds 15 double-height rows on the pairs that start on an R0 row. These rows alternate R0 and MX, so a shifter stands N or FS and always has VSS at its top and bottom. Tracks are made at 0.48 um in x and 0.42 um in y on Metal1 to Metal5, with the kit's TopMetal1 and TopMetal2 tracks.
 
-The shifters are placed by `block/shifters.tcl` right after the power grid and fixed there. It writes the rows, the stripes and each shifter's VDDH bars to `shifters.geometry` in the results folder, and `python3 -m ovel straps` returns the positions and straps (`ovel/block.py`). Each shifter goes under a TopMetal1 stripe of the kit's grid with every bar inside the stripe's 2.2 um width. The shifters stand in pairs in neighbouring double-height rows, so each cell is placed both ways up, and the pairs of a cell take turns between a VDD and a VSS stripe. A pair under VDD starts on an R0 row, so its two cells meet top to top, and a pair under VSS starts on an MX row, so they meet bottom to bottom. Each stripe's column is filled from the bottom of the core before the next one is used. The core has two VDD and two VSS stripes inside it, which hold 28 shifters of each kind, so the die must grow once the library has more than 14 row cells at four copies each. `ovel straps` stops with the stripe that has run out of room. A cell with bars in both halves must keep them within one 2.2 um column.
+The shifters are placed by `block/shifters.tcl` right after the power grid and fixed there. It writes the rows, the stripes and each shifter's VDDH bars to `shifters.geometry` in the results folder, and `ovel straps` returns the positions and straps (`ovel/block.py`). It runs under the Python that runs make, passed in as `OVEL_PYTHON`, because OpenROAD puts its own python3 first on the PATH. Each shifter goes under a TopMetal1 stripe of the kit's grid with every bar inside the stripe's 2.2 um width. The shifters stand in pairs in neighbouring double-height rows, so each cell is placed both ways up, and the pairs of a cell take turns between a VDD and a VSS stripe. A pair under VDD starts on an R0 row, so its two cells meet top to top, and a pair under VSS starts on an MX row, so they meet bottom to bottom. Each stripe's column is filled from the bottom of the core before the next one is used. The core has two VDD and two VSS stripes inside it, which hold 28 shifters of each kind, so the die must grow once the library has more than 14 row cells at four copies each. `ovel straps` stops with the stripe that has run out of room. A cell with bars in both halves must keep them within one 2.2 um column.
 
 The placer then puts the kit cells around the shifters, and fill cells (`sg13g2_fill_1`, `sg13g2_fill_2`, no decap cells) close every gap. `make block` lists what touches each side of each shifter in `build/block/neighbours.txt` (`block/neighbours.py`).
 
