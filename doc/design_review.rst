@@ -186,3 +186,25 @@ The routed block and the frame change it forced were reviewed by one reader give
      - VDDH stripes in every row depart from the double-row pitch of the issue's text without saying so, and cost Metal3 tracks over the logic.
      - ``doc/block.md`` gives the reason (a bar in either half) and the cost (about three of nine Metal3 tracks a row). The plan's block section and finding RV4 ask for a stripe in every row.
      - ``doc/ci_time.md`` holds the block's time on 8 and 2 cores.
+
+Planted faults
+--------------
+
+The plan names a fault for each part that a check must be shown to catch. Each is a patch under ``tests/faults/`` that signoff plants in a copy of the project on every ``signoff run signoff/ovel.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 26 30
+
+   * - Fault
+     - Patch
+     - Caught by
+     - Tests
+   * - ``unextracted_loop``
+     - ``tests/faults/unextracted_loop.patch`` points the sizing loop at the schematic, and the build runs the patched loop on the start alone.
+     - ``ovel recheck`` (a ``command`` fault), on delay, energy and wiring.
+     - See DR8.
+   * - ``swapped_inputs_lvs`` and ``swapped_inputs_logic``
+     - ``tests/faults/swapped_inputs.patch`` swaps the gate feeds of the two pull-down pairs in the ``ovel_lsup_1`` generator. The A bar under the strip now rises to the fingers on N2, and AB leaves its route above the strip on Metal2 for a contact on the fingers on N1, so the drawn cell computes X = not A. The patched layout breaks Gat.b, Cnt.e, M1.b and M1.d but shorts and opens no net. The committed schematic and the product's floorplan are unchanged.
+     - ``lvs`` of ``ovel_lsup_1`` (n1 and n2 wired differently) and ``logic`` of ``ovel_lsup_1`` (X at 3.3 V after A = 0), two entries with the build ``python3 -m ovel build``.
+     - ``tests/test_faults.py`` builds a clean and a patched copy, extracts both with kpex and names each pull-down finger's drain and gate by its place in the circuit: the clean fingers on N1 are gated by A and those on N2 by AB, the patched ones the other way round, with A, AB, N1 and N2 four distinct nets and all eleven devices present. The kit's LVS matches the patched layout to the schematic with the two gate nets exchanged.

@@ -1,3 +1,5 @@
+import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -13,3 +15,11 @@ from ovel import library, lsup, sizing  # noqa: E402
 def lsup_cell():
     layout, cell = lsup.build(sizing.load(library.sizing_path("ovel_lsup_1")))
     return layout, cell
+
+
+def kit_run(script, arguments, folder):
+    """One of the kit's KLayout runners (run_drc.py, run_lvs.py) as (exit code, log)."""
+    python = os.environ.get("PYTHON_EXE", "python3")
+    result = subprocess.run([python, str(script), *arguments], capture_output=True, text=True, cwd=folder,
+                            timeout=600)
+    return result.returncode, result.stdout + result.stderr

@@ -1,21 +1,12 @@
-import os
 import re
-import subprocess
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, kit_run
 from ovel import kit, library, lsup, schematic, sizing
 from ovel.devices import DeviceError
 
 CASES = ROOT / "tests" / "cases"
-
-
-def kit_run(script, arguments, folder):
-    python = os.environ.get("PYTHON_EXE", "python3")
-    result = subprocess.run([python, str(script), *arguments], capture_output=True, text=True, cwd=folder,
-                            timeout=600)
-    return result.returncode, result.stdout + result.stderr
 
 
 @pytest.mark.parametrize("case", ["ovel_lsup_1_small", "ovel_lsup_1_long", "ovel_lsup_1_tall_contacts"])
