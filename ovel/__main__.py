@@ -4,7 +4,7 @@ import shutil
 import sys
 from pathlib import Path
 
-from ovel import block, datasheet, kit, lef, liberty, library, loop, netlist, recheck, schematic, sizing, stress, verilog
+from ovel import block, datasheet, kit, lef, liberty, library, loop, netlist, recheck, schematic, sizing, stress, study, verilog
 from ovel.block import BlockError
 from ovel.extract import ExtractError
 from ovel.devices import DeviceError
@@ -19,6 +19,7 @@ from ovel.recheck import RecheckError
 from ovel.search import SearchError
 from ovel.sizing import SizingError
 from ovel.stress import StressError
+from ovel.study import StudyError
 
 
 def build(cells, out):
@@ -77,6 +78,10 @@ def main(argv=None):
     sub.add_argument("--start-only", action="store_true", help="evaluate the start alone and commit its scores")
     sub = commands.add_parser("recheck", help="rebuild, extract and re-simulate the committed sizing against its scores")
     sub.add_argument("cell", nargs="?", default="ovel_lsup_1")
+    sub = commands.add_parser("study", help="run the stress study's stages at every point and write its tables")
+    sub.add_argument("stages", nargs="*", default=[stage.name for stage in study.STAGES])
+    sub.add_argument("--out", default=str(library.ROOT / "build" / "study"))
+    sub.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)), help="ngspice processes at once")
     args = parser.parse_args(argv)
     unknown = [name for name in getattr(args, "cells", []) + [getattr(args, "cell", None)] if name
                and name not in library.CELLS]
@@ -112,6 +117,15 @@ def main(argv=None):
             for fault in faults:
                 print(f"recheck fails on {fault}")
             return 1 if faults else 0
+        elif args.command == "study":
+            known = {stage.name: stage for stage in study.STAGES}
+            strangers = [name for name in args.stages if name not in known]
+            if strangers:
+                parser.error(f"unknown stage {strangers[0]}; the study has {', '.join(known)}")
+            lines = study.run([known[name] for name in args.stages], out, args.jobs)
+            (out / "stress_study.md").write_text("\n".join(lines))
+            print("\n".join(lines))
+            print(f"wrote {out / 'stress_study.md'}")
         elif args.command == "stress":
             report, lines = stress.post(args.folder, args.deck, stress.RAW, args.limits)
             print("\n".join(lines))
@@ -123,7 +137,8 @@ def main(argv=None):
             print(f"{args.netlist}: {len(faults)} faults on 3.3 V nets")
             return 1 if faults else 0
     except (SizingError, DeviceError, FrameError, KitError, LefError, SimulationError, PlotError,
-            BlockError, NetlistError, StressError, ExtractError, LoopError, RecheckError, SearchError) as error:
+            BlockError, NetlistError, StressError, ExtractError, LoopError, RecheckError, SearchError,
+            StudyError) as error:
         print(f"ovel: {error}", file=sys.stderr)
         return 1
     return 0
