@@ -431,18 +431,18 @@ def measure(netlist, corner, vddh, folder):
     return check(folder / "stress.sp", folder / RAW), switches[0] == 1
 
 
-def highest_vddh(netlist, corner, folder, top):
+def highest_vddh(netlist, corner, folder, top, lowest=LOWEST_VDDH):
     """The highest VDDH up to top at which every pair keeps its margin and X still switches, by a fixed count of
-    halvings, or None if even LOWEST_VDDH fails. Stated conditions are not looked at here."""
+    halvings, or None if even lowest fails. Stated conditions are not looked at here."""
     def meets(vddh):
         report, switched = measure(netlist, corner, vddh, folder)
         return switched and report.worst().margin_mv >= 0
 
     if meets(top):
         return top
-    if not meets(LOWEST_VDDH):
+    if not meets(lowest):
         return None
-    low, high = LOWEST_VDDH, top
+    low, high = lowest, top
     for _ in range(HALVINGS):
         middle = (low + high) / 2
         low, high = (middle, high) if meets(middle) else (low, middle)

@@ -1,10 +1,11 @@
 import math
 import re
 from concurrent.futures import ProcessPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from ovel import library, liberty, loop, ngspice, schematic, sizing, stress
+from ovel.frame import HEIGHT
 from ovel.ngspice import SimulationError
 
 CELL = "ovel_lsup_1"
@@ -12,13 +13,16 @@ STUDY = library.ROOT / "benches" / "study"
 EXTRACTED = library.ROOT / "build" / "extracted" / f"{CELL}.spice"
 FAST = library.ROOT / "signoff" / "ovel_fast.toml"
 LEF = library.ROOT / "lef" / f"{CELL}.lef"
+DC_BENCH = STUDY / "dc_low.sp"
+HEIGHT_UM = HEIGHT / 1000
 LOAD = 0.01              # pF, the load of the scored delay and energy
 PORTS = {"a", "x", "vdd", "vddh", "vss"}
 CHARACTERISED = ("tt", "ss")
 
 # AREA ESTIMATE
 CONTACTED_PITCH = 0.38   # um a finger takes beside its gate: a contact and its space to the gate on one side
-WELL_ISLAND = 9.1        # um2 of every NWell at a potential of its own: 1.8 um of spacing and two enclosures, half a cell high
+FRAME_WIDTH = 4.9        # um every shifter spends on a VDD NWell piece at each side and the VDDH well's two 1.8 um gaps
+ISLAND_WIDTH = 2.42      # um more for each NWell at a potential of its own: NW.b1 and two NW.c1 enclosures
 
 
 class StudyError(RuntimeError):
@@ -35,10 +39,23 @@ class Stage:
         return STUDY / f"{self.name}.spice"
 
 
+class Present(Stage):
+    """The library's own schematic, filled in from its sizing file, as the study's reference."""
+
+    def write(self, out):
+        out = Path(out)
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(schematic.fill(library.template_path(CELL), sizing.load(library.sizing_path(CELL))))
+        return out
+
+
 STAGES = (
-    Stage("keepers", "today's stage with keepers and neutralising capacitance"),
+    Present("present", "the cross-coupled stage of the library's ovel_lsup_1, from its schematic"),
+    Stage("keepers", "today's stage with NMOS keepers and neutralising MIM"),
     Stage("cascoded_output", "the keeper latch behind a cascoded output stage"),
-    Stage("stacked_latch", "stacked latch with NMOS cascodes and PMOS floor devices"),
+    Stage("stacked_latch", "stacked latch with NMOS cascodes and PMOS floor devices at VDD"),
+    Stage("kicked_latch", "stacked latch whose P nodes follow their D nodes through MIM, with P clamps"),
+    Stage("boosted_latch", "stacked latch with boosted cascode gates and kicked floor gates"),
 )
 
 
@@ -51,7 +68,8 @@ class Figures:
     stress_switches: bool
     margin_mv: float
     worst: str
-    edges: dict = field(default_factory=dict)     # edge -> (delay ps, {supply: fJ})
+    thick_margin_mv: float
+    worst_thick: str
 
 
 def points():
@@ -138,7 +156,7 @@ def with_wiring(stage_path, totals, out):
 # MEASUREMENT
 
 def measure(path, corner, folder):
-    """Switching, static current, stress and (at tt and ss) delay and energy of one stage netlist at one point."""
+    """Switching, static current and stress of one stage netlist at one point."""
     netlist = liberty.own_netlist(CELL, path)
     folder = Path(folder)
     switches = loop.run_bench(loop.SWITCH_BENCH, netlist, corner, folder / "contention")
@@ -149,13 +167,23 @@ def measure(path, corner, folder):
             currents[(supply.upper(), state)] = abs(figure(static, f"{supply}_{state}", path)) * 1e9
     report, stress_switches = stress.measure(netlist, corner, corner.vddh, folder / "stress")
     worst = report.worst()
-    found = Figures(corner.name, figure(switches, "switches", path) == 1, currents, stress_switches,
-                    worst.margin_mv, f"{worst.device.split('.')[-1]} {worst.pair} ({'-'.join(worst.nets)}), "
-                                     f"{worst.peak_v:.3f} V")
-    if corner.name in CHARACTERISED:
-        for edge, (delay, energy) in loop.arcs(CELL, netlist, corner, LOAD, folder / "arcs").items():
-            found.edges[edge] = (delay * 1000, energy)
-    return found
+    thick = [finding for finding in report.findings if finding.model.startswith("sg13_hv_")]
+    if not thick:
+        raise StudyError(f"{path}: no thick-oxide device")
+    worst_thick = min(thick, key=lambda finding: (finding.margin_mv, finding.device, finding.pair))
+    return Figures(corner.name, figure(switches, "switches", path) == 1, currents, stress_switches, worst.margin_mv,
+                   pair_text(worst), worst_thick.margin_mv, pair_text(worst_thick))
+
+
+def pair_text(finding):
+    return f"{finding.device.split('.')[-1]} {finding.pair} ({'-'.join(finding.nets)}), {finding.peak_v:.3f} V"
+
+
+def edges(path, corner, folder):
+    """Delay (ps) and energy per supply (fJ) of both output edges at a 100 ps input edge into LOAD."""
+    netlist = liberty.own_netlist(CELL, path)
+    return {edge: (delay * 1000, energy) for edge, (delay, energy) in
+            loop.arcs(CELL, netlist, corner, LOAD, Path(folder) / "arcs").items()}
 
 
 def figure(printed, name, path):
@@ -204,85 +232,116 @@ def pitch_area(text, path):
     return transistors, plates, len(bulks)
 
 
-def drawn_ratio():
-    """The drawn ovel_lsup_1's area over its own contacted-pitch area."""
+def drawn_band():
+    """um2 of contacted-pitch area the drawn ovel_lsup_1 holds per um of width beyond the frame's fixed width."""
     size = sizing.load(library.sizing_path(CELL))
     text = schematic.fill(library.template_path(CELL), size)
     transistors, _, _ = pitch_area(text, library.template_path(CELL))
     found = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", LEF.read_text(), re.M)
     if not found:
         raise StudyError(f"{LEF}: no SIZE line")
-    return float(found[1]) * float(found[2]) / transistors
+    return transistors / (float(found[1]) - FRAME_WIDTH)
 
 
-def area_estimate(path, ratio):
-    """um2 that a stage would need drawn: its transistors at the drawn cell's ratio, MIM plates and NWell islands."""
+def area_estimate(path, band):
+    """um2 that a stage would need drawn: the frame's fixed width, its transistors at the drawn cell's density and
+    its NWell islands, 7.56 um high; MIM plates sit above the devices and count only where they need more."""
     transistors, plates, islands = pitch_area(Path(path).read_text(), path)
-    return ratio * transistors + plates + WELL_ISLAND * islands
+    area = HEIGHT_UM * (FRAME_WIDTH + transistors / band + islands * ISLAND_WIDTH)
+    return max(area, plates)
 
 
 # THE STUDY
 
 def measure_job(job):
     """A point's figures, or the reason a bench could not give them, which the report prints in their place."""
-    path, corner, folder = job
+    measure_or_edges, path, corner, folder = job
     try:
-        return measure(path, corner, folder)
+        return measure_or_edges(path, corner, folder)
     except (SimulationError, stress.StressError) as error:
         return f"{corner.name}: {str(error).splitlines()[0]}"
 
 
 def highest_job(job):
-    path, corner, folder = job
-    return stress.highest_vddh(liberty.own_netlist(CELL, path), corner, folder, corner.vddh)
+    """The highest VDDH meeting the limits, searched from 2.0 V, or from the library's lowest VDDH where the stage
+    does not switch at 2.0 V; None where it fails there too."""
+    path, corner, folder, lowest = job
+    netlist = liberty.own_netlist(CELL, path)
+    found = stress.highest_vddh(netlist, corner, folder, corner.vddh)
+    return found if found is not None else stress.highest_vddh(netlist, corner, folder, corner.vddh, lowest)
 
 
 def run(stages, out, jobs):
     """Every stage at every point, and the highest VDDH meeting the limits at tt and ff; returns the report's lines."""
     out = Path(out)
     totals = node_capacitance()
-    ratio = drawn_ratio()
+    band = drawn_band()
     corners = points()
-    netlists = {stage.name: with_wiring(stage.path, totals, out / stage.name / f"{stage.name}.spice") for stage in stages}
+    sources = {stage.name: stage.write(out / stage.name / "source.spice") if isinstance(stage, Present) else stage.path
+               for stage in stages}
+    netlists = {name: with_wiring(path, totals, out / name / f"{name}.spice") for name, path in sources.items()}
     measured = [(stage.name, corner) for stage in stages for corner in corners]
+    timed = [(stage.name, corner) for stage in stages for corner in corners if corner.name in CHARACTERISED]
     searched = [(stage.name, corner) for stage in stages for corner in corners if corner.name in ("tt", "ff")]
     with ProcessPoolExecutor(max_workers=jobs) as pool:
-        figures = pool.map(measure_job, [(netlists[name], corner, out / name / corner.name) for name, corner in measured])
-        highest = pool.map(highest_job, [(netlists[name], corner, out / name / f"{corner.name}_vddh")
+        figures = pool.map(measure_job, [(measure, netlists[name], corner, out / name / corner.name)
+                                         for name, corner in measured])
+        timings = pool.map(measure_job, [(edges, netlists[name], corner, out / name / corner.name)
+                                         for name, corner in timed])
+        lowest = corners[1].vddh
+        highest = pool.map(highest_job, [(netlists[name], corner, out / name / f"{corner.name}_vddh", lowest)
                                          for name, corner in searched])
         figures = dict(zip(measured, figures))
+        timings = dict(zip(timed, timings))
         highest = dict(zip(searched, highest))
     lines = []
     for stage in stages:
         rows = [figures[(stage.name, corner)] for corner in corners]
+        times = {corner.name: timings[(stage.name, corner)] for corner in corners if corner.name in CHARACTERISED}
         tops = {corner.name: highest[(stage.name, corner)] for corner in corners if corner.name in ("tt", "ff")}
-        lines += stage_report(stage, rows, tops, area_estimate(stage.path, ratio))
+        lines += stage_report(stage, rows, times, tops, area_estimate(sources[stage.name], band))
     return lines
 
 
 def passes(row):
-    return isinstance(row, Figures) and row.switches and row.stress_switches and row.margin_mv >= 0 and max(row.static_na.values()) <= loop.STATIC_NA
+    return (isinstance(row, Figures) and row.switches and row.stress_switches and row.margin_mv >= 0
+            and max(row.static_na.values()) <= loop.STATIC_NA)
 
 
-def stage_report(stage, rows, tops, area):
+def stage_report(stage, rows, times, tops, area):
     verdict = "meets every row at every point" if all(passes(row) for row in rows) else "misses a row"
-    highest = ", ".join(f"{name} {'none from 2.0 V' if volts is None else f'{volts:.2f} V'}" for name, volts in tops.items())
+    highest = ", ".join(f"{name} {'none' if volts is None else f'{volts:.3f} V'}" for name, volts in tops.items())
     lines = [f"## {stage.name}: {stage.title}", "",
              f"Estimated drawn area {area:.0f} um2. Highest VDDH meeting the limits: {highest}. The stage {verdict}.", "",
-             "| Point | Switches | VDD low, high (nA) | VDDH low, high (nA) | Worst pair | Margin (mV) |",
-             "|---|---|---|---|---|---|"]
+             "| Point | Switches | VDD low, high (nA) | VDDH low, high (nA) | Worst pair | Margin (mV) | "
+             "Worst thick-oxide pair | Margin (mV) |",
+             "|---|---|---|---|---|---|---|---|"]
     for row in rows:
         if not isinstance(row, Figures):
-            lines.append(f"| {row.split(':')[0]} | no figures: {row.split(': ', 1)[1]} | | | | |")
+            lines.append(f"| {row.split(':')[0]} | no figures: {row.split(': ', 1)[1]} | | | | | | |")
             continue
         switched = "yes" if row.switches and row.stress_switches else "no" if not row.switches else "not in the stress run"
         lines.append(f"| {row.point} | {switched} | {row.static_na[('VDD', 'low')]:.1f}, {row.static_na[('VDD', 'high')]:.1f} | "
                      f"{row.static_na[('VDDH', 'low')]:.1f}, {row.static_na[('VDDH', 'high')]:.1f} | {row.worst} | "
-                     f"{row.margin_mv:.0f} |")
+                     f"{row.margin_mv:.0f} | {row.worst_thick} | {row.thick_margin_mv:.0f} |")
     lines += ["", "| Point | Rise (ps) | Fall (ps) | Rise VDD, VDDH (fJ) | Fall VDD, VDDH (fJ) |", "|---|---|---|---|---|"]
-    for row in rows:
-        if isinstance(row, Figures) and row.edges:
-            rise, fall = row.edges["rise"], row.edges["fall"]
-            lines.append(f"| {row.point} | {rise[0]:.0f} | {fall[0]:.0f} | {rise[1]['VDD']:.1f}, {rise[1]['VDDH']:.1f} | "
-                         f"{fall[1]['VDD']:.1f}, {fall[1]['VDDH']:.1f} |")
+    for name, timing in times.items():
+        if not isinstance(timing, dict):
+            lines.append(f"| {name} | no figures: {timing.split(': ', 1)[1]} | | | |")
+            continue
+        rise, fall = timing["rise"], timing["fall"]
+        lines.append(f"| {name} | {rise[0]:.0f} | {fall[0]:.0f} | {rise[1]['VDD']:.1f}, {rise[1]['VDDH']:.1f} | "
+                     f"{fall[1]['VDD']:.1f}, {fall[1]['VDDH']:.1f} |")
     return lines + [""]
+
+
+# DC POINT
+
+def dc_point(path, corner, folder):
+    """Every judged terminal pair of a stage settled with A low, as {(device, pair): volts}."""
+    netlist = liberty.own_netlist(CELL, path)
+    folder = Path(folder)
+    (folder / stress.RAW).unlink(missing_ok=True)
+    ngspice.run(ngspice.bench_deck(DC_BENCH, netlist, corner, corner.vddh), folder, DC_BENCH.stem)
+    report = stress.check(folder / f"{DC_BENCH.stem}.sp", folder / stress.RAW)
+    return {(finding.device.split(".")[-1], finding.pair): finding.peak_v for finding in report.findings}

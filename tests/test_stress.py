@@ -287,6 +287,19 @@ def test_highest_vddh_needs_the_cell_to_switch(monkeypatch):
     assert stress.highest_vddh(None, None, None, 3.3) < 2.5
 
 
+def test_highest_vddh_from_a_floor_of_its_own(monkeypatch):
+    def measure(edge):
+        margin = stub_measure(edge)
+        return lambda netlist, corner, vddh, folder: (margin(netlist, corner, vddh, folder)[0], vddh >= 2.7)
+
+    monkeypatch.setattr(stress, "measure", measure(3.216))
+    assert stress.highest_vddh(None, None, None, 3.3) is None
+    found = stress.highest_vddh(None, None, None, 3.3, lowest=3.0)
+    assert 3.216 - 0.3 / 2 ** stress.HALVINGS <= found <= 3.216
+    monkeypatch.setattr(stress, "measure", measure(2.99))
+    assert stress.highest_vddh(None, None, None, 3.3, lowest=3.0) is None
+
+
 def test_datasheet_highest_vddh_meets_and_the_next_step_fails(tmp_path):
     page = (ROOT / "doc" / "datasheets" / "ovel_lsup_1.md").read_text()
     highest = float(re.search(r"^\| tt \| 3\.3 \| `ovel_lsup_1` \|.*\| ([\d.]+) \|$", page, re.M)[1])

@@ -3,7 +3,7 @@ import math
 import pytest
 
 from conftest import ROOT
-from ovel import study
+from ovel import library, ngspice, schematic, sizing, study
 from ovel.ngspice import SimulationError
 from ovel.study import Figures, StudyError
 
@@ -73,13 +73,22 @@ def test_a_stage_without_the_cells_pins_fails(tmp_path, old, new, said):
 
 def test_area_by_hand():
     assert study.pitch_area(STAGE.read_text(), STAGE) == (pytest.approx(2.74), pytest.approx(6.0), 1)
-    assert study.area_estimate(STAGE, 2.0) == pytest.approx(2 * 2.74 + 6 + study.WELL_ISLAND)
+    # 7.56 um high: 4.9 um of frame, 2.74 um2 at 2 um2 per um, one island of 2.42 um
+    assert study.area_estimate(STAGE, 2.0) == pytest.approx(7.56 * (4.9 + 1.37 + 2.42))
 
 
-def test_drawn_ratio_by_hand():
+def test_plates_count_only_past_the_devices(tmp_path):
+    stage = edited(tmp_path, STAGE, "cap_cmim w=2u l=3u", "cap_cmim w=20u l=30u")
+    assert study.area_estimate(stage, 2.0) == pytest.approx(600.0)
+
+
+def test_drawn_band_by_hand(tmp_path):
     # ovel_lsup_1's start: 0.74 x 0.51 + 1.12 x 0.51 + 2 x 3.6 x 0.98 + 2 x 0.3 x 0.88 + 1.0 x 0.98 + 2.0 x 0.88
     transistors = 0.74 * 0.51 + 1.12 * 0.51 + 2 * 3.6 * 0.98 + 2 * 0.3 * 0.88 + 1.0 * 0.98 + 2.0 * 0.88
-    assert study.drawn_ratio() == pytest.approx(9.6 * 7.56 / transistors)
+    assert study.drawn_band() == pytest.approx(transistors / (9.6 - 4.9))
+    drawn = tmp_path / "ovel_lsup_1.spice"
+    drawn.write_text(schematic.fill(library.template_path("ovel_lsup_1"), sizing.load(library.sizing_path("ovel_lsup_1"))))
+    assert study.area_estimate(drawn, study.drawn_band()) == pytest.approx(9.6 * 7.56)
 
 
 @pytest.mark.parametrize("old, new, said", [("w=1u l=0.6u", "w=wide l=0.6u", "no size"),
@@ -94,7 +103,7 @@ def test_a_garbled_size_fails(tmp_path, old, new, said):
 
 def row(static=50.0, margin=10.0, switches=True, stress_switches=True):
     currents = {("VDD", "low"): 1.0, ("VDD", "high"): 1.0, ("VDDH", "low"): 1.0, ("VDDH", "high"): static}
-    return Figures("tt", switches, currents, stress_switches, margin, "x")
+    return Figures("tt", switches, currents, stress_switches, margin, "x", margin, "x")
 
 
 def test_a_point_passes_up_to_each_bound():
@@ -125,3 +134,101 @@ def test_the_points_are_the_studys_six():
     assert [(corner.name, corner.process, corner.vdd, corner.vddh, corner.temp) for corner in found] == [
         ("tt", "tt", 1.2, 3.3, 25), ("ss", "ss", 1.08, 3.0, 125), ("contention", "ss", 1.08, 3.3, 125),
         ("sf_cold", "sf", 1.08, 3.3, -40), ("sf_hot", "sf", 1.08, 3.3, 125), ("ff", "ff", 1.32, 3.3, -40)]
+
+
+# STAGES AT TT
+
+@pytest.fixture(scope="module")
+def wired(tmp_path_factory):
+    totals = study.node_capacitance()
+    folder = tmp_path_factory.mktemp("stages")
+    sources = {stage.name: stage.write(folder / f"{stage.name}_source.spice") if isinstance(stage, study.Present)
+               else stage.path for stage in study.STAGES}
+    return {name: study.with_wiring(path, totals, folder / f"{name}.spice") for name, path in sources.items()}
+
+
+@pytest.mark.parametrize("stage", [stage.name for stage in study.STAGES])
+def test_each_stage_gives_every_figure_at_tt(wired, tmp_path, stage):
+    found = study.measure(wired[stage], study.points()[0], tmp_path)
+    assert len(found.static_na) == 4 and all(math.isfinite(value) for value in found.static_na.values())
+    assert math.isfinite(found.margin_mv) and found.worst
+    assert found.thick_margin_mv >= found.margin_mv and found.worst_thick
+
+
+@pytest.mark.parametrize("stage", [stage.name for stage in study.STAGES if stage.name != "stacked_latch"])
+def test_each_stage_but_the_plain_stacked_latch_switches_and_is_timed_at_tt(wired, tmp_path, stage):
+    found = study.measure(wired[stage], study.points()[0], tmp_path)
+    assert found.switches and found.stress_switches
+    timing = study.edges(wired[stage], study.points()[0], tmp_path)
+    assert set(timing) == {"rise", "fall"}
+    for delay, energy in timing.values():
+        assert delay > 0 and set(energy) == {"VDD", "VDDH"}
+
+
+def test_the_plain_stacked_latch_has_no_rise_to_time_at_tt(wired, tmp_path):
+    # The study's finding for this stage: X has not settled when the characterisation bench ends.
+    assert not study.measure(wired["stacked_latch"], study.points()[0], tmp_path).stress_switches
+    with pytest.raises(SimulationError, match="A_X_rise: X ends at .* not settled"):
+        study.edges(wired["stacked_latch"], study.points()[0], tmp_path)
+
+
+# HAND CALCULATION AT A DC POINT
+
+def threshold(model, width, length, source_bulk, folder):
+    """|VGS| at which the device carries 100 nA x W/L with 0.1 V across it, its bulk source_bulk beyond its source."""
+    corner = study.points()[0]
+    sign = 1 if model.endswith("nmos") else -1
+    source = 0.0 if sign > 0 else corner.vddh
+    deck = "\n".join([
+        f"* threshold of {model}", ngspice.header(corner).rstrip(),
+        f"vs s 0 {source}", f"vb b 0 {source - sign * source_bulk}", f"vd d 0 {source + sign * 0.1}", f"vg g 0 {source}",
+        f"x1 d g s b {model} w={width}u l={length}u ng=1",
+        f".dc vg {source} {source + sign * 2.5} {sign * 0.005}",
+        ".control", "run", "let drain = abs(i(vd))", f"meas dc gate find v(g) when drain={100e-9 * width / length}",
+        ".endc", ".end", ""])
+    return abs(ngspice.values(ngspice.run(deck, folder, "threshold"))["gate"][0] - source)
+
+
+def hand_misses(values, corner, floor_threshold, cascode_threshold):
+    """Each terminal pair of kicked_latch, settled with A low, that lies off its hand value.
+
+    Side 1 is released: its M node sits at VDD (precharged), its D and P nodes at VDDH. Side 2 and the output pull-down
+    conduct, so M2, D2, XN and X sit at 0 V. XP is held by the output cascode just above its gate, between VDD and
+    VDD plus its threshold, and P2 lies between the floor's and the clamp's cut-off about VDD.
+    """
+    vdd, vddh = corner.vdd, corner.vddh
+    exact = {("xcasn1", "g-d"): vddh - vdd, ("xcasn1", "g-s"): 0.0, ("xcasn2", "g-s"): vdd, ("xcasn2", "g-d"): vdd,
+             ("xfloor1", "g-s"): vddh - vdd, ("xclamp1", "g-s"): vddh - vdd, ("xcasp", "g-d"): vdd,
+             ("xcaso", "g-s"): vdd, ("xlatch2", "g-s"): 0.0, ("xoutp", "g-s"): 0.0}
+    bounded = {("xcasp", "g-s"): (0.0, cascode_threshold),
+               ("xoutp", "g-d"): (vddh - vdd - cascode_threshold, vddh - vdd),
+               ("xlatch1", "g-s"): (vddh - vdd - floor_threshold, vddh - vdd + floor_threshold)}
+    misses = [f"{device} {pair}: {values[(device, pair)]:.3f} V, by hand {volts:.3f} V"
+              for (device, pair), volts in exact.items() if abs(values[(device, pair)] - volts) > 0.01]
+    misses += [f"{device} {pair}: {values[(device, pair)]:.3f} V, by hand {low:.3f} to {high:.3f} V"
+               for (device, pair), (low, high) in bounded.items() if not low <= values[(device, pair)] <= high]
+    return misses
+
+
+@pytest.fixture(scope="module")
+def thresholds(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("threshold")
+    corner = study.points()[0]
+    # The output cascode's source sits near VDD, so its bulk (VDDH) is VDDH - VDD beyond it; the floor's likewise.
+    return (threshold("sg13_hv_pmos", 4.0, 0.5, corner.vddh - corner.vdd, folder / "floor"),
+            threshold("sg13_hv_pmos", 6.0, 0.5, corner.vddh - corner.vdd, folder / "cascode"))
+
+
+def test_kicked_latch_at_dc_against_the_hand_calculation(wired, thresholds, tmp_path):
+    values = study.dc_point(wired["kicked_latch"], study.points()[0], tmp_path)
+    assert hand_misses(values, study.points()[0], *thresholds) == []
+
+
+@pytest.mark.parametrize("old, new", [("xcasn1 D1 VDD M1", "xcasn1 D1 VDDH M1"),
+                                      ("xcasp X VDD XP", "xcasp X VSS XP"),
+                                      ("xcasn1 D1 VDD M1", "xcasn1 VDD D1 M1"),
+                                      ("xcasp X VDD XP", "xcasp XP VDD X")])
+def test_the_hand_calculation_catches_a_wrong_rail_or_a_swapped_terminal(wired, thresholds, tmp_path, old, new):
+    stage = edited(tmp_path, wired["kicked_latch"], old, new)
+    values = study.dc_point(stage, study.points()[0], tmp_path / "run")
+    assert hand_misses(values, study.points()[0], *thresholds)
