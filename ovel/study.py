@@ -51,7 +51,7 @@ class Present(Stage):
 
 STAGES = (
     Present("present", "the cross-coupled stage of the library's ovel_lsup_1, from its schematic"),
-    Stage("keepers", "today's stage with NMOS keepers and neutralising MIM"),
+    Stage("keepers", "today's stage with NMOS keepers on the latch"),
     Stage("cascoded_output", "the keeper latch behind a cascoded output stage"),
     Stage("stacked_latch", "stacked latch with NMOS cascodes and PMOS floor devices at VDD"),
     Stage("kicked_latch", "stacked latch whose P nodes follow their D nodes through MIM, with P clamps"),

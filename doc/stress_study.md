@@ -1,0 +1,195 @@
+# Stress study for the cross-coupled up-shifter
+
+The thick-oxide gate limit is 3.3 V (SG13G2 Process Specification Rev. 1.2, sections 2.4 to 2.6), and VDDH is 3.3 V. In the present `ovel_lsup_1` every latch node swings from rail to rail and meets a thick-oxide gate, so a node held at one rail has no margin at all and any kick past the rail fails. The extracted cell reaches 3.849 V on a latch PMOS at tt (`doc/stress.md`). We compared, in schematic, six stages with the pins and function of `ovel_lsup_1` and chose the one that keeps every thick-oxide pair inside the limit at every point with the most room: `kicked_latch`, a stacked latch whose latch nodes follow their cascode nodes through MIM capacitors. Nothing is drawn here, and the stress rows stay on `signoff/pending` until a drawn cell meets them.
+
+## Stages
+
+Each stage is a subcircuit `ovel_lsup_1` with the cell's pins in `benches/study/`, except `present`, which is the library's own schematic filled in from `cells/ovel_lsup_1/sizing.yaml`.
+
+| Stage | What it is |
+|---|---|
+| `present` | the cross-coupled stage of the library's cell: input inverter, thick NMOS pull-downs gated by A and AB, a cross-coupled thick PMOS latch on N1 and N2, output inverter on N1 |
+| `keepers` | the same with thick NMOS keepers on the latch nodes, each gated by the opposite node, sized for the least overshoot while it still switches everywhere |
+| `cascoded_output` | the latch of `keepers` behind a cascoded output: a PMOS gated by N1 through a PMOS cascode at VDD, and an NMOS cascode at VDD over an NMOS gated by AB |
+| `stacked_latch` | per side a thin NMOS pull-down, a thick NMOS cascode at VDD, a thick PMOS floor at VDD and a cross-coupled thick PMOS latch, with a thin PMOS that precharges the released side's cascode source to VDD, and the cascoded output of `cascoded_output` |
+| `kicked_latch` | `stacked_latch` resized, with a MIM capacitor (5.5 by 5.5 um, about 47 fF) from each latch node P to its cascode node D, and a thick NMOS clamp from VDDH to each P node gated at VDD |
+| `boosted_latch` | a stacked latch whose cascode gates are lifted above VDD by a MIM kick on their own side's edge, whose floor gates are kicked below VDD on the pulled side, with floors in NWells tied to their sources |
+
+In `kicked_latch`, a rising A takes D1 to 0 V through the thin pull-down and the cascode. The floor pulls P1 down until it cuts off near VDD + |Vtp|, and the MIM then carries P1 further down with D1, so that the opposite latch PMOS and the output PMOS turn fully on. The clamp stops P1 at about VDD - Vtn, and at DC the pulled node rests between the clamp's and the floor's cut-off. The released side's P node rises through its latch PMOS and charges D through the floor, while the precharge PMOS holds its M node at VDD and so keeps the cascode off. X falls through the output NMOS cascode at once and rises through the output PMOS once P1 is low. Settled, the latch PMOS on the pulled side has VDDH on its gate and no path conducts. Every thick-oxide gate sits at VDD or on a P node, which stays between about 0.5 V and VDDH, and the nodes that swing from 0 V to VDDH (D1, D2 and X) meet only drains and MIM plates. The thin devices sit under VDD-gated cascodes, where no node rises above VDD.
+
+## Method
+
+`python3 -m ovel study` (`ovel/study.py`) runs every stage at six points with the project's own benches:
+
+| Point | MOS sections | VDD | VDDH | Temperature |
+|---|---|---|---|---|
+| tt | `mos_tt` | 1.2 V | 3.3 V | 25 C |
+| ss | `mos_ss` | 1.08 V | 3.0 V | 125 C |
+| contention | `mos_ss` | 1.08 V | 3.3 V | 125 C |
+| sf_cold, sf_hot | `mos_sf` | 1.08 V | 3.3 V | -40 C, 125 C |
+| ff | `mos_ff` | 1.32 V | 3.3 V | -40 C |
+
+- Switching is `benches/contention.sp` (X within 10 % of each rail 9.5 ns after each edge of A, 10 fF).
+- Static current is `benches/static.sp`, from VDD and from VDDH with A settled low and high. The bound is the shifters' 100 nA.
+- Stress is `benches/stress.sp` judged by `ovel stress` over every device and terminal pair: a 10 ps edge (20 to 80 %) into 1 fF and 100 fF. X must reach both rails in that run too. The tables give the worst pair of any device and the worst of the thick-oxide devices.
+- Delay and energy per supply come from the characterisation bench (`ovel/liberty.py`) at a 100 ps edge into 10 fF, at tt and ss. The VDDH energy of the rising edge has the load's C VDDH2 taken off, as in the Liberty.
+- The highest VDDH that meets the limits is searched at tt and ff by 7 halvings from 2.0 V, or from 3.0 V (the lowest VDDH of the library) where a stage does not switch at 2.0 V.
+
+The schematic runs carry a wiring estimate taken from `build/extracted/ovel_lsup_1.spice` (`signoff extract`) at each run: every capacitor of the extracted netlist is added to both of its nets, pieces of a net counted as one. X gets the extracted X's 2.01 fF to VSS, a node that the drawn cell has (AB, N1, N2) keeps its own total (1.63, 2.56 and 1.46 fF), and every other internal node gets the mean of those three, 1.88 fF.
+
+The drawn area is estimated from the drawn `ovel_lsup_1`. Every shifter spends 4.9 um of width on a VDD NWell piece at each side and the VDDH well's two 1.8 um gaps (`doc/frame.md`). The rest of the present cell's 9.6 um holds its transistors at 2.40 um2 of contacted-pitch area (W times L plus 0.38 um) per um of width. A stage is estimated at 7.56 um times the sum of 4.9 um, its own contacted-pitch area at that density, and 2.42 um for each NWell at a potential of its own. MIM plates lie above the devices, between Metal5 and TopMetal1, and would count only where they need more area than that.
+
+## Results
+
+The figures are from `python3 -m ovel study --jobs 5` at commit 5a65d84, on 8 cores in 72 s. The full tables of that run are at the end.
+
+| Stage | Meets every row everywhere | Least thick-oxide margin (mV) | Largest static current (nA) | Delay rise / fall, tt (ps) | Delay rise / fall, ss (ps) | VDDH energy rise / fall, tt (fJ) | Estimated area (um2) | Highest VDDH at tt / ff (V) |
+|---|---|---|---|---|---|---|---|---|
+| `present` | no | -533 (ff) | 6.2 | 441 / 798 | 930 / 1425 | 230 / 230 | 73 | 2.782 / 2.762 |
+| `keepers` | no | -74 (ff) | 4.5 | 993 / 1451 | 2377 / 2810 | 795 / 732 | 99 | 3.219 / 3.219 |
+| `cascoded_output` | no | -82 (contention, sf_hot) | 44.7 | 1175 / 673 | 2130 / 1271 | 703 / 866 | 197 | 3.218 / 3.220 |
+| `stacked_latch` | no, it does not flip in time | | | | | | 168 | none |
+| `kicked_latch` | yes | 432 (sf_cold) | 24.4 | 565 / 430 | 906 / 796 | 474 / 307 | 221 | 3.300 / 3.300 |
+| `boosted_latch` | yes | 349 (sf_cold) | 73.6 | 552 / 262 | 828 / 425 | 346 / 699 | 210 | 3.300 / 3.300 |
+
+- `present` in schematic overshoots by 514 mV at tt and 533 mV at ff, against 549 and 567 mV extracted. The wiring estimate brings the schematic within 35 mV of the drawn cell.
+- `keepers` misses by 52 to 74 mV at every point with VDDH at 3.3 V, always on N1 going past a rail as A's edge couples through the pull-down's gate-drain capacitance before AB has moved. In the runs that sized it, neutralising MIM from AB to N1 and from A to N2 made it worse at every size tried (down to -101 mV): the A-to-N2 capacitor pulls N2 down just when the keeper it gates must hold N1, and AB first moves the wrong way for one inverter delay. More capacitance or stronger keepers slow it past the ss settling of the characterisation bench.
+- `cascoded_output` takes X off the worst list, but its latch is the same and misses by 68 to 82 mV. Its output NMOS path needs 16 um devices because both have only VDD on their gates.
+- `stacked_latch` does not flip within the benches' windows at any point. With its bulk at VDDH, a floor PMOS whose source has fallen to about 2.3 V has a threshold above 1 V (1.21 V by 100 nA times W/L at 1.5 V of source-to-bulk bias) and cannot pull its P node lower, while the latch PMOS it fights has up to 2.1 V of gate drive. Both P nodes then stall near 2.1 to 2.3 V. The static currents in its table are of a stage caught half-way.
+- `kicked_latch` and `boosted_latch` both meet every row. While it was sized, `kicked_latch` without its clamps was run through the same benches: the MIM pushed a P node to about 0.1 V and the DC start left it well below VDD, so the latch PMOS's gate-to-drain pair came to 3.185 V at ff, 115 mV inside. The 0.3 um clamps hold P at about VDD - Vtn and give 432 mV.
+
+## The chosen stage
+
+We chose `kicked_latch`. It keeps every thick-oxide pair at least 432 mV inside the limit at every point and meets the limits up to VDDH 3.3 V at tt and ff, switches at every point, and draws at most 24 nA settled. `boosted_latch` is faster on the falling edge, but it draws 74 nA at sf and 125 C, close to the 100 nA rows, it has 349 mV of thick-oxide margin, it spends 655 fJ per transition at tt against 455 fJ, and it needs 26 transistors and four MIM capacitors, with nodes lifted above VDD, against 20 transistors and two capacitors.
+
+Beside the present cell and the kit's shifter, at 10 fF and a 100 ps input edge:
+
+| Figure | `kicked_latch` (schematic) | `present` (schematic) | `ovel_lsup_1` (extracted) | `sg13g2_LevelUp` (extracted) |
+|---|---|---|---|---|
+| worst pair at tt, VDDH 3.3 V | latch1 gate to bulk, 2.674 V, 626 mV inside | 3.814 V, 514 mV over | 3.849 V, 549 mV over | 3.822 V, 522 mV over |
+| worst pair at ss, VDDH 3.0 V | latch1 gate to bulk, 2.405 V, 895 mV inside | 3.442 V, 142 mV over | 3.475 V, 175 mV over | 3.447 V, 147 mV over |
+| worst pair at ff, VDDH 3.3 V | latch1 gate to bulk, 2.711 V, 589 mV inside | 3.833 V, 533 mV over | 3.867 V, 567 mV over | 3.841 V, 541 mV over |
+| delay rise / fall at tt (ps) | 565 / 430 | 441 / 798 | 397 / 710 | 561 / 633 |
+| delay rise / fall at ss (ps) | 906 / 796 | 930 / 1425 | 832 / 1272 | 1377 / 1297 |
+| VDD energy rise / fall at tt (fJ) | -1.0 / 131.9 | -1.1 / 21.1 | -2.2 / 19.9 | -3.8 / 24.8 |
+| VDDH energy rise / fall at tt (fJ) | 474 / 307 | 230 / 230 | 197 / 205 | 338 / 307 |
+| largest static current (nA) | 24.4 | 6.2 | | |
+| area (um2) | about 221, estimated | 73, estimated | 72.6 | 66.0 (drawn shapes) |
+
+The extracted figures of `ovel_lsup_1` and `sg13g2_LevelUp` are those of the datasheet (`python3 -m ovel datasheet`) and `doc/stress.md`. Against the present stage in schematic, the chosen one costs three times the area and about twice the VDDH energy per edge (474 and 307 fJ against 230 and 230 fJ), which we take to be mostly the two 47 fF capacitors swinging with their D nodes. Its rising edge is 124 ps slower at tt and its falling edge 368 ps faster, and at ss both edges are faster. Its falling edge draws 132 fJ from VDD, which reaches the input inverter, the precharge PMOS and the gates tied to VDD; we have not split it among them.
+
+The MIM lies between Metal5 and TopMetal1, so the drawn cell will hold shapes on both. The block puts a TopMetal1 stripe over each shifter's VDDH bar, and a stripe must not cross a capacitor's top plate. The drawn cell, its loop bounds and its block placement are the redraw's work, and the stress rows stay pending until then. The review of this change is in `doc/design_review.rst`.
+
+## Tests
+
+`tests/test_study.py` runs every stage at tt and reads its switching, static and stress figures, and its delay and energy where it switches. A missing or non-finite figure fails, and the plain stacked latch must fail to settle as above. The wiring estimate, the area estimate and the verdict are checked on hand cases, each bound just past its limit and the worse state in both orders. `kicked_latch` settled with A low is compared with a hand calculation of its cascode nodes at tt: M1 at VDD (precharged), D1 and P1 at VDDH, M2, D2, XN and X at 0 V, so the cascodes' gate-to-drain pairs are VDDH - VDD and VDD within 10 mV, and XP between VDD and VDD plus the output cascode's threshold at a source-to-bulk bias of VDDH - VDD (1.21 V by 100 nA times W/L). The same comparison fails when a cascode's gate is moved to the wrong rail or its gate and drain are swapped.
+
+## Tables of the run
+
+### present: the cross-coupled stage of the library's ovel_lsup_1, from its schematic
+
+Estimated drawn area 73 um2. Highest VDDH meeting the limits: tt 2.782 V, ff 2.762 V. The stage misses a row.
+
+| Point | Switches | VDD low, high (nA) | VDDH low, high (nA) | Worst pair | Margin (mV) | Worst thick-oxide pair | Margin (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | yes | 0.0, 0.0 | 0.0, 0.0 | xlatch1 g-b (n2-vddh), 3.814 V | -514 | xlatch1 g-b (n2-vddh), 3.814 V | -514 |
+| ss | yes | 0.1, 0.4 | 0.1, 0.0 | xlatch1 g-b (n2-vddh), 3.442 V | -142 | xlatch1 g-b (n2-vddh), 3.442 V | -142 |
+| contention | yes | 0.1, 0.4 | 0.1, 0.0 | xlatch1 g-b (n2-vddh), 3.743 V | -443 | xlatch1 g-b (n2-vddh), 3.743 V | -443 |
+| sf_cold | yes | 0.0, 0.0 | 0.0, 0.0 | xlatch1 g-b (n2-vddh), 3.785 V | -485 | xlatch1 g-b (n2-vddh), 3.785 V | -485 |
+| sf_hot | yes | 0.4, 6.2 | 0.2, 0.1 | xlatch1 g-b (n2-vddh), 3.742 V | -442 | xlatch1 g-b (n2-vddh), 3.742 V | -442 |
+| ff | yes | 0.1, 0.0 | 0.0, 0.0 | xlatch1 g-b (n2-vddh), 3.833 V | -533 | xlatch1 g-b (n2-vddh), 3.833 V | -533 |
+
+| Point | Rise (ps) | Fall (ps) | Rise VDD, VDDH (fJ) | Fall VDD, VDDH (fJ) |
+|---|---|---|---|---|
+| tt | 441 | 798 | -1.1, 229.9 | 21.1, 230.2 |
+| ss | 930 | 1425 | -0.7, 216.9 | 16.5, 194.5 |
+
+### keepers: today's stage with NMOS keepers on the latch
+
+Estimated drawn area 99 um2. Highest VDDH meeting the limits: tt 3.219 V, ff 3.219 V. The stage misses a row.
+
+| Point | Switches | VDD low, high (nA) | VDDH low, high (nA) | Worst pair | Margin (mV) | Worst thick-oxide pair | Margin (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | yes | 0.0, 0.0 | 0.0, 0.0 | xlatch2 g-b (n1-vddh), 3.372 V | -72 | xlatch2 g-b (n1-vddh), 3.372 V | -72 |
+| ss | yes | 0.0, 0.3 | 0.1, 0.0 | xlatch2 g-b (n1-vddh), 3.067 V | 233 | xlatch2 g-b (n1-vddh), 3.067 V | 233 |
+| contention | yes | 0.0, 0.3 | 0.1, 0.0 | xlatch2 g-b (n1-vddh), 3.366 V | -66 | xlatch2 g-b (n1-vddh), 3.366 V | -66 |
+| sf_cold | yes | 0.0, 0.0 | 0.0, 0.0 | xlatch2 g-b (n1-vddh), 3.352 V | -52 | xlatch2 g-b (n1-vddh), 3.352 V | -52 |
+| sf_hot | yes | 0.1, 4.5 | 0.3, 0.1 | xlatch2 g-b (n1-vddh), 3.365 V | -65 | xlatch2 g-b (n1-vddh), 3.365 V | -65 |
+| ff | yes | 0.0, 0.0 | 0.0, 0.0 | xlatch2 g-b (n1-vddh), 3.374 V | -74 | xlatch2 g-b (n1-vddh), 3.374 V | -74 |
+
+| Point | Rise (ps) | Fall (ps) | Rise VDD, VDDH (fJ) | Fall VDD, VDDH (fJ) |
+|---|---|---|---|---|
+| tt | 993 | 1451 | -0.7, 794.7 | 22.9, 732.0 |
+| ss | 2377 | 2810 | -0.4, 123.6 | 17.5, 223.4 |
+
+### cascoded_output: the keeper latch behind a cascoded output stage
+
+Estimated drawn area 197 um2. Highest VDDH meeting the limits: tt 3.218 V, ff 3.220 V. The stage misses a row.
+
+| Point | Switches | VDD low, high (nA) | VDDH low, high (nA) | Worst pair | Margin (mV) | Worst thick-oxide pair | Margin (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | yes | 0.0, 9.0 | 0.0, 30.7 | xkeep2 g-b (n1-vss), 3.380 V | -80 | xkeep2 g-b (n1-vss), 3.380 V | -80 |
+| ss | yes | 0.0, 12.0 | 0.1, 44.7 | xkeep2 g-b (n1-vss), 3.084 V | 216 | xkeep2 g-b (n1-vss), 3.084 V | 216 |
+| contention | yes | 0.0, 12.0 | 0.1, 44.7 | xkeep2 g-b (n1-vss), 3.382 V | -82 | xkeep2 g-b (n1-vss), 3.382 V | -82 |
+| sf_cold | yes | 0.0, 7.2 | 0.0, 25.3 | xkeep2 g-b (n1-vss), 3.368 V | -68 | xkeep2 g-b (n1-vss), 3.368 V | -68 |
+| sf_hot | yes | 0.1, 7.8 | 0.2, 43.9 | xkeep2 g-b (n1-vss), 3.382 V | -82 | xkeep2 g-b (n1-vss), 3.382 V | -82 |
+| ff | yes | 0.0, 7.2 | 0.0, 23.1 | xlatch2 g-b (n1-vddh), 3.379 V | -79 | xlatch2 g-b (n1-vddh), 3.379 V | -79 |
+
+| Point | Rise (ps) | Fall (ps) | Rise VDD, VDDH (fJ) | Fall VDD, VDDH (fJ) |
+|---|---|---|---|---|
+| tt | 1175 | 673 | -48.8, 702.5 | 123.2, 866.0 |
+| ss | 2130 | 1271 | -33.9, 446.6 | 64.2, 553.7 |
+
+### stacked_latch: stacked latch with NMOS cascodes and PMOS floor devices at VDD
+
+Estimated drawn area 168 um2. Highest VDDH meeting the limits: tt none, ff none. The stage misses a row.
+
+| Point | Switches | VDD low, high (nA) | VDDH low, high (nA) | Worst pair | Margin (mV) | Worst thick-oxide pair | Margin (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | not in the stress run | 0.3, 669.3 | 0.0, 2181.7 | xpre2 g-b (ab-vdd), 1.272 V | 378 | xcasn1 g-d (vdd-d1), 2.157 V | 1143 |
+| ss | not in the stress run | 0.8, 338.3 | 0.1, 1542.1 | xpre2 g-b (ab-vdd), 1.159 V | 491 | xcasn1 g-d (vdd-d1), 1.961 V | 1339 |
+| contention | not in the stress run | 0.8, 916.0 | 0.1, 2053.1 | xpre2 g-b (ab-vdd), 1.159 V | 491 | xcasn1 g-d (vdd-d1), 2.260 V | 1040 |
+| sf_cold | not in the stress run | 0.0, 1466.8 | 0.0, 2377.7 | xpre2 g-b (ab-vdd), 1.155 V | 495 | xcasn1 g-d (vdd-d1), 2.259 V | 1041 |
+| sf_hot | not in the stress run | 4.8, 677.2 | 0.3, 1192.9 | xoutn g-b (ab-vss), 1.146 V | 504 | xcasn1 g-d (vdd-d1), 2.262 V | 1038 |
+| ff | not in the stress run | 0.7, 616.4 | 0.0, 2240.0 | xpre2 g-b (ab-vdd), 1.378 V | 272 | xcasn1 g-d (vdd-d1), 2.051 V | 1249 |
+
+| Point | Rise (ps) | Fall (ps) | Rise VDD, VDDH (fJ) | Fall VDD, VDDH (fJ) |
+|---|---|---|---|---|
+| tt | no figures: ovel_lsup_1 A_X_rise at tt, slew 0.1 ns, load 0.01 pF: A_X_rise: X ends at 1.217 V, not settled to 3.3 V | | | |
+| ss | no figures: ovel_lsup_1 A_X_rise at ss, slew 0.1 ns, load 0.01 pF: A_X_rise: X ends at 0.5389 V, not settled to 3 V | | | |
+
+### kicked_latch: stacked latch whose P nodes follow their D nodes through MIM, with P clamps
+
+Estimated drawn area 221 um2. Highest VDDH meeting the limits: tt 3.300 V, ff 3.300 V. The stage meets every row at every point.
+
+| Point | Switches | VDD low, high (nA) | VDDH low, high (nA) | Worst pair | Margin (mV) | Worst thick-oxide pair | Margin (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | yes | 0.6, 5.3 | 0.0, 17.2 | xoutn g-b (ab-vss), 1.275 V | 375 | xlatch1 g-b (p2-vddh), 2.674 V | 626 |
+| ss | yes | 1.9, 4.6 | 0.2, 24.3 | xoutn g-b (ab-vss), 1.155 V | 495 | xlatch1 g-b (p2-vddh), 2.405 V | 895 |
+| contention | yes | 1.9, 4.6 | 0.2, 24.3 | xoutn g-b (ab-vss), 1.155 V | 495 | xlatch1 g-b (p2-vddh), 2.607 V | 693 |
+| sf_cold | yes | 0.1, 4.4 | 0.0, 14.0 | xlatch1 g-d (p2-p1), 2.868 V | 432 | xlatch1 g-d (p2-p1), 2.868 V | 432 |
+| sf_hot | yes | 8.0, 12.8 | 0.4, 24.4 | xoutn g-b (ab-vss), 1.154 V | 496 | xlatch1 g-b (p2-vddh), 2.593 V | 707 |
+| ff | yes | 1.5, 4.4 | 0.0, 13.1 | xoutn g-b (ab-vss), 1.389 V | 261 | xlatch1 g-b (p2-vddh), 2.711 V | 589 |
+
+| Point | Rise (ps) | Fall (ps) | Rise VDD, VDDH (fJ) | Fall VDD, VDDH (fJ) |
+|---|---|---|---|---|
+| tt | 565 | 430 | -1.0, 474.2 | 131.9, 306.5 |
+| ss | 906 | 796 | 15.6, 321.1 | 112.5, 202.8 |
+
+### boosted_latch: stacked latch with boosted cascode gates and kicked floor gates
+
+Estimated drawn area 210 um2. Highest VDDH meeting the limits: tt 3.300 V, ff 3.300 V. The stage meets every row at every point.
+
+| Point | Switches | VDD low, high (nA) | VDDH low, high (nA) | Worst pair | Margin (mV) | Worst thick-oxide pair | Margin (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | yes | 0.5, 32.2 | 0.0, 38.5 | xdp g-b (at-vdd), 1.288 V | 362 | xcaso g-d (c2-xs), 2.612 V | 688 |
+| ss | yes | 2.0, 37.7 | 0.4, 69.9 | xoutn g-b (ab-vss), 1.172 V | 478 | xcaso g-d (c2-xs), 2.412 V | 888 |
+| contention | yes | 2.0, 39.0 | 0.5, 68.7 | xoutn g-b (ab-vss), 1.172 V | 478 | xcaso g-d (c2-xs), 2.728 V | 572 |
+| sf_cold | yes | 0.2, 28.0 | 0.1, 31.6 | xcaso g-d (c2-xs), 2.951 V | 349 | xcaso g-d (c2-xs), 2.951 V | 349 |
+| sf_hot | yes | 17.3, 73.6 | 1.3, 60.5 | xoutn g-b (ab-vss), 1.169 V | 481 | xcaso g-d (c2-xs), 2.692 V | 608 |
+| ff | yes | 1.4, 28.3 | 0.1, 24.5 | xdp g-b (at-vdd), 1.424 V | 226 | xcaso g-d (c2-xs), 2.583 V | 717 |
+
+| Point | Rise (ps) | Fall (ps) | Rise VDD, VDDH (fJ) | Fall VDD, VDDH (fJ) |
+|---|---|---|---|---|
+| tt | 552 | 262 | 79.3, 346.0 | 186.7, 698.6 |
+| ss | 828 | 425 | 54.4, 196.0 | 131.0, 514.9 |
