@@ -12,8 +12,12 @@ CELL = "ovel_lsup_1"
 STUDY = library.ROOT / "benches" / "study"
 EXTRACTED = library.ROOT / "build" / "extracted" / f"{CELL}.spice"
 FAST = library.ROOT / "signoff" / "ovel_fast.toml"
+SKEW = library.ROOT / "signoff" / "ovel_skew.toml"
 LEF = library.ROOT / "lef" / f"{CELL}.lef"
 DC_BENCH = STUDY / "dc_low.sp"
+HISTORY_BENCH = STUDY / "history.sp"
+VDD_OFF_BENCH = STUDY / "vdd_off.sp"
+HISTORIES = ("fall_dc_ps", "fall_repeat_ps", "fall_after_low_ps")
 HEIGHT_UM = HEIGHT / 1000
 LOAD = 0.01              # pF, the load of the scored delay and energy
 PORTS = {"a", "x", "vdd", "vddh", "vss"}
@@ -73,13 +77,17 @@ class Figures:
 
 
 def points():
-    """tt and ss of the main configuration, the contention point, sf cold and hot, and ff of the fast one."""
+    """tt and ss of the main configuration, the contention point, sf cold and hot, ff cold of the fast configuration
+    and ff hot of the skew one, where leakage is largest."""
     main = ngspice.corners()
     skew = [corner for corner in loop.SKEW if corner.process == "sf"]
     fast = ngspice.corners(FAST)
-    if "ff" not in fast:
-        raise StudyError(f"{FAST}: no ff corner")
-    return [main["tt"], main["ss"], loop.CONTENTION, *skew, fast["ff"]]
+    leaky = ngspice.corners(SKEW)
+    if "ff" not in fast or "ff" not in leaky:
+        raise StudyError(f"{FAST} and {SKEW} each need an ff corner")
+    hot = leaky["ff"]
+    return [main["tt"], main["ss"], loop.CONTENTION, *skew, fast["ff"],
+            ngspice.Corner("ff_hot", hot.process, hot.vdd, hot.vddh, hot.temp)]
 
 
 # WIRING ESTIMATE
@@ -288,18 +296,25 @@ def run(stages, out, jobs):
                                          for name, corner in measured])
         timings = pool.map(measure_job, [(edges, netlists[name], corner, out / name / corner.name)
                                          for name, corner in timed])
+        histories = pool.map(measure_job, [(history, netlists[name], corner, out / name / corner.name / "history")
+                                           for name, corner in timed])
+        offs = pool.map(measure_job, [(vdd_off, netlists[stage.name], corners[0], out / stage.name / "vdd_off")
+                                      for stage in stages])
         lowest = corners[1].vddh
         highest = pool.map(highest_job, [(netlists[name], corner, out / name / f"{corner.name}_vddh", lowest)
                                          for name, corner in searched])
         figures = dict(zip(measured, figures))
         timings = dict(zip(timed, timings))
+        histories = dict(zip(timed, histories))
+        offs = dict(zip([stage.name for stage in stages], offs))
         highest = dict(zip(searched, highest))
     lines = []
     for stage in stages:
         rows = [figures[(stage.name, corner)] for corner in corners]
-        times = {corner.name: timings[(stage.name, corner)] for corner in corners if corner.name in CHARACTERISED}
+        times = {corner.name: (timings[(stage.name, corner)], histories[(stage.name, corner)])
+                 for corner in corners if corner.name in CHARACTERISED}
         tops = {corner.name: highest[(stage.name, corner)] for corner in corners if corner.name in ("tt", "ff")}
-        lines += stage_report(stage, rows, times, tops, area_estimate(sources[stage.name], band))
+        lines += stage_report(stage, rows, times, tops, offs[stage.name], area_estimate(sources[stage.name], band))
     return lines
 
 
@@ -308,11 +323,13 @@ def passes(row):
             and max(row.static_na.values()) <= loop.STATIC_NA)
 
 
-def stage_report(stage, rows, times, tops, area):
+def stage_report(stage, rows, times, tops, off, area):
     verdict = "meets every row at every point" if all(passes(row) for row in rows) else "misses a row"
     highest = ", ".join(f"{name} {'none' if volts is None else f'{volts:.3f} V'}" for name, volts in tops.items())
+    off = off if isinstance(off, str) else f"{pair_text(off)}, {round(off.margin_mv) or 0:.0f} mV inside"
     lines = [f"## {stage.name}: {stage.title}", "",
-             f"Estimated drawn area {area:.0f} um2. Highest VDDH meeting the limits: {highest}. The stage {verdict}.", "",
+             f"Estimated drawn area {area:.0f} um2. Highest VDDH meeting the limits: {highest}. The stage {verdict}.",
+             f"With VDD ramped to 0 V and VDDH at 3.3 V (tt), the worst pair is {off}.", "",
              "| Point | Switches | VDD low, high (nA) | VDDH low, high (nA) | Worst pair | Margin (mV) | "
              "Worst thick-oxide pair | Margin (mV) |",
              "|---|---|---|---|---|---|---|---|"]
@@ -324,14 +341,22 @@ def stage_report(stage, rows, times, tops, area):
         lines.append(f"| {row.point} | {switched} | {row.static_na[('VDD', 'low')]:.1f}, {row.static_na[('VDD', 'high')]:.1f} | "
                      f"{row.static_na[('VDDH', 'low')]:.1f}, {row.static_na[('VDDH', 'high')]:.1f} | {row.worst} | "
                      f"{row.margin_mv:.0f} | {row.worst_thick} | {row.thick_margin_mv:.0f} |")
-    lines += ["", "| Point | Rise (ps) | Fall (ps) | Rise VDD, VDDH (fJ) | Fall VDD, VDDH (fJ) |", "|---|---|---|---|---|"]
-    for name, timing in times.items():
-        if not isinstance(timing, dict):
-            lines.append(f"| {name} | no figures: {timing.split(': ', 1)[1]} | | | |")
-            continue
-        rise, fall = timing["rise"], timing["fall"]
-        lines.append(f"| {name} | {rise[0]:.0f} | {fall[0]:.0f} | {rise[1]['VDD']:.1f}, {rise[1]['VDDH']:.1f} | "
-                     f"{fall[1]['VDD']:.1f}, {fall[1]['VDDH']:.1f} |")
+    lines += ["", "| Point | Rise (ps) | Fall (ps) | Rise VDD, VDDH (fJ) | Fall VDD, VDDH (fJ) | "
+              "Fall after DC high, 10 ns high after 10 ns low, 10 ns high after DC low (ps) | Spread (%) |",
+              "|---|---|---|---|---|---|---|"]
+    for name, (timing, after) in times.items():
+        if isinstance(timing, dict):
+            rise, fall = timing["rise"], timing["fall"]
+            cells = (f"{rise[0]:.0f} | {fall[0]:.0f} | {rise[1]['VDD']:.1f}, {rise[1]['VDDH']:.1f} | "
+                     f"{fall[1]['VDD']:.1f}, {fall[1]['VDDH']:.1f}")
+        else:
+            cells = f"no figures: {timing.split(': ', 1)[1]} | | | "
+        if isinstance(after, tuple):
+            delays, spread = after
+            cells += f" | {', '.join(f'{delays[key]:.0f}' for key in HISTORIES)} | {spread:.0f}"
+        else:
+            cells += f" | no figures: {after.split(': ', 1)[1]} |"
+        lines.append(f"| {name} | {cells} |")
     return lines + [""]
 
 
@@ -345,3 +370,26 @@ def dc_point(path, corner, folder):
     ngspice.run(ngspice.bench_deck(DC_BENCH, netlist, corner, corner.vddh), folder, DC_BENCH.stem)
     report = stress.check(folder / f"{DC_BENCH.stem}.sp", folder / stress.RAW)
     return {(finding.device.split(".")[-1], finding.pair): finding.peak_v for finding in report.findings}
+
+
+# HISTORY AND VDD OFF
+
+def history(path, corner, folder):
+    """The fall delay (ps) from the DC point with A high, after 10 ns high following 10 ns low, and after 10 ns high
+    from the DC point with A low, with their spread in % of the least."""
+    netlist = liberty.own_netlist(CELL, path)
+    printed = loop.run_bench(HISTORY_BENCH, netlist, corner, Path(folder))
+    delays = {name: figure(printed, name, path) for name in HISTORIES}
+    if min(delays.values()) <= 0:
+        raise SimulationError(f"{path}: a fall delay of the history bench is not positive: {delays}")
+    return delays, 100 * (max(delays.values()) - min(delays.values())) / min(delays.values())
+
+
+def vdd_off(path, corner, folder):
+    """The worst terminal pair while VDD is ramped to 0 V with VDDH held, A high and A low, as a stress finding."""
+    netlist = liberty.own_netlist(CELL, path)
+    folder = Path(folder)
+    (folder / stress.RAW).unlink(missing_ok=True)
+    ngspice.run(ngspice.bench_deck(VDD_OFF_BENCH, netlist, corner, corner.vddh), folder, VDD_OFF_BENCH.stem)
+    report = stress.check(folder / f"{VDD_OFF_BENCH.stem}.sp", folder / stress.RAW)
+    return report.worst()

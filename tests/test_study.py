@@ -129,11 +129,12 @@ def test_a_missing_or_non_finite_figure_fails():
         study.figure({"switches": [math.nan]}, "switches", "stage")
 
 
-def test_the_points_are_the_studys_six():
+def test_the_points_are_the_studys_seven():
     found = study.points()
     assert [(corner.name, corner.process, corner.vdd, corner.vddh, corner.temp) for corner in found] == [
         ("tt", "tt", 1.2, 3.3, 25), ("ss", "ss", 1.08, 3.0, 125), ("contention", "ss", 1.08, 3.3, 125),
-        ("sf_cold", "sf", 1.08, 3.3, -40), ("sf_hot", "sf", 1.08, 3.3, 125), ("ff", "ff", 1.32, 3.3, -40)]
+        ("sf_cold", "sf", 1.08, 3.3, -40), ("sf_hot", "sf", 1.08, 3.3, 125), ("ff", "ff", 1.32, 3.3, -40),
+        ("ff_hot", "ff", 1.32, 3.3, 125)]
 
 
 # STAGES AT TT
@@ -232,3 +233,48 @@ def test_the_hand_calculation_catches_a_wrong_rail_or_a_swapped_terminal(wired, 
     stage = edited(tmp_path, wired["kicked_latch"], old, new)
     values = study.dc_point(stage, study.points()[0], tmp_path / "run")
     assert hand_misses(values, study.points()[0], *thresholds)
+
+
+# HISTORY AND VDD OFF
+
+HISTORY_BOUND_PCT = 5.0      # the arcs check's agreement between Liberty and a fresh ngspice run
+
+
+@pytest.mark.parametrize("stage", [stage.name for stage in study.STAGES if stage.name != "stacked_latch"])
+def test_each_stage_gives_its_history_and_vdd_off_figures_at_tt(wired, tmp_path, stage):
+    delays, spread = study.history(wired[stage], study.points()[0], tmp_path / "history")
+    assert set(delays) == set(study.HISTORIES) and all(delay > 0 for delay in delays.values())
+    assert spread == pytest.approx(100 * (max(delays.values()) - min(delays.values())) / min(delays.values()))
+    assert math.isfinite(study.vdd_off(wired[stage], study.points()[0], tmp_path / "off").margin_mv)
+
+
+def test_a_fall_that_never_comes_fails_the_history_bench(tmp_path):
+    stuck = tmp_path / "stuck.spice"
+    stuck.write_text(".subckt ovel_lsup_1 A X VDD VDDH VSS\nxhold X VDD VDDH VDDH sg13_hv_pmos w=1u l=0.5u ng=1\n"
+                     ".ends\n")
+    with pytest.raises(SimulationError):
+        study.history(stuck, study.points()[0], tmp_path / "history")
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss (review S4, signoff/pending study:history:kicked_latch): the P node "
+                                       "of the pulled side floats between the clamp's and the floor's cut-off, so the "
+                                       "fall depends on how long A was high")
+def test_kicked_latch_falls_alike_whatever_came_before(wired, tmp_path):
+    _, spread = study.history(wired["kicked_latch"], study.points()[0], tmp_path)
+    assert spread <= HISTORY_BOUND_PCT
+
+
+@pytest.mark.parametrize("values, spread", [((100.0, 150.0, 120.0), 50.0), ((150.0, 100.0, 120.0), 50.0),
+                                            ((120.0, 100.0, 150.0), 50.0)])
+def test_history_spread_by_hand_in_any_order(monkeypatch, values, spread):
+    monkeypatch.setattr(study.loop, "run_bench", lambda *args: {name: [value] for name, value in zip(study.HISTORIES, values)})
+    assert study.history(STAGE, study.points()[0], "unused")[1] == pytest.approx(spread)
+
+
+@pytest.mark.parametrize("printed, said", [({"fall_dc_ps": [100.0], "fall_repeat_ps": [150.0]}, "no fall_after_low_ps"),
+                                           ({"fall_dc_ps": [0.0], "fall_repeat_ps": [1.0], "fall_after_low_ps": [1.0]},
+                                            "not positive")])
+def test_a_missing_or_empty_history_figure_fails(monkeypatch, printed, said):
+    monkeypatch.setattr(study.loop, "run_bench", lambda *args: printed)
+    with pytest.raises(SimulationError, match=said):
+        study.history(STAGE, study.points()[0], "unused")

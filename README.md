@@ -41,7 +41,7 @@ The project needs `signoff` on the PATH. Only a last line of `SIGNOFF PASS` is s
 | Configuration | Kind | Corners | What it holds |
 |---|---|---|---|
 | `signoff/ovel.toml` | cells | tt (1.2 V, VDDH 3.3 V, 25 C), ss (1.08 V, VDDH 3.0 V, 125 C) | drawn checks, views, spec rows for contention and static current, and the routed block |
-| `signoff/ovel_skew.toml` | analog | tt, sf, fs and ff, VDDH 3.3 V, -40 C and 125 C | the contention and static current rows where slow NMOS meet fast PMOS, and static current at the fast and hot end; characterises nothing |
+| `signoff/ovel_skew.toml` | analog | tt, sf, fs and ff, VDDH 3.3 V, -40 C and 125 C | the contention, static current and stress rows where slow NMOS meet fast PMOS, and static current at the fast and hot end; characterises nothing |
 | `signoff/ovel_fast.toml` | analog | ff (1.32 V, VDDH 3.3 V, -40 C); tt and ss are named because the kind needs them | the device stress rows at the fast end; characterises nothing |
 
 Device voltages are our own check, because signoff does not judge them. `limits/devices.toml` holds the limits of the process specification, one row per device class and terminal pair with its stated conditions, and `python3 -m ovel stress` judges a run of `benches/stress.sp` against it (signoff calls it as the bench's post script). `doc/stress.md` describes both and gives the results. `ovel_lsup_1` and `sg13g2_LevelUp` both overshoot the 3.3 V thick-oxide gate limit at VDDH 3.3 V, so the stress rows stand on `signoff/pending`. `python3 -m ovel study` runs the stages of `benches/study/` in schematic at tt, ss, the contention point, sf cold and hot and ff, and `doc/stress_study.md` gives the result: of six stages, a stacked latch with MIM kicks and clamps on its latch nodes (`kicked_latch`) keeps every thick-oxide pair at least 432 mV inside the limits, and it is the stage that `ovel_lsup_1` is to be redrawn on.
