@@ -208,3 +208,45 @@ The plan names a fault for each part that a check must be shown to catch. Each i
      - ``tests/faults/swapped_inputs.patch`` swaps the gate feeds of the two pull-down pairs in the ``ovel_lsup_1`` generator. The A bar under the strip now rises to the fingers on N2, and AB leaves its route above the strip on Metal2 for a contact on the fingers on N1, so the drawn cell computes X = not A. The patched layout breaks Gat.b, Cnt.e, M1.b and M1.d but shorts and opens no net. The committed schematic and the product's floorplan are unchanged.
      - ``lvs`` of ``ovel_lsup_1`` (n1 and n2 wired differently) and ``logic`` of ``ovel_lsup_1`` (X at 3.3 V after A = 0), two entries with the build ``python3 -m ovel build``.
      - ``tests/test_faults.py`` builds a clean and a patched copy, extracts both with kpex and names each pull-down finger's drain and gate by its place in the circuit: the clean fingers on N1 are gated by A and those on N2 by AB, the patched ones the other way round, with A, AB, N1 and N2 four distinct nets and all eleven devices present. The kit's LVS matches the patched layout to the schematic with the two gate nets exchanged.
+
+Review of the stress study's stage
+----------------------------------
+
+The stage chosen by the stress study (``kicked_latch``, ``doc/stress_study.md``) changes the architecture of ``ovel_lsup_1``. It was reviewed by one reader given only the study's requirements, the plan and the change written as a plan section (the stage's devices, operation and figures). The reader rebuilt the stage from that table in ngspice, with its own guesses at the bulks and fingers the table left out, and simulated the cases below. Its findings are S1 to S5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - S1
+     - high
+     - The two 5.5 um MIM capacitors need Metal5 plates of at least 6.7 um (MIM.c), which cover the VDD rail in a 7.56 um cell, and the block's TopMetal1 stripes (VDD, VSS and VDDH, placed over the shifters' bars) would short to or crowd their top plates. Nothing in the frame or the block stops it. The reviewer's rebuild still switched with 4.5 um capacitors, with a faster worse edge at ss.
+     - Not yet built. The redraw of ``ovel_lsup_1`` decides the capacitors' size, form and place before layout: with MIM, the frame gains Metal5 and TopMetal1 rules, the LEF carries both as OBS, and the block keeps its TopMetal1 stripes off the capacitors.
+     - ``plan:layout:mim`` on ``signoff/pending`` until the redraw, whose routed block must pass DRC and LVS with a shifter under every kind of stripe.
+   * - S2
+     - medium
+     - With VDD off and VDDH at 3.3 V, the gates of the floors, clamps and output PMOS cascode fall to 0 V, so their gate-to-bulk and gate-to-drain pairs sit at exactly 3.300 V for as long as VDD is off. The plan's claim that no thick-oxide gate sees the full swing does not hold in that mode, and no row runs it.
+     - ``benches/study/vdd_off.sp`` ramps VDD to 0 V in both input states and is judged by ``ovel stress``. The study gives the chosen stage 0 mV inside there, the present cell 121 mV over. A signoff row with VDD off, and a bias of those gates that stays up without VDD, are not built.
+     - ``tests/test_study.py`` reads the VDD-off figure of every stage at tt. ``plan:bench:vdd_off`` on ``signoff/pending``.
+   * - S3
+     - medium
+     - The study's least margin is at sf and -40 C, where neither signoff nor the loop judged stress. The margin rests on the capacitive divider between the MIM and the P node, so the cap corner and the extracted wiring on P move it (30 mV for ``cap_wcs`` and 70 mV for 0.5 fF of wiring in the reviewer's rebuild).
+     - ``signoff/ovel_skew.toml`` now holds the stress rows at sf, -40 C and 125 C. The present cell misses there by 535 and 471 mV, listed as ``ovel_skew:spec:stress``. The loop's stress criterion at sf and the cap corners are left to the loop's own issue.
+     - ``signoff run signoff/ovel_skew.toml``: the stress rows run at both sf points.
+   * - S4
+     - medium
+     - The pulled side's P node floats between the clamp's cut-off near VDD - Vtn and the floor's near VDD + abs(Vtp), and settles over tens of microseconds, so the next fall depends on how long A was high. Liberty, the loop and the re-check all start at the DC point, which gives the fastest fall.
+     - ``benches/study/history.sp`` times the fall three ways. The chosen stage falls in 430 ps from the DC point at tt, 512 ps after 10 ns high following 10 ns low and 626 ps after 10 ns high from a settled low (45 %, 67 % at ss). The P node needs a resting level that it reaches within nanoseconds before the stage is drawn. ``boosted_latch`` stays within 4 %, but draws 143 nA at ff and 125 C.
+     - ``tests/test_study.py`` keeps the case that the chosen stage falls within 5 % whatever came before as a listed miss, and ``study:history:kicked_latch`` stands on ``signoff/pending``.
+   * - S5
+     - low
+     - The study gave the static current at tt, ss, the contention point, sf and ff at -40 C, but the static rows also run at ff, 1.32 V and 125 C, where the reviewer's rebuild drew 87.7 nA from VDD with A high, and each um of the off pull-down adds about 11 nA.
+     - The study now runs ff at 125 C as a seventh point. The chosen stage draws 89.3 nA there and ``boosted_latch`` 143 nA. Bounding the pull-down width in the loop is left to the loop's issue.
+     - ``python3 -m ovel study`` at commit 4e53813 (``doc/stress_study.md``).
+
+The reader also checked ordinary operation at every point, input edges from 20 ps to 5 ns at sf and -40 C (711 to 766 mV of thick-oxide margin), VDDH rising and falling with VDD on (585 mV), VDD returning, the thin-oxide devices' limits and the MIM voltage, and found them sound.

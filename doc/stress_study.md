@@ -1,6 +1,6 @@
 # Stress study for the cross-coupled up-shifter
 
-The thick-oxide gate limit is 3.3 V (SG13G2 Process Specification Rev. 1.2, sections 2.4 to 2.6), and VDDH is 3.3 V. In the present `ovel_lsup_1` every latch node swings from rail to rail and meets a thick-oxide gate, so a node held at one rail has no margin at all and any kick past the rail fails. The extracted cell reaches 3.849 V on a latch PMOS at tt (`doc/stress.md`). We compared, in schematic, six stages with the pins and function of `ovel_lsup_1` and chose the one that keeps every thick-oxide pair inside the limit at every point with the most room: `kicked_latch`, a stacked latch whose latch nodes follow their cascode nodes through MIM capacitors. Nothing is drawn here, and the stress rows stay on `signoff/pending` until a drawn cell meets them.
+The thick-oxide gate limit is 3.3 V (SG13G2 Process Specification Rev. 1.2, sections 2.4 to 2.6), and VDDH is 3.3 V. In the present `ovel_lsup_1` every latch node swings from rail to rail and meets a thick-oxide gate, so a node held at one rail has no margin at all and any kick past the rail fails. The extracted cell reaches 3.849 V on a latch PMOS at tt (`doc/stress.md`). We compared, in schematic, six stages with the pins and function of `ovel_lsup_1` and chose `kicked_latch`, a stacked latch whose latch nodes follow their cascode nodes through MIM capacitors. It is the only stage that meets every row at every point, with every thick-oxide pair at least 432 mV inside the limit. Its review found three things to settle before it is drawn, the worst that its falling edge depends on how long A was high. Nothing is drawn here, and the stress rows stay on `signoff/pending` until a drawn cell meets them.
 
 ## Stages
 
@@ -19,7 +19,7 @@ In `kicked_latch`, a rising A takes D1 to 0 V through the thin pull-down and the
 
 ## Method
 
-`python3 -m ovel study` (`ovel/study.py`) runs every stage at six points with the project's own benches:
+`python3 -m ovel study` (`ovel/study.py`) runs every stage at seven points with the project's own benches:
 
 | Point | MOS sections | VDD | VDDH | Temperature |
 |---|---|---|---|---|
@@ -28,11 +28,14 @@ In `kicked_latch`, a rising A takes D1 to 0 V through the thin pull-down and the
 | contention | `mos_ss` | 1.08 V | 3.3 V | 125 C |
 | sf_cold, sf_hot | `mos_sf` | 1.08 V | 3.3 V | -40 C, 125 C |
 | ff | `mos_ff` | 1.32 V | 3.3 V | -40 C |
+| ff_hot | `mos_ff` | 1.32 V | 3.3 V | 125 C |
 
 - Switching is `benches/contention.sp` (X within 10 % of each rail 9.5 ns after each edge of A, 10 fF).
 - Static current is `benches/static.sp`, from VDD and from VDDH with A settled low and high. The bound is the shifters' 100 nA.
 - Stress is `benches/stress.sp` judged by `ovel stress` over every device and terminal pair: a 10 ps edge (20 to 80 %) into 1 fF and 100 fF. X must reach both rails in that run too. The tables give the worst pair of any device and the worst of the thick-oxide devices.
-- Delay and energy per supply come from the characterisation bench (`ovel/liberty.py`) at a 100 ps edge into 10 fF, at tt and ss. The VDDH energy of the rising edge has the load's C VDDH2 taken off, as in the Liberty.
+- Delay and energy per supply come from the characterisation bench (`ovel/liberty.py`) at a 100 ps edge into 10 fF, at tt and ss, from the DC point as the characteriser starts. The VDDH energy of the rising edge has the load's C VDDH2 taken off, as in the Liberty.
+- `benches/study/history.sp` times the fall of X three ways at tt and ss: from the DC point with A high, after 10 ns high following 10 ns low, and after 10 ns high from the DC point with A low. The spread is the difference of the slowest and the fastest over the fastest.
+- `benches/study/vdd_off.sp` ramps VDD to 0 V in 10 ns at tt with VDDH held at 3.3 V, A high (following VDD) and low, and holds it for 1 us. `ovel stress` judges the run.
 - The highest VDDH that meets the limits is searched at tt and ff by 7 halvings from 2.0 V, or from 3.0 V (the lowest VDDH of the library) where a stage does not switch at 2.0 V.
 
 The schematic runs carry a wiring estimate taken from `build/extracted/ovel_lsup_1.spice` (`signoff extract`) at each run: every capacitor of the extracted netlist is added to both of its nets, pieces of a net counted as one. X gets the extracted X's 2.01 fF to VSS, a node that the drawn cell has (AB, N1, N2) keeps its own total (1.63, 2.56 and 1.46 fF), and every other internal node gets the mean of those three, 1.88 fF.
@@ -41,26 +44,33 @@ The drawn area is estimated from the drawn `ovel_lsup_1`. Every shifter spends 4
 
 ## Results
 
-The figures are from `python3 -m ovel study --jobs 5` at commit 5a65d84, on 8 cores in 72 s. The full tables of that run are at the end.
+The figures are from `python3 -m ovel study --jobs 6` at commit 4e53813, on 8 cores in 158 s beside other work. The full tables of that run are at the end.
 
-| Stage | Meets every row everywhere | Least thick-oxide margin (mV) | Largest static current (nA) | Delay rise / fall, tt (ps) | Delay rise / fall, ss (ps) | VDDH energy rise / fall, tt (fJ) | Estimated area (um2) | Highest VDDH at tt / ff (V) |
-|---|---|---|---|---|---|---|---|---|
-| `present` | no | -533 (ff) | 6.2 | 441 / 798 | 930 / 1425 | 230 / 230 | 73 | 2.782 / 2.762 |
-| `keepers` | no | -74 (ff) | 4.5 | 993 / 1451 | 2377 / 2810 | 795 / 732 | 99 | 3.219 / 3.219 |
-| `cascoded_output` | no | -82 (contention, sf_hot) | 44.7 | 1175 / 673 | 2130 / 1271 | 703 / 866 | 197 | 3.218 / 3.220 |
-| `stacked_latch` | no, it does not flip in time | | | | | | 168 | none |
-| `kicked_latch` | yes | 432 (sf_cold) | 24.4 | 565 / 430 | 906 / 796 | 474 / 307 | 221 | 3.300 / 3.300 |
-| `boosted_latch` | yes | 349 (sf_cold) | 73.6 | 552 / 262 | 828 / 425 | 346 / 699 | 210 | 3.300 / 3.300 |
+| Stage | Meets every row everywhere | Least thick-oxide margin (mV) | Largest static current (nA) | Delay rise / fall, tt (ps) | Delay rise / fall, ss (ps) | VDDH energy rise / fall, tt (fJ) | Fall spread over histories, tt / ss (%) | Worst pair with VDD off (mV inside) | Estimated area (um2) | Highest VDDH at tt / ff (V) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| `present` | no | -546 (ff_hot) | 16.6 | 441 / 798 | 930 / 1425 | 230 / 230 | 0 / 0 | -121 | 73 | 2.782 / 2.762 |
+| `keepers` | no | -105 (ff_hot) | 12.3 | 993 / 1451 | 2377 / 2810 | 795 / 732 | 0 / 0 | -47 | 99 | 3.219 / 3.219 |
+| `cascoded_output` | no | -116 (ff_hot) | 44.7 | 1175 / 673 | 2130 / 1271 | 703 / 866 | 4 / 3 | -40 | 197 | 3.218 / 3.220 |
+| `stacked_latch` | no, it does not flip in time | | | | | | 43 / 83 | 0 | 168 | none |
+| `kicked_latch` | yes | 432 (sf_cold) | 89.3 (ff_hot) | 565 / 430 | 906 / 796 | 474 / 307 | 45 / 67 | 0 | 221 | 3.300 / 3.300 |
+| `boosted_latch` | no, 143 nA at ff_hot | 349 (sf_cold) | 143.2 (ff_hot) | 552 / 262 | 828 / 425 | 346 / 699 | 3 / 4 | 0 | 210 | 3.300 / 3.300 |
 
 - `present` in schematic overshoots by 514 mV at tt and 533 mV at ff, against 549 and 567 mV extracted. The wiring estimate brings the schematic within 35 mV of the drawn cell.
-- `keepers` misses by 52 to 74 mV at every point with VDDH at 3.3 V, always on N1 going past a rail as A's edge couples through the pull-down's gate-drain capacitance before AB has moved. In the runs that sized it, neutralising MIM from AB to N1 and from A to N2 made it worse at every size tried (down to -101 mV): the A-to-N2 capacitor pulls N2 down just when the keeper it gates must hold N1, and AB first moves the wrong way for one inverter delay. More capacitance or stronger keepers slow it past the ss settling of the characterisation bench.
-- `cascoded_output` takes X off the worst list, but its latch is the same and misses by 68 to 82 mV. Its output NMOS path needs 16 um devices because both have only VDD on their gates.
+- `keepers` misses by 52 to 105 mV at every point with VDDH at 3.3 V, always on N1 going past a rail as A's edge couples through the pull-down's gate-drain capacitance before AB has moved. In the runs that sized it, neutralising MIM from AB to N1 and from A to N2 made it worse at every size tried (down to -101 mV at tt): the A-to-N2 capacitor pulls N2 down just when the keeper it gates must hold N1, and AB first moves the wrong way for one inverter delay. More capacitance or stronger keepers slow it past the ss settling of the characterisation bench.
+- `cascoded_output` takes X off the worst list, but its latch is the same and misses by 68 to 116 mV. Its output NMOS path needs 16 um devices because both have only VDD on their gates.
 - `stacked_latch` does not flip within the benches' windows at any point. With its bulk at VDDH, a floor PMOS whose source has fallen to about 2.3 V has a threshold above 1 V (1.21 V by 100 nA times W/L at 1.5 V of source-to-bulk bias) and cannot pull its P node lower, while the latch PMOS it fights has up to 2.1 V of gate drive. Both P nodes then stall near 2.1 to 2.3 V. The static currents in its table are of a stage caught half-way.
-- `kicked_latch` and `boosted_latch` both meet every row. While it was sized, `kicked_latch` without its clamps was run through the same benches: the MIM pushed a P node to about 0.1 V and the DC start left it well below VDD, so the latch PMOS's gate-to-drain pair came to 3.185 V at ff, 115 mV inside. The 0.3 um clamps hold P at about VDD - Vtn and give 432 mV.
+- `kicked_latch` meets every row at every point. While it was sized, it was run through the same benches without its clamps: the MIM pushed a P node to about 0.1 V and the DC start left it well below VDD, so the latch PMOS's gate-to-drain pair came to 3.185 V at ff, 115 mV inside. The 0.3 um clamps hold P at about VDD - Vtn and give 432 mV. Its VDD current at ff and 125 C is 89.3 nA with A high, close to the 100 nA row.
+- `boosted_latch` meets every row but one: at ff and 125 C it draws 143 nA from VDD with A high.
+- With VDD off, the three stacked latches keep their VDD-gated PMOS cascodes at exactly 3.300 V from gate to bulk, 0 mV inside. The other stages go over, on a pull-down or latch device whose node passes a rail as VDD falls.
 
 ## The chosen stage
 
-We chose `kicked_latch`. It keeps every thick-oxide pair at least 432 mV inside the limit at every point and meets the limits up to VDDH 3.3 V at tt and ff, switches at every point, and draws at most 24 nA settled. `boosted_latch` is faster on the falling edge, but it draws 74 nA at sf and 125 C, close to the 100 nA rows, it has 349 mV of thick-oxide margin, it spends 655 fJ per transition at tt against 455 fJ, and it needs 26 transistors and four MIM capacitors, with nodes lifted above VDD, against 20 transistors and two capacitors.
+We chose `kicked_latch`, the only stage that meets every row at every point. It keeps every thick-oxide pair at least 432 mV inside the limit and meets the limits up to VDDH 3.3 V at tt and ff, and it draws at most 89 nA settled. `boosted_latch` is faster on the falling edge and its fall does not depend on the input's history, but it draws 143 nA at ff and 125 C, it spends 655 fJ per transition at tt against 455 fJ, and it needs 26 transistors and four MIM capacitors, with nodes lifted above VDD, against 20 transistors and two capacitors.
+
+The review of the change (`doc/design_review.rst`, S1 to S5) found what must be settled before the stage is drawn, and the first three stand on `signoff/pending`:
+- Its fall depends on how long A was high: 430 ps from the DC point at tt, 512 ps after 10 ns high following 10 ns low, and 626 ps after 10 ns high from a settled low, a spread of 45 % (67 % at ss). The pulled side's P node rests anywhere between the clamp's cut-off near VDD - Vtn and the floor's near VDD + |Vtp|, and it moves between them over tens of microseconds. The characteriser, which starts at the DC point, would give Liberty the fastest of the three. The P node needs a resting level that it reaches within nanoseconds, without a path that the 100 nA rows see.
+- The MIM capacitors fit neither between the frame's rail keep-outs nor under the block's TopMetal1 stripes as planned. The reviewer's own rebuild of the stage switched with 4.5 um capacitors and had a faster worse edge at ss than with 5.5 um (861 against 938 ps).
+- With VDD off and VDDH on, the VDD-gated PMOS cascodes and floors sit at exactly 3.3 V from gate to bulk.
 
 Beside the present cell and the kit's shifter, at 10 fF and a 100 ps input edge:
 
@@ -71,9 +81,10 @@ Beside the present cell and the kit's shifter, at 10 fF and a 100 ps input edge:
 | worst pair at ff, VDDH 3.3 V | latch1 gate to bulk, 2.711 V, 589 mV inside | 3.833 V, 533 mV over | 3.867 V, 567 mV over | 3.841 V, 541 mV over |
 | delay rise / fall at tt (ps) | 565 / 430 | 441 / 798 | 397 / 710 | 561 / 633 |
 | delay rise / fall at ss (ps) | 906 / 796 | 930 / 1425 | 832 / 1272 | 1377 / 1297 |
+| fall after 10 ns high from a settled low, tt (ps) | 626 | 798 | | |
 | VDD energy rise / fall at tt (fJ) | -1.0 / 131.9 | -1.1 / 21.1 | -2.2 / 19.9 | -3.8 / 24.8 |
 | VDDH energy rise / fall at tt (fJ) | 474 / 307 | 230 / 230 | 197 / 205 | 338 / 307 |
-| largest static current (nA) | 24.4 | 6.2 | | |
+| largest static current (nA) | 89.3 (ff, 125 C) | 16.6 (ff, 125 C) | 16.6 (ff, 125 C, `signoff/ovel_skew.toml`) | |
 | area (um2) | about 221, estimated | 73, estimated | 72.6 | 66.0 (drawn shapes) |
 
 The extracted figures of `ovel_lsup_1` and `sg13g2_LevelUp` are those of the datasheet (`python3 -m ovel datasheet`) and `doc/stress.md`. Against the present stage in schematic, the chosen one costs three times the area and about twice the VDDH energy per edge (474 and 307 fJ against 230 and 230 fJ), which we take to be mostly the two 47 fF capacitors swinging with their D nodes. Its rising edge is 124 ps slower at tt and its falling edge 368 ps faster, and at ss both edges are faster. Its falling edge draws 132 fJ from VDD, which reaches the input inverter, the precharge PMOS and the gates tied to VDD; we have not split it among them.
@@ -82,13 +93,16 @@ The MIM lies between Metal5 and TopMetal1, so the drawn cell will hold shapes on
 
 ## Tests
 
-`tests/test_study.py` runs every stage at tt and reads its switching, static and stress figures, and its delay and energy where it switches. A missing or non-finite figure fails, and the plain stacked latch must fail to settle as above. The wiring estimate, the area estimate and the verdict are checked on hand cases, each bound just past its limit and the worse state in both orders. `kicked_latch` settled with A low is compared with a hand calculation of its cascode nodes at tt: M1 at VDD (precharged), D1 and P1 at VDDH, M2, D2, XN and X at 0 V, so the cascodes' gate-to-drain pairs are VDDH - VDD and VDD within 10 mV, and XP between VDD and VDD plus the output cascode's threshold at a source-to-bulk bias of VDDH - VDD (1.21 V by 100 nA times W/L). The same comparison fails when a cascode's gate is moved to the wrong rail or its gate and drain are swapped.
+`tests/test_study.py` runs every stage at tt and reads its switching, static and stress figures, its history and VDD-off figures, and its delay and energy where it switches. A missing or non-finite figure fails, and the plain stacked latch must fail to settle as above. The wiring estimate, the area estimate, the history spread and the verdict are checked on hand cases, each bound just past its limit and the worse value in every order. `kicked_latch` settled with A low is compared with a hand calculation of its cascode nodes at tt: M1 at VDD (precharged), D1 and P1 at VDDH, M2, D2, XN and X at 0 V, so the cascodes' gate-to-drain pairs are VDDH - VDD and VDD within 10 mV, and XP between VDD and VDD plus the output cascode's threshold at a source-to-bulk bias of VDDH - VDD (1.21 V by 100 nA times W/L). The same comparison fails when a cascode's gate is moved to the wrong rail or its gate and drain are swapped. The case that `kicked_latch` falls within 5 % whatever came before is kept as a listed miss (`study:history:kicked_latch`).
+
+The stress rows now also run at sf, -40 C and 125 C, in `signoff/ovel_skew.toml`, where the study found the least margin. The present cell misses there by 535 mV and 471 mV, and the row stands on `signoff/pending`.
 
 ## Tables of the run
 
 ### present: the cross-coupled stage of the library's ovel_lsup_1, from its schematic
 
 Estimated drawn area 73 um2. Highest VDDH meeting the limits: tt 2.782 V, ff 2.762 V. The stage misses a row.
+With VDD ramped to 0 V and VDDH at 3.3 V (tt), the worst pair is xlatch1 g-b (n2-vddh), 3.421 V, -121 mV inside.
 
 | Point | Switches | VDD low, high (nA) | VDDH low, high (nA) | Worst pair | Margin (mV) | Worst thick-oxide pair | Margin (mV) |
 |---|---|---|---|---|---|---|---|
@@ -98,15 +112,17 @@ Estimated drawn area 73 um2. Highest VDDH meeting the limits: tt 2.782 V, ff 2.7
 | sf_cold | yes | 0.0, 0.0 | 0.0, 0.0 | xlatch1 g-b (n2-vddh), 3.785 V | -485 | xlatch1 g-b (n2-vddh), 3.785 V | -485 |
 | sf_hot | yes | 0.4, 6.2 | 0.2, 0.1 | xlatch1 g-b (n2-vddh), 3.742 V | -442 | xlatch1 g-b (n2-vddh), 3.742 V | -442 |
 | ff | yes | 0.1, 0.0 | 0.0, 0.0 | xlatch1 g-b (n2-vddh), 3.833 V | -533 | xlatch1 g-b (n2-vddh), 3.833 V | -533 |
+| ff_hot | yes | 5.2, 16.6 | 0.5, 0.3 | xlatch1 g-d (n2-n1), 3.846 V | -546 | xlatch1 g-d (n2-n1), 3.846 V | -546 |
 
-| Point | Rise (ps) | Fall (ps) | Rise VDD, VDDH (fJ) | Fall VDD, VDDH (fJ) |
-|---|---|---|---|---|
-| tt | 441 | 798 | -1.1, 229.9 | 21.1, 230.2 |
-| ss | 930 | 1425 | -0.7, 216.9 | 16.5, 194.5 |
+| Point | Rise (ps) | Fall (ps) | Rise VDD, VDDH (fJ) | Fall VDD, VDDH (fJ) | Fall after DC high, 10 ns high after 10 ns low, 10 ns high after DC low (ps) | Spread (%) |
+|---|---|---|---|---|---|---|
+| tt | 441 | 798 | -1.1, 229.9 | 21.1, 230.2 | 798, 798, 798 | 0 |
+| ss | 930 | 1425 | -0.7, 216.9 | 16.5, 194.5 | 1425, 1425, 1425 | 0 |
 
 ### keepers: today's stage with NMOS keepers on the latch
 
 Estimated drawn area 99 um2. Highest VDDH meeting the limits: tt 3.219 V, ff 3.219 V. The stage misses a row.
+With VDD ramped to 0 V and VDDH at 3.3 V (tt), the worst pair is xpull2 g-d (ab-n2), 3.347 V, -47 mV inside.
 
 | Point | Switches | VDD low, high (nA) | VDDH low, high (nA) | Worst pair | Margin (mV) | Worst thick-oxide pair | Margin (mV) |
 |---|---|---|---|---|---|---|---|
@@ -116,15 +132,17 @@ Estimated drawn area 99 um2. Highest VDDH meeting the limits: tt 3.219 V, ff 3.2
 | sf_cold | yes | 0.0, 0.0 | 0.0, 0.0 | xlatch2 g-b (n1-vddh), 3.352 V | -52 | xlatch2 g-b (n1-vddh), 3.352 V | -52 |
 | sf_hot | yes | 0.1, 4.5 | 0.3, 0.1 | xlatch2 g-b (n1-vddh), 3.365 V | -65 | xlatch2 g-b (n1-vddh), 3.365 V | -65 |
 | ff | yes | 0.0, 0.0 | 0.0, 0.0 | xlatch2 g-b (n1-vddh), 3.374 V | -74 | xlatch2 g-b (n1-vddh), 3.374 V | -74 |
+| ff_hot | yes | 2.1, 12.3 | 0.6, 0.4 | xlatch2 g-b (n1-vddh), 3.405 V | -105 | xlatch2 g-b (n1-vddh), 3.405 V | -105 |
 
-| Point | Rise (ps) | Fall (ps) | Rise VDD, VDDH (fJ) | Fall VDD, VDDH (fJ) |
-|---|---|---|---|---|
-| tt | 993 | 1451 | -0.7, 794.7 | 22.9, 732.0 |
-| ss | 2377 | 2810 | -0.4, 123.6 | 17.5, 223.4 |
+| Point | Rise (ps) | Fall (ps) | Rise VDD, VDDH (fJ) | Fall VDD, VDDH (fJ) | Fall after DC high, 10 ns high after 10 ns low, 10 ns high after DC low (ps) | Spread (%) |
+|---|---|---|---|---|---|---|
+| tt | 993 | 1451 | -0.7, 794.7 | 22.9, 732.0 | 1451, 1451, 1451 | 0 |
+| ss | 2377 | 2810 | -0.4, 123.6 | 17.5, 223.4 | 2810, 2810, 2810 | 0 |
 
 ### cascoded_output: the keeper latch behind a cascoded output stage
 
 Estimated drawn area 197 um2. Highest VDDH meeting the limits: tt 3.218 V, ff 3.220 V. The stage misses a row.
+With VDD ramped to 0 V and VDDH at 3.3 V (tt), the worst pair is xpull2 g-d (ab-n2), 3.340 V, -40 mV inside.
 
 | Point | Switches | VDD low, high (nA) | VDDH low, high (nA) | Worst pair | Margin (mV) | Worst thick-oxide pair | Margin (mV) |
 |---|---|---|---|---|---|---|---|
@@ -134,15 +152,17 @@ Estimated drawn area 197 um2. Highest VDDH meeting the limits: tt 3.218 V, ff 3.
 | sf_cold | yes | 0.0, 7.2 | 0.0, 25.3 | xkeep2 g-b (n1-vss), 3.368 V | -68 | xkeep2 g-b (n1-vss), 3.368 V | -68 |
 | sf_hot | yes | 0.1, 7.8 | 0.2, 43.9 | xkeep2 g-b (n1-vss), 3.382 V | -82 | xkeep2 g-b (n1-vss), 3.382 V | -82 |
 | ff | yes | 0.0, 7.2 | 0.0, 23.1 | xlatch2 g-b (n1-vddh), 3.379 V | -79 | xlatch2 g-b (n1-vddh), 3.379 V | -79 |
+| ff_hot | yes | 2.1, 0.0 | 0.5, 40.2 | xlatch2 g-b (n1-vddh), 3.416 V | -116 | xlatch2 g-b (n1-vddh), 3.416 V | -116 |
 
-| Point | Rise (ps) | Fall (ps) | Rise VDD, VDDH (fJ) | Fall VDD, VDDH (fJ) |
-|---|---|---|---|---|
-| tt | 1175 | 673 | -48.8, 702.5 | 123.2, 866.0 |
-| ss | 2130 | 1271 | -33.9, 446.6 | 64.2, 553.7 |
+| Point | Rise (ps) | Fall (ps) | Rise VDD, VDDH (fJ) | Fall VDD, VDDH (fJ) | Fall after DC high, 10 ns high after 10 ns low, 10 ns high after DC low (ps) | Spread (%) |
+|---|---|---|---|---|---|---|
+| tt | 1175 | 673 | -48.8, 702.5 | 123.2, 866.0 | 673, 649, 649 | 4 |
+| ss | 2130 | 1271 | -33.9, 446.6 | 64.2, 553.7 | 1272, 1233, 1233 | 3 |
 
 ### stacked_latch: stacked latch with NMOS cascodes and PMOS floor devices at VDD
 
 Estimated drawn area 168 um2. Highest VDDH meeting the limits: tt none, ff none. The stage misses a row.
+With VDD ramped to 0 V and VDDH at 3.3 V (tt), the worst pair is xcasp g-b (vdd-vddh), 3.300 V, 0 mV inside.
 
 | Point | Switches | VDD low, high (nA) | VDDH low, high (nA) | Worst pair | Margin (mV) | Worst thick-oxide pair | Margin (mV) |
 |---|---|---|---|---|---|---|---|
@@ -152,15 +172,17 @@ Estimated drawn area 168 um2. Highest VDDH meeting the limits: tt none, ff none.
 | sf_cold | not in the stress run | 0.0, 1466.8 | 0.0, 2377.7 | xpre2 g-b (ab-vdd), 1.155 V | 495 | xcasn1 g-d (vdd-d1), 2.259 V | 1041 |
 | sf_hot | not in the stress run | 4.8, 677.2 | 0.3, 1192.9 | xoutn g-b (ab-vss), 1.146 V | 504 | xcasn1 g-d (vdd-d1), 2.262 V | 1038 |
 | ff | not in the stress run | 0.7, 616.4 | 0.0, 2240.0 | xpre2 g-b (ab-vdd), 1.378 V | 272 | xcasn1 g-d (vdd-d1), 2.051 V | 1249 |
+| ff_hot | not in the stress run | 31.6, 1048.4 | 0.4, 1822.9 | xpre2 g-b (ab-vdd), 1.377 V | 273 | xcasn1 g-d (vdd-d1), 2.063 V | 1237 |
 
-| Point | Rise (ps) | Fall (ps) | Rise VDD, VDDH (fJ) | Fall VDD, VDDH (fJ) |
-|---|---|---|---|---|
-| tt | no figures: ovel_lsup_1 A_X_rise at tt, slew 0.1 ns, load 0.01 pF: A_X_rise: X ends at 1.217 V, not settled to 3.3 V | | | |
-| ss | no figures: ovel_lsup_1 A_X_rise at ss, slew 0.1 ns, load 0.01 pF: A_X_rise: X ends at 0.5389 V, not settled to 3 V | | | |
+| Point | Rise (ps) | Fall (ps) | Rise VDD, VDDH (fJ) | Fall VDD, VDDH (fJ) | Fall after DC high, 10 ns high after 10 ns low, 10 ns high after DC low (ps) | Spread (%) |
+|---|---|---|---|---|---|---|
+| tt | no figures: ovel_lsup_1 A_X_rise at tt, slew 0.1 ns, load 0.01 pF: A_X_rise: X ends at 1.217 V, not settled to 3.3 V | | |  | 608, 427, 426 | 43 |
+| ss | no figures: ovel_lsup_1 A_X_rise at ss, slew 0.1 ns, load 0.01 pF: A_X_rise: X ends at 0.5389 V, not settled to 3 V | | |  | 1472, 810, 802 | 83 |
 
 ### kicked_latch: stacked latch whose P nodes follow their D nodes through MIM, with P clamps
 
 Estimated drawn area 221 um2. Highest VDDH meeting the limits: tt 3.300 V, ff 3.300 V. The stage meets every row at every point.
+With VDD ramped to 0 V and VDDH at 3.3 V (tt), the worst pair is xcasp g-b (vdd-vddh), 3.300 V, 0 mV inside.
 
 | Point | Switches | VDD low, high (nA) | VDDH low, high (nA) | Worst pair | Margin (mV) | Worst thick-oxide pair | Margin (mV) |
 |---|---|---|---|---|---|---|---|
@@ -170,15 +192,17 @@ Estimated drawn area 221 um2. Highest VDDH meeting the limits: tt 3.300 V, ff 3.
 | sf_cold | yes | 0.1, 4.4 | 0.0, 14.0 | xlatch1 g-d (p2-p1), 2.868 V | 432 | xlatch1 g-d (p2-p1), 2.868 V | 432 |
 | sf_hot | yes | 8.0, 12.8 | 0.4, 24.4 | xoutn g-b (ab-vss), 1.154 V | 496 | xlatch1 g-b (p2-vddh), 2.593 V | 707 |
 | ff | yes | 1.5, 4.4 | 0.0, 13.1 | xoutn g-b (ab-vss), 1.389 V | 261 | xlatch1 g-b (p2-vddh), 2.711 V | 589 |
+| ff_hot | yes | 69.5, 89.3 | 0.5, 33.6 | xoutn g-b (ab-vss), 1.385 V | 265 | xlatch1 g-b (p2-vddh), 2.707 V | 593 |
 
-| Point | Rise (ps) | Fall (ps) | Rise VDD, VDDH (fJ) | Fall VDD, VDDH (fJ) |
-|---|---|---|---|---|
-| tt | 565 | 430 | -1.0, 474.2 | 131.9, 306.5 |
-| ss | 906 | 796 | 15.6, 321.1 | 112.5, 202.8 |
+| Point | Rise (ps) | Fall (ps) | Rise VDD, VDDH (fJ) | Fall VDD, VDDH (fJ) | Fall after DC high, 10 ns high after 10 ns low, 10 ns high after DC low (ps) | Spread (%) |
+|---|---|---|---|---|---|---|
+| tt | 565 | 430 | -1.0, 474.2 | 131.9, 306.5 | 430, 512, 626 | 45 |
+| ss | 906 | 796 | 15.6, 321.1 | 112.5, 202.8 | 796, 1031, 1330 | 67 |
 
 ### boosted_latch: stacked latch with boosted cascode gates and kicked floor gates
 
-Estimated drawn area 210 um2. Highest VDDH meeting the limits: tt 3.300 V, ff 3.300 V. The stage meets every row at every point.
+Estimated drawn area 210 um2. Highest VDDH meeting the limits: tt 3.300 V, ff 3.300 V. The stage misses a row.
+With VDD ramped to 0 V and VDDH at 3.3 V (tt), the worst pair is xcasp g-b (vdd-vddh), 3.300 V, 0 mV inside.
 
 | Point | Switches | VDD low, high (nA) | VDDH low, high (nA) | Worst pair | Margin (mV) | Worst thick-oxide pair | Margin (mV) |
 |---|---|---|---|---|---|---|---|
@@ -188,8 +212,9 @@ Estimated drawn area 210 um2. Highest VDDH meeting the limits: tt 3.300 V, ff 3.
 | sf_cold | yes | 0.2, 28.0 | 0.1, 31.6 | xcaso g-d (c2-xs), 2.951 V | 349 | xcaso g-d (c2-xs), 2.951 V | 349 |
 | sf_hot | yes | 17.3, 73.6 | 1.3, 60.5 | xoutn g-b (ab-vss), 1.169 V | 481 | xcaso g-d (c2-xs), 2.692 V | 608 |
 | ff | yes | 1.4, 28.3 | 0.1, 24.5 | xdp g-b (at-vdd), 1.424 V | 226 | xcaso g-d (c2-xs), 2.583 V | 717 |
+| ff_hot | yes | 70.0, 143.2 | 12.6, 68.2 | xdp g-b (at-vdd), 1.421 V | 229 | xfloor2 g-d (f2-d2), 2.625 V | 675 |
 
-| Point | Rise (ps) | Fall (ps) | Rise VDD, VDDH (fJ) | Fall VDD, VDDH (fJ) |
-|---|---|---|---|---|
-| tt | 552 | 262 | 79.3, 346.0 | 186.7, 698.6 |
-| ss | 828 | 425 | 54.4, 196.0 | 131.0, 514.9 |
+| Point | Rise (ps) | Fall (ps) | Rise VDD, VDDH (fJ) | Fall VDD, VDDH (fJ) | Fall after DC high, 10 ns high after 10 ns low, 10 ns high after DC low (ps) | Spread (%) |
+|---|---|---|---|---|---|---|
+| tt | 552 | 262 | 79.3, 346.0 | 186.7, 698.6 | 263, 256, 256 | 3 |
+| ss | 828 | 425 | 54.4, 196.0 | 131.0, 514.9 | 425, 411, 410 | 4 |
