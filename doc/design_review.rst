@@ -1,7 +1,7 @@
 Design review
 =============
 
-Every finding of the plan's design review is listed here with its failing case, severity, the fix and the test or run that covers it. A part that is not built yet names the issue that builds it, and its row stays on ``signoff/pending`` until then. The second review of the plan added four cases (R1 to R4), entered below in our own words. The changes made for them were reviewed once more, by one reader given only the requirements and the changed plan, and that reader's findings are RV1 to RV5. The routed block was reviewed by one reader given only the block issue, the plan, and the block and frame notes as first written, and that reader's findings are B1 to B8.
+Every finding of the plan's design review is listed here with its failing case, severity, the fix and the test or run that covers it. A part that is not built yet names the issue that builds it, and its row stays on ``signoff/pending`` until then. The second review of the plan added four cases (R1 to R4), entered below in our own words. The changes made for them were reviewed once more, by one reader given only the requirements and the changed plan, and that reader's findings are RV1 to RV5. The routed block was reviewed by one reader given only the block issue, the plan, and the block and frame notes as first written, and that reader's findings are B1 to B8. The stage chosen by the stress study was reviewed by one reader given the study's requirements, the plan and the change, and its findings are S1 to S5. The planted faults are listed last.
 
 Findings of the first review
 ----------------------------

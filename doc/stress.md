@@ -27,7 +27,7 @@ The model cards carry their own safe operating area (VGS_MAX 3.0 V, VDB_MAX 1.6 
 
 `ovel stress` reads the deck and the netlists it includes, expands every instance of our own subcircuits down to the kit's devices and maps each terminal to its node in the waveform. Parasitic R and C elements are wiring. It fails, with a message and no figure, on a device model with no row, a pair with no row, a node that is not in the waveform, an empty, truncated or garbled waveform, and a thick-oxide device shorter than its row's stated length. It prints `margin_mv`, the least margin of any pair in mV, and writes every pair to `stress.md` in the run folder.
 
-signoff runs the bench as a `[[bench]]` with `ovel stress` as its post script. `signoff/ovel.toml` holds the rows `stress` (margin_mv at least 0) and `stress_switches` at tt and ss, each at VDDH 3.0 and 3.3 V. `signoff/ovel_fast.toml` holds the same rows at ff, VDD 1.32 V, VDDH 3.3 V and -40 C, and nothing else.
+signoff runs the bench as a `[[bench]]` with `ovel stress` as its post script. `signoff/ovel.toml` holds the rows `stress` (margin_mv at least 0) and `stress_switches` at tt and ss, each at VDDH 3.0 and 3.3 V. `signoff/ovel_fast.toml` holds the same rows at ff, VDD 1.32 V, VDDH 3.3 V and -40 C, and nothing else. `signoff/ovel_skew.toml` holds them at sf, VDD 1.08 V, VDDH 3.3 V, -40 C and 125 C, where the stress study (`doc/stress_study.md`) found the least margin of its stages; the present cell reaches 3.835 V and 3.771 V there (`signoff run signoff/ovel_skew.toml --only spec`).
 
 ## Results
 
