@@ -362,13 +362,17 @@ def stage_report(stage, rows, times, tops, off, area):
 
 # DC POINT
 
-def dc_point(path, corner, folder):
-    """Every judged terminal pair of a stage settled with A low, as {(device, pair): volts}."""
-    netlist = liberty.own_netlist(CELL, path)
+def judged(bench, path, corner, folder):
+    """The stress check's report on a bench that writes its node voltages to stress.raw."""
     folder = Path(folder)
     (folder / stress.RAW).unlink(missing_ok=True)
-    ngspice.run(ngspice.bench_deck(DC_BENCH, netlist, corner, corner.vddh), folder, DC_BENCH.stem)
-    report = stress.check(folder / f"{DC_BENCH.stem}.sp", folder / stress.RAW)
+    ngspice.run(ngspice.bench_deck(bench, liberty.own_netlist(CELL, path), corner, corner.vddh), folder, bench.stem)
+    return stress.check(folder / f"{bench.stem}.sp", folder / stress.RAW)
+
+
+def dc_point(path, corner, folder):
+    """Every judged terminal pair of a stage settled with A low, as {(device, pair): volts}."""
+    report = judged(DC_BENCH, path, corner, folder)
     return {(finding.device.split(".")[-1], finding.pair): finding.peak_v for finding in report.findings}
 
 
@@ -387,9 +391,4 @@ def history(path, corner, folder):
 
 def vdd_off(path, corner, folder):
     """The worst terminal pair while VDD is ramped to 0 V with VDDH held, A high and A low, as a stress finding."""
-    netlist = liberty.own_netlist(CELL, path)
-    folder = Path(folder)
-    (folder / stress.RAW).unlink(missing_ok=True)
-    ngspice.run(ngspice.bench_deck(VDD_OFF_BENCH, netlist, corner, corner.vddh), folder, VDD_OFF_BENCH.stem)
-    report = stress.check(folder / f"{VDD_OFF_BENCH.stem}.sp", folder / stress.RAW)
-    return report.worst()
+    return judged(VDD_OFF_BENCH, path, corner, folder).worst()
