@@ -148,17 +148,29 @@ def wired(tmp_path_factory):
     return {name: study.with_wiring(path, totals, folder / f"{name}.spice") for name, path in sources.items()}
 
 
+@pytest.fixture(scope="module")
+def at_tt(wired, tmp_path_factory):
+    """Each stage's figures at tt, measured once for the tests below."""
+    found = {}
+
+    def figures(stage):
+        if stage not in found:
+            found[stage] = study.measure(wired[stage], study.points()[0], tmp_path_factory.mktemp(stage))
+        return found[stage]
+    return figures
+
+
 @pytest.mark.parametrize("stage", [stage.name for stage in study.STAGES])
-def test_each_stage_gives_every_figure_at_tt(wired, tmp_path, stage):
-    found = study.measure(wired[stage], study.points()[0], tmp_path)
+def test_each_stage_gives_every_figure_at_tt(at_tt, stage):
+    found = at_tt(stage)
     assert len(found.static_na) == 4 and all(math.isfinite(value) for value in found.static_na.values())
     assert math.isfinite(found.margin_mv) and found.worst
     assert found.thick_margin_mv >= found.margin_mv and found.worst_thick
 
 
 @pytest.mark.parametrize("stage", [stage.name for stage in study.STAGES if stage.name != "stacked_latch"])
-def test_each_stage_but_the_plain_stacked_latch_switches_and_is_timed_at_tt(wired, tmp_path, stage):
-    found = study.measure(wired[stage], study.points()[0], tmp_path)
+def test_each_stage_but_the_plain_stacked_latch_switches_and_is_timed_at_tt(wired, at_tt, tmp_path, stage):
+    found = at_tt(stage)
     assert found.switches and found.stress_switches
     timing = study.edges(wired[stage], study.points()[0], tmp_path)
     assert set(timing) == {"rise", "fall"}
@@ -166,9 +178,9 @@ def test_each_stage_but_the_plain_stacked_latch_switches_and_is_timed_at_tt(wire
         assert delay > 0 and set(energy) == {"VDD", "VDDH"}
 
 
-def test_the_plain_stacked_latch_has_no_rise_to_time_at_tt(wired, tmp_path):
+def test_the_plain_stacked_latch_has_no_rise_to_time_at_tt(wired, at_tt, tmp_path):
     # The study's finding for this stage: X has not settled when the characterisation bench ends.
-    assert not study.measure(wired["stacked_latch"], study.points()[0], tmp_path).stress_switches
+    assert not at_tt("stacked_latch").stress_switches
     with pytest.raises(SimulationError, match="A_X_rise: X ends at .* not settled"):
         study.edges(wired["stacked_latch"], study.points()[0], tmp_path)
 
