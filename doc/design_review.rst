@@ -231,7 +231,7 @@ The stage chosen by the stress study (``kicked_latch``, ``doc/stress_study.md``)
    * - S2
      - medium
      - With VDD off and VDDH at 3.3 V, the gates of the floors, clamps and output PMOS cascode fall to 0 V, so their gate-to-bulk and gate-to-drain pairs sit at exactly 3.300 V for as long as VDD is off. The plan's claim that no thick-oxide gate sees the full swing does not hold in that mode, and no row runs it.
-     - ``benches/study/vdd_off.sp`` ramps VDD to 0 V in both input states and is judged by ``ovel stress``. The study gives the chosen stage 0 mV inside there, the present cell 121 mV over. A signoff row with VDD off, and a bias of those gates that stays up without VDD, are not built.
+     - ``benches/study/vdd_off.sp`` ramps VDD to 0 V in both input states and is judged by ``ovel stress``. The study gives the chosen stage 0 mV inside there, the present cell 114 mV over. A signoff row with VDD off, and a bias of those gates that stays up without VDD, are not built.
      - ``tests/test_study.py`` reads the VDD-off figure of every stage at tt. ``plan:bench:vdd_off`` on ``signoff/pending``.
    * - S3
      - medium
@@ -247,6 +247,6 @@ The stage chosen by the stress study (``kicked_latch``, ``doc/stress_study.md``)
      - low
      - The study gave the static current at tt, ss, the contention point, sf and ff at -40 C, but the static rows also run at ff, 1.32 V and 125 C, where the reviewer's rebuild drew 87.7 nA from VDD with A high, and each um of the off pull-down adds about 11 nA.
      - The study now runs ff at 125 C as a seventh point. The chosen stage draws 89.3 nA there and ``boosted_latch`` 143 nA. Bounding the pull-down width in the loop is left to the loop's issue.
-     - ``python3 -m ovel study`` at commit 4e53813 (``doc/stress_study.md``).
+     - ``python3 -m ovel study`` at commit 004cc44 (``doc/stress_study.md``).
 
 The reader also checked ordinary operation at every point, input edges from 20 ps to 5 ns at sf and -40 C (711 to 766 mV of thick-oxide margin), VDDH rising and falling with VDD on (585 mV), VDD returning, the thin-oxide devices' limits and the MIM voltage, and found them sound.

@@ -35,7 +35,7 @@ In `kicked_latch`, a rising A takes D1 to 0 V through the thin pull-down and the
 - Stress is `benches/stress.sp` judged by `ovel stress` over every device and terminal pair: a 10 ps edge (20 to 80 %) into 1 fF and 100 fF. X must reach both rails in that run too. The tables give the worst pair of any device and the worst of the thick-oxide devices.
 - Delay and energy per supply come from the characterisation bench (`ovel/liberty.py`) at a 100 ps edge into 10 fF, at tt and ss, from the DC point as the characteriser starts. The VDDH energy of the rising edge has the load's C VDDH2 taken off, as in the Liberty.
 - `benches/study/history.sp` times the fall of X three ways at tt and ss: from the DC point with A high, after 10 ns high following 10 ns low, and after 10 ns high from the DC point with A low. The spread is the difference of the slowest and the fastest over the fastest.
-- `benches/study/vdd_off.sp` ramps VDD to 0 V in 10 ns at tt with VDDH held at 3.3 V, A high (following VDD) and low, and holds it for 1 us. `ovel stress` judges the run.
+- `benches/study/vdd_off.sp` ramps VDD to 0 V in 10 ns at tt with VDDH held at 3.3 V, A high (following VDD) and low, and holds it for 185 ns. `ovel stress` judges the run.
 - The highest VDDH that meets the limits is searched at tt and ff by 7 halvings from 2.0 V, or from 3.0 V (the lowest VDDH of the library) where a stage does not switch at 2.0 V.
 
 The schematic runs carry a wiring estimate taken from `build/extracted/ovel_lsup_1.spice` (`signoff extract`) at each run: every capacitor of the extracted netlist is added to both of its nets, pieces of a net counted as one. X gets the extracted X's 2.01 fF to VSS, a node that the drawn cell has (AB, N1, N2) keeps its own total (1.63, 2.56 and 1.46 fF), and every other internal node gets the mean of those three, 1.88 fF.
@@ -44,11 +44,11 @@ The drawn area is estimated from the drawn `ovel_lsup_1`. Every shifter spends 4
 
 ## Results
 
-The figures are from `python3 -m ovel study --jobs 6` at commit 4e53813, on 8 cores in 158 s beside other work. The full tables of that run are at the end.
+The figures are from `python3 -m ovel study --jobs 7` at commit 004cc44, on 8 cores in 83 s. The full tables of that run are at the end.
 
 | Stage | Meets every row everywhere | Least thick-oxide margin (mV) | Largest static current (nA) | Delay rise / fall, tt (ps) | Delay rise / fall, ss (ps) | VDDH energy rise / fall, tt (fJ) | Fall spread over histories, tt / ss (%) | Worst pair with VDD off (mV inside) | Estimated area (um2) | Highest VDDH at tt / ff (V) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| `present` | no | -546 (ff_hot) | 16.6 | 441 / 798 | 930 / 1425 | 230 / 230 | 0 / 0 | -121 | 73 | 2.782 / 2.762 |
+| `present` | no | -546 (ff_hot) | 16.6 | 441 / 798 | 930 / 1425 | 230 / 230 | 0 / 0 | -114 | 73 | 2.782 / 2.762 |
 | `keepers` | no | -105 (ff_hot) | 12.3 | 993 / 1451 | 2377 / 2810 | 795 / 732 | 0 / 0 | -47 | 99 | 3.219 / 3.219 |
 | `cascoded_output` | no | -116 (ff_hot) | 44.7 | 1175 / 673 | 2130 / 1271 | 703 / 866 | 4 / 3 | -40 | 197 | 3.218 / 3.220 |
 | `stacked_latch` | no, it does not flip in time | | | | | | 43 / 83 | 0 | 168 | none |
@@ -102,7 +102,7 @@ The stress rows now also run at sf, -40 C and 125 C, in `signoff/ovel_skew.toml`
 ### present: the cross-coupled stage of the library's ovel_lsup_1, from its schematic
 
 Estimated drawn area 73 um2. Highest VDDH meeting the limits: tt 2.782 V, ff 2.762 V. The stage misses a row.
-With VDD ramped to 0 V and VDDH at 3.3 V (tt), the worst pair is xlatch1 g-b (n2-vddh), 3.421 V, -121 mV inside.
+With VDD ramped to 0 V and VDDH at 3.3 V (tt), the worst pair is xlatch1 g-b (n2-vddh), 3.414 V, -114 mV inside.
 
 | Point | Switches | VDD low, high (nA) | VDDH low, high (nA) | Worst pair | Margin (mV) | Worst thick-oxide pair | Margin (mV) |
 |---|---|---|---|---|---|---|---|
