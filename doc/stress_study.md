@@ -1,6 +1,6 @@
 # Stress study for the cross-coupled up-shifter
 
-The thick-oxide gate limit is 3.3 V (SG13G2 Process Specification Rev. 1.2, sections 2.4 to 2.6), and VDDH is 3.3 V. In the present `ovel_lsup_1` every latch node swings from rail to rail and meets a thick-oxide gate, so a node held at one rail has no margin at all and any kick past the rail fails. The extracted cell reaches 3.849 V on a latch PMOS at tt (`doc/stress.md`). We compared, in schematic, six stages with the pins and function of `ovel_lsup_1` and chose `kicked_latch`, a stacked latch whose latch nodes follow their cascode nodes through MIM capacitors. It is the only stage that meets every row at every point, with every thick-oxide pair at least 432 mV inside the limit. Its review found three things to settle before it is drawn, the worst that its falling edge depends on how long A was high. Nothing is drawn here, and the stress rows stay on `signoff/pending` until a drawn cell meets them.
+The thick-oxide gate limit is 3.3 V (SG13G2 Process Specification Rev. 1.2, sections 2.4 to 2.6), and VDDH is 3.3 V. In the present `ovel_lsup_1` every latch node swings from rail to rail and meets a thick-oxide gate, so a node held at one rail has no margin at all and any kick past the rail fails. The extracted cell reaches 3.849 V on a latch PMOS at tt (`doc/stress.md`). We compared, in schematic, six stages with the pins and function of `ovel_lsup_1` and chose `kicked_latch`, a stacked latch whose latch nodes follow their cascode nodes through MIM capacitors. It is the only stage that meets every row at every point, with every thick-oxide pair at least 432 mV inside the limit. Its review found three things to settle before it is drawn, the worst being that its falling edge depends on how long A was high. Nothing is drawn here, and the stress rows stay on `signoff/pending` until a drawn cell meets them.
 
 ## Stages
 
