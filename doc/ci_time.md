@@ -4,6 +4,12 @@ CI's limit is 60 minutes. Every step that adds work to CI records its measured t
 
 | Run | 8 cores | 2 cores (`taskset -c 0,1`) | Measured with |
 |---|---|---|---|
+| `bash .ci/run` whole (as below, with three faults, the stress rows at sf and the stress study's tests) | 762.3 s | 975.6 s | the stress study |
+| the faults check inside `signoff run signoff/ovel.toml` (the loop fault and both swapped-input faults, side by side) | 57 s | 69 s | the stress study |
+| pytest inside `.ci/run` | 443.1 s | 464.3 s | the stress study |
+| `tests/test_study.py` and `tests/test_faults.py` alone, on one core (`taskset -c 4`) | 156.2 s | | the stress study |
+| `python3 -m ovel study` (six stages at seven points, 7 jobs, not part of CI) | 82.8 s | | the stress study |
+| `bash .ci/run` whole, before the stress study (with both swapped-input faults) | 604.6 s | | the swapped-input fault |
 | `bash .ci/run` whole (apt, pip and the kpex venv, build, extraction, characterisation, datasheet, block, three signoff runs with the loop fault, pytest) | 615.3 s | 699.7 s | the sizing loop |
 | the loop fault inside `signoff run signoff/ovel.toml` (the patched loop on the start, the re-check on the fault and on a clean copy) | 63 s | 66 s | the sizing loop |
 | pytest inside `.ci/run` | 277.6 s | 235.8 s | the sizing loop |
@@ -21,6 +27,8 @@ CI's limit is 60 minutes. Every step that adds work to CI records its measured t
 | `signoff run signoff/ovel_skew.toml` | 44.5 s | 93.5 s | the characterisation |
 
 The library holds one cell, `ovel_lsup_1`, with its Liberty at tt and ss, its Verilog model and datasheet, and the routed block `ovel_block` with four copies of it. `signoff run signoff/ovel.toml` covers drc, lvs, pex (with wire resistance), lef, original, abutment, logic, liberty, arcs, rebuilt, routed and the spec rows (contention, static current, device stress and the lowest-VDD stretch row). `signoff/ovel_fast.toml` runs the drawn checks again and the stress rows at ff. The block's flow spends most of its time starting OpenROAD, Yosys and KLayout for each of its 19 steps, so two cores take no longer than eight. The routed check runs the kit's DRC and LVS on the block's GDS and is the longest check of `signoff/ovel.toml` (37 s to 42 s on 8 cores).
+
+The rows of the stress study were measured in fresh clones with an empty HOME: the 8-core run at 682bfaf and the 2-core run at 249062a, which differ only in one sentence of a note. The faults and pytest rows are what those runs printed. The swapped-input faults are planted beside the loop fault, so the faults check grew by no more than the scatter between runs, while pytest grew by the study's tests, which run every stage's benches at tt. The whole run before the study was made at f74d531 while other simulations shared the machine, and has no 2-core row.
 
 The rows of the sizing loop were measured at the commit that made the command line import the loop only for size and recheck, both whole runs in fresh clones. The fault's time is what `signoff run` printed for the faults check in those runs, and the loop's own runs were made in the work tree (8 cores) and in a fresh clone under `taskset -c 0,1`. pytest grew by the loop's and the extractor's tests and by a third sizing through the kit's DRC and LVS in `tests/test_variants.py`.
 
