@@ -187,20 +187,25 @@ def post_layout(line):
 
 def wiring_capacitance(path):
     """The sum in fF of the plain capacitors (C lines) of a netlist."""
+    return sum(value for _, _, value in capacitors(path))
+
+
+def capacitors(path):
+    """Each plain capacitor (C line) of a netlist as (node, node, fF)."""
     path = Path(path)
     try:
         text = path.read_text()
     except FileNotFoundError:
         raise ExtractError(f"{path}: no such file") from None
-    total = 0.0
+    found = []
     for line in joined(text):
         words = re.split(r"\s[$;]", line)[0].split()
         if not words or words[0][0] not in "cC":
             continue
         if len(words) != 4:
             raise ExtractError(f"{path}: capacitor line '{line.strip()}' is not 'name node node value'")
-        total += farads(words[3], path) * 1e15
-    return total
+        found.append((words[1], words[2], farads(words[3], path) * 1e15))
+    return found
 
 
 def farads(word, path):

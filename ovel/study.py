@@ -4,7 +4,7 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from ovel import library, liberty, loop, ngspice, schematic, sizing, stress
+from ovel import extract, library, liberty, loop, ngspice, schematic, sizing, stress
 from ovel.frame import HEIGHT
 from ovel.ngspice import SimulationError
 
@@ -94,21 +94,19 @@ def points():
 
 def node_capacitance(path=EXTRACTED):
     """The wiring capacitance on each net of an extracted netlist, in fF, its pieces taken as one net."""
+    if not Path(path).is_file():
+        raise StudyError(f"{path}: no extracted netlist (make extract writes it)")
     try:
-        text = Path(path).read_text()
-    except FileNotFoundError:
-        raise StudyError(f"{path}: no extracted netlist (make extract writes it)") from None
+        found = extract.capacitors(path)
+    except extract.ExtractError as error:
+        raise StudyError(f"not a capacitor with two nodes and a value: {error}") from None
     totals = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        words = line.split()
-        if not words or not words[0].lower().startswith("c"):
-            continue
-        farads = ngspice.number(words[3]) if len(words) == 4 else None
-        if farads is None or farads < 0:
-            raise StudyError(f"{path}:{number}: not a capacitor with two nodes and a value: {line.strip()}")
-        for node in words[1:3]:
+    for first, second, value in found:
+        if value < 0:
+            raise StudyError(f"{path}: not a capacitor with two nodes and a value: {first} {second} {value:g} fF")
+        for node in (first, second):
             net = node.split("__")[0].lower()
-            totals[net] = totals.get(net, 0.0) + farads * 1e15
+            totals[net] = totals.get(net, 0.0) + value
     if not totals:
         raise StudyError(f"{path}: no wiring capacitance")
     return totals
