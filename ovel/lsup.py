@@ -2,29 +2,54 @@ import klayout.db as db
 
 from ovel import frame, kit
 from ovel.devices import DeviceError, draw_strip, implant_box, poly_contact, thick_box, via1, well_box, well_tie
-from ovel.frame import HEIGHT, ROW, RAIL, RAIL_TAP
+from ovel.frame import HEIGHT, ROW, RAIL
 from ovel.sizing import expect
 
 NAME = "ovel_lsup_1"
-DEVICES = ("input_n", "input_p", "pull_n", "latch_p", "out_n", "out_p")
-FINGERS = {"input_n": 1, "input_p": 1, "pull_n": 2, "latch_p": 1, "out_n": 1, "out_p": 2}
+DEVICES = ("input_n", "input_p", "pull_n", "pre_p", "cas_n", "floor_p", "kick", "clamp_n", "latch_p", "out_p",
+           "out_cas_p", "out_cas_n", "out_n")
 
 # FLOORPLAN (nm)
-THIN_X = 200                  # input inverter's Activ, 0.2 um from the side for a mirrored neighbour
-THIN_N_Y = 500                # clear of the substrate tie's pSD by pSD.j
-STRIP_Y = 770                 # ThickGateOx half of TGO.e above the bottom side, and so clear of the substrate tie
-STRIP_LEAD = 1120             # the strip starts this far left of the PMOS rows, so each drain meets its gate uncrossed
-PIN_A = (1500, 1800)          # between the inverter's transistors, holding the Metal1 track at y = 1.68 um
-AB_RISER = (1350, 1550)       # AB from the NMOS drain up to the route above the strip
-TRACK_N2 = (4670, 4930)       # first Metal1 track between the PMOS rows
-PIN_X = (1150, 1450)          # holding the Metal1 track at y = 1.26 um
+# Lower half, VSS rail to VDD rail: the input inverter and the precharge PMOS at the left side, then the output
+# pull-down pair, the thin pull-downs with the output's thin NMOS, and the two NMOS cascodes.
+THIN_X = 200                  # inverter Activ, 0.2 um from the side for a mirrored neighbour
+THIN_N_Y = 500                # thin NMOS, clear of the substrate tie's pSD by pSD.j
+BAND_P_Y = 2060               # thin PMOS in the VDD band, NW.c above its edge
+THICK_Y = 770                 # ThickGateOx half of TGO.e above the bottom side
+DEEP_BAR = (220, 400)         # A on poly under the thin NMOS, Gat.d above the substrate tie
+A_BAR = (1820, 1990)          # A on poly under the thin PMOS
+AB_BAR = (1700, 1860)         # AB on Metal1 from the inverter to the precharge gate
+PIN_A = (1160, 1520)          # holds the Metal1 track at y = 1.26 um
+JUMPER = (3600, 3900)         # X on poly under the VDD rail, between the VDD piece and the output cascode
+X_LOW = (3100, 3300)          # X on Metal1 over the output cascode
+STACK_LOW = 900               # via stacks to the kick plates, below the VDDH Metal3 stripe of the row
+TRACK_D = 900                 # Metal2 tracks of the lower half
+TRACK_XN = 1400
+TRACK_AB = 1990
+TRACK_M1 = 2400
+TRACK_M2 = 2900
+STRIP_GAP = 600               # thin to thick Activ, TGO.a and TGO.b
+# Upper half, VDD rail to VSS rail: the X pin and the first clamp, the VDDH well with the output PMOS, the first
+# floor and latch, the VDDH tie under its bar, the second latch and floor, then the second clamp.
+UPPER_Y = 4410                # thick PMOS, NW.d1 from the VDDH well to the NMOS cascodes below
+CLAMP_Y = 5000
+PIN_X = (4450, 4750)          # holds the Metal1 track at y = 4.62 um
+X_UP = 4600                   # jumper contact and X on Metal1 to the output PMOS cascode
+TRACK_VDDH = 4540             # Metal2 tracks of the upper half
+TRACK_XP = 4950
+TRACK_P = 6020
+LATCH_CONTACT = (5130, 5510)  # first and second latch gate contacts, their Metal1 crossing under the bar
+TIE_Y = (5800, 6410)
+STACK_UP = 6690               # via stacks to the kick plates, above the VDDH Metal3 stripe of the row
+X_TOP = 6590                  # X on Metal1 over the output PMOS cascode
+# Kick capacitors, over the cell on Metal5 and TopMetal1. TopMetal1 keeps TM1.b from a 2.2 um power stripe over the
+# VDDH bar and from the stripes 18.9 um to either side of it, as the routed block places them.
+STRIPE_HALF = 1100
+STRIPE_PITCH = 18900
 
 
 def fingers(sizing, name):
     size = sizing["devices"][name]
-    if size["fingers"] != FINGERS[name]:
-        raise DeviceError(f"{sizing['path']}: field 'devices.{name}.fingers' must be {FINGERS[name]}; "
-                          f"{NAME} is drawn with that many")
     return [size["w"] // size["fingers"]] * size["fingers"], size["l"]
 
 
@@ -32,215 +57,499 @@ def box(x1, y1, x2, y2):
     return db.Box(x1, y1, x2, y2)
 
 
+class Floorplan:
+    """The drawing and the nets of the columns drawn so far."""
+
+    def __init__(self, sizing):
+        self.sizing = sizing
+        self.layout, self.cell, self.drawing = frame.new_cell(NAME)
+        self.columns = []       # (net, Metal1 box, strip)
+        self.gates = []         # (net, (left, right), strip, index)
+        self.oxide = db.Region()
+        self.implant = db.Region()
+        self.p_vias = {}        # Via1 of a P net off its columns, by net
+
+    def refuse(self, text):
+        raise DeviceError(f"{self.sizing['path']}: {text}")
+
+    def box(self, layer, x1, y1, x2, y2):
+        return self.drawing.box(layer, x1, y1, x2, y2)
+
+    def chain(self, model, parts, x, y):
+        """Devices in a row sharing diffusion where their nets meet; parts are (name, source, gate, drain)."""
+        strips, nets, gates, widths, length = [], [], [], [], None
+        for name, source, gate, drain in parts:
+            finger_widths, finger_length = fingers(self.sizing, name)
+            if length not in (None, finger_length):
+                self.refuse(f"{name}.l must equal the other lengths of its row, {length / 1000:g} um")
+            length = finger_length
+            if nets and nets[-1] in (source, drain):
+                first = nets[-1]
+            else:
+                if nets:
+                    strips.append((nets, gates, widths))
+                nets, gates, widths = [source], [], []
+                first = source
+            other = drain if first == source else source
+            for number in range(len(finger_widths)):
+                gates.append(gate)
+                nets.append(other if number % 2 == 0 else first)
+            widths += finger_widths
+        strips.append((nets, gates, widths))
+        drawn = []
+        for nets, gates, widths in strips:
+            strip = draw_strip(self.drawing, model, length, widths, x, y)
+            for net, metal in zip(nets, strip.metal):
+                self.columns.append((net, metal, strip))
+            for index, (net, span) in enumerate(zip(gates, strip.gates)):
+                self.gates.append((net, span, strip, index))
+            if strip.thick:
+                self.oxide.insert(thick_box(strip))
+            drawn.append(strip)
+            x = strip.box.right + kit.rule("Act_b")
+        return drawn
+
+    def metal(self, net, strip=None):
+        return [metal for name, metal, owner in self.columns if name == net and (strip is None or owner is strip)]
+
+    def gate_spans(self, net, strip=None):
+        return [span for name, span, owner, _ in self.gates if name == net and (strip is None or owner is strip)]
+
+    def reach(self, metal, y):
+        """Extend a column's Metal1 so that a Via1 pad at height y fits on it."""
+        pad = kit.rule("V1_a") // 2 + kit.rule("V1_c1")
+        return self.box("Metal1.drawing", metal.left, min(metal.bottom, y - pad), metal.right, max(metal.top, y + pad))
+
+    def column_via(self, metal, y):
+        self.reach(metal, y)
+        self.pad(metal.center().x, y)
+        via1(self.drawing, metal.center().x, y, m1_along="y", m2_along="x")
+
+    def pad(self, x, y):
+        """A square of Metal1 with the least area of M1.d, so that a Via1 on a short column stands alone."""
+        half = kit.up(-(-int(kit.area_rule("M1_d") ** 0.5) // 2)) + 5
+        self.box("Metal1.drawing", x - half, y - half, x + half, y + half)
+
+    def bus(self, y, xs):
+        """A Metal2 track at height y through the Via1 pads at xs."""
+        pad = kit.rule("V1_a") // 2 + kit.rule("Vn_c1")
+        half = (kit.rule("V1_a") + 2 * kit.rule("Vn_c")) // 2
+        return self.box("Metal2.drawing", min(xs) - pad, y - half, max(xs) + pad, y + half)
+
+    def rail(self, metal, y):
+        """Join a column to the rail at height y."""
+        self.box("Metal1.drawing", metal.left, min(metal.bottom, y), metal.right, max(metal.top, y))
+
+
+def stack(plan, x, y, low, high):
+    """Vias from Metal`low` up to Metal`high` at (x, y), each metal with a pad of its least area, long along x."""
+    size, end = kit.rule("Vn_a"), kit.rule("Vn_c1")
+    half = size // 2
+    long = kit.up(-(-kit.area_rule("Mn_d") // (size + 2 * end)))
+    for level in range(low, high):
+        plan.box(f"Via{level}.drawing", x - half, y - half, x + half, y + half)
+        for metal in (level, level + 1):
+            plan.box(f"Metal{metal}.drawing", x - long // 2, y - half - end, x + long // 2, y + half + end)
+
+
+# STAGES
+
+
+def input_stage(plan):
+    """The input inverter and the precharge PMOS in the left VDD piece, pin A between them."""
+    rule = kit.rule
+    inverter_n = plan.chain("sg13_lv_nmos", [("input_n", "AB", "A", "VSS")], THIN_X, THIN_N_Y)[0]
+    inverter_p = plan.chain("sg13_lv_pmos", [("input_p", "AB", "A", "VDD")], THIN_X, BAND_P_Y)[0]
+    band_top = ROW - frame.RAIL_TAP - rule("pSD_d1") - rule("pSD_i")
+    if inverter_p.box.top > band_top:
+        plan.refuse(f"input_p.w per finger exceeds the {band_top - BAND_P_Y} nm between the VDD band edge "
+                    "and the VDD rail's tie")
+    if max(metal.top for metal in inverter_n.metal) + rule("M1_b") > AB_BAR[0]:
+        plan.refuse("input_n.w is too wide for the AB bar above it")
+    if inverter_n.gates[0] != inverter_p.gates[0]:
+        plan.refuse("input_n and input_p must start with the same column, so that they share their first gate")
+    precharge = plan.chain("sg13_lv_pmos", [("pre_p", "M1", "A", "VDD"), ("pre_p", "VDD", "AB", "M2")],
+                           inverter_p.box.right + rule("Act_b"), BAND_P_Y)[0]
+    if len(precharge.gates) != 2:
+        plan.refuse("pre_p must have one finger, so that both precharge PMOS share their VDD column")
+
+    # A ON POLY
+    gate = inverter_n.gates[0]
+    plan.box("GatPoly.drawing", gate[0], inverter_n.box.top, gate[1], A_BAR[1])
+    plan.box("GatPoly.drawing", gate[0], A_BAR[0], precharge.gates[0][1], A_BAR[1])
+    left = inverter_p.metal[-1].right + rule("M1_b")
+    contact_x = left + 170
+    plan.box("GatPoly.drawing", contact_x - 150, (PIN_A[0] + PIN_A[1]) // 2, contact_x + 150, A_BAR[0] + 10)
+    poly_contact(plan.drawing, contact_x, (PIN_A[0] + PIN_A[1]) // 2)
+
+    # PIN A
+    pin = box(left, PIN_A[0], frame.pin_reach(left), PIN_A[1])
+    for layer in ("Metal1.drawing", "Metal1.pin"):
+        plan.drawing.region(layer, db.Region(pin))
+    plan.drawing.label("Metal1.text", "A", pin.center().x, pin.center().y)
+    if pin.top + rule("M1_b") > AB_BAR[0]:
+        plan.refuse("no room for pin A under the AB bar")
+
+    # AB ON METAL1
+    precharge_ab = precharge.gates[1]
+    ab_x = (precharge_ab[0] + precharge_ab[1]) // 2
+    ab_y = (AB_BAR[0] + AB_BAR[1]) // 2
+    plan.box("GatPoly.drawing", precharge_ab[0], ab_y, precharge_ab[1], precharge.y)
+    poly_contact(plan.drawing, ab_x, ab_y)
+    for metal in plan.metal("AB", inverter_n) + plan.metal("AB", inverter_p):
+        plan.rail(metal, AB_BAR[0])
+    plan.box("Metal1.drawing", inverter_p.metal[0].left, AB_BAR[0], ab_x + 130, AB_BAR[1])
+
+    # SUPPLIES
+    for metal in plan.metal("VSS", inverter_n):
+        plan.rail(metal, 0)
+    for metal in plan.metal("VDD", inverter_p) + plan.metal("VDD", precharge):
+        plan.rail(metal, ROW)
+
+    # PIECE
+    implant = implant_box(inverter_p) + implant_box(precharge)
+    plan.box("pSD.drawing", -frame.IMPLANT_REACH, frame.BAND[0] + 10, implant.right, implant.top)
+    piece = frame.vdd_piece(plan.drawing, 0, "left", well_box(precharge).right)
+    return inverter_p, precharge, piece
+
+
+def pull_downs(plan, piece):
+    """The output's NMOS cascode, then the thin pull-downs and the output's thin NMOS in one strip."""
+    rule = kit.rule
+    cascode = plan.chain("sg13_hv_nmos", [("out_cas_n", "XN", "VDD", "X")], piece.right + rule("NW_d1"), THICK_Y)[0]
+    if cascode.box.left < JUMPER[1] + rule("Gat_d"):
+        plan.refuse("the output cascode leaves no room for the X jumper beside the VDD piece")
+    pulls = plan.chain("sg13_lv_nmos", [("pull_n", "VSS", "A", "M1"), ("pull_n", "VSS", "AB", "M2"),
+                                        ("out_n", "VSS", "AB", "XN")],
+                       cascode.box.right + STRIP_GAP, THIN_N_Y)
+    if len(pulls) != 1:
+        plan.refuse("pull_n and out_n must share their VSS columns in one strip")
+    pulls = pulls[0]
+    top = pulls.box.top
+    out_top = pulls.y + fingers(plan.sizing, "out_n")[0][0]
+    if top + rule("Gat_d") + rule("Gat_a") + 50 > TRACK_AB + 150 or out_top + rule("M1_b") > TRACK_AB - 105:
+        plan.refuse("pull_n.w or out_n.w per finger is too tall for the AB contact row above them")
+
+    # A UNDER THE STRIPS
+    a_spans = plan.gate_spans("A", pulls)
+    plan.box("GatPoly.drawing", plan.gate_spans("A")[0][0], DEEP_BAR[0], a_spans[-1][1], DEEP_BAR[1])
+
+    # AB OVER THE STRIP
+    ab_spans = plan.gate_spans("AB", pulls)
+    bar = top + rule("Gat_d")
+    plan.box("GatPoly.drawing", ab_spans[0][0], bar, ab_spans[-1][1], bar + rule("Gat_a") + 50)
+    for left, right in ab_spans:
+        plan.box("GatPoly.drawing", left, pulls.y, right, bar + 10)
+    out_spans = ab_spans[-len(fingers(plan.sizing, "out_n")[0]):]
+    contact = out_spans[len(out_spans) // 2]
+    contact_x = (contact[0] + contact[1]) // 2
+    plan.box("GatPoly.drawing", contact[0], bar, contact[1], TRACK_AB)
+    poly_contact(plan.drawing, contact_x, TRACK_AB)
+    via1(plan.drawing, contact_x, TRACK_AB, m1_along="x", m2_along="x")
+    plan.pad(contact_x, TRACK_AB)
+
+    # SOURCES AND DRAINS
+    for metal in plan.metal("VSS", pulls):
+        plan.rail(metal, 0)
+    for metal in plan.metal("M1", pulls):
+        plan.column_via(metal, TRACK_M1)
+    for metal in plan.metal("M2", pulls):
+        plan.column_via(metal, TRACK_M2)
+    xn = plan.metal("XN", pulls) + plan.metal("XN", cascode)
+    for metal in xn:
+        plan.column_via(metal, TRACK_XN)
+    plan.bus(TRACK_XN, [metal.center().x for metal in xn])
+
+    # X OVER THE CASCODE, DOWN TO THE JUMPER
+    x_columns = plan.metal("X", cascode)
+    for metal in x_columns:
+        plan.rail(metal, X_LOW[1])
+    plan.box("Metal1.drawing", JUMPER[0] + 20, X_LOW[0], x_columns[-1].right, X_LOW[1])
+    return cascode, pulls, contact_x
+
+
+def cascodes(plan, start):
+    """The two NMOS cascodes under the latch, gates on the VDD rail."""
+    rule = kit.rule
+    first = plan.chain("sg13_hv_nmos", [("cas_n", "M1", "VDD", "D1")], start, THICK_Y)[0]
+    second = plan.chain("sg13_hv_nmos", [("cas_n", "M2", "VDD", "D2")], first.box.right + 300, THICK_Y)[0]
+    if first.box.top + rule("NW_d1") > UPPER_Y - rule("NW_c1"):
+        plan.refuse("cas_n.w per finger brings the cascodes within NW.d1 of the VDDH well")
+    for strip, source, track in ((first, "M1", TRACK_M1), (second, "M2", TRACK_M2)):
+        for metal in plan.metal(source, strip):
+            plan.column_via(metal, track)
+    return first, second
+
+
+def upper_rows(plan, left):
+    """The output PMOS and its cascode, the first floor and latch, the VDDH tie, the second latch and floor."""
+    rule = kit.rule
+    well_left = left + rule("NW_c1")
+    output = plan.chain("sg13_hv_pmos", [("out_cas_p", "X", "VDD", "XP"), ("out_p", "XP", "P1", "VDDH")],
+                        well_left, UPPER_Y)
+    if len(output) != 1:
+        plan.refuse("out_cas_p must have an odd number of fingers, to share its last column with out_p")
+    output = output[0]
+    first = plan.chain("sg13_hv_pmos", [("floor_p", "P1", "VDD", "D1"), ("latch_p", "P1", "P2", "VDDH")],
+                       output.box.right + rule("Act_b"), UPPER_Y)
+    if len(first) != 1 or plan.metal("VDDH", first[0])[-1] is not first[0].metal[-1]:
+        plan.refuse("floor_p must have an even number of fingers, so that the latch shares its P column")
+    first = first[0]
+    tie = box(first.box.right + rule("Act_b"), TIE_Y[0], first.box.right + rule("Act_b") + 300, TIE_Y[1])
+    bar_track = -(-(tie.left + 150) // frame.TRACK_X)
+    tie = box(bar_track * frame.TRACK_X - 150, TIE_Y[0], bar_track * frame.TRACK_X + 150, TIE_Y[1])
+    second = plan.chain("sg13_hv_pmos", [("latch_p", "VDDH", "P1", "P2"), ("floor_p", "P2", "VDD", "D2")],
+                        tie.right + rule("Act_b"), UPPER_Y)[0]
+    for strip in (output, first, second):
+        if strip.box.top + rule("NW_c1") > HEIGHT - frame.RAIL_TAP - rule("NW_f"):
+            plan.refuse("a PMOS finger is too tall for the VDDH well under the VSS rail's tie")
+        plan.implant.insert(implant_box(strip))
+    tie_metal = well_tie(plan.drawing, tie.left, tie.bottom, tie.right, tie.top)
+    plan.oxide.insert(tie.enlarged(rule("TGO_a"), rule("TGO_a")))
+    bar = frame.vddh_bar(plan.drawing, bar_track, "upper")
+    via1(plan.drawing, bar.center().x, tie_metal.center().y, m1_along="y", m2_along="y")
+    plan.pad(bar.center().x, tie_metal.center().y)
+    well = box(output.box.left - rule("NW_c1"), UPPER_Y - rule("NW_c1"), second.box.right + rule("NW_c1"),
+               max(strip.box.top for strip in (output, first, second)) + rule("NW_c1"))
+    plan.drawing.region("NWell.drawing", db.Region(well))
+    return output, first, second, bar, well
+
+
+def output_wiring(plan, output, pin_left):
+    """X from the jumper and pin to the cascode's drains, XP between the rows, the output PMOS gates to P1."""
+    rule = kit.rule
+    x_columns = plan.metal("X", output)
+    for metal in x_columns:
+        plan.rail(metal, X_TOP + 200)
+    plan.box("Metal1.drawing", x_columns[0].left, X_TOP, x_columns[-1].right, X_TOP + 200)
+    plan.box("Metal1.drawing", pin_left, X_UP - 80, x_columns[0].right, X_UP + 80)
+    xp = plan.metal("XP", output)
+    for metal in xp:
+        plan.column_via(metal, TRACK_XP)
+    plan.bus(TRACK_XP, [metal.center().x for metal in xp])
+
+    # OUTPUT PMOS GATES
+    spans = plan.gate_spans("P1", output)
+    top = output.y + fingers(plan.sizing, "out_p")[0][0]
+    bar = (top + rule("Gat_d") + 110, top + rule("Gat_d") + 290)
+    plan.box("GatPoly.drawing", spans[0][0], bar[0], spans[-1][1], bar[1])
+    for left, right in spans:
+        plan.box("GatPoly.drawing", left, top, right, bar[0] + 10)
+    middle = spans[len(spans) // 2]
+    x = (middle[0] + middle[1]) // 2
+    contact_y = bar[1] + 20
+    poly_contact(plan.drawing, x, contact_y)
+    plan.box("Metal1.drawing", x - 130, contact_y - 80, x + 130, TRACK_P + 145)
+    via1(plan.drawing, x, TRACK_P, m1_along="y", m2_along="x")
+    return x
+
+
+def latch_wiring(plan, first, second, bar):
+    """Each latch gate to the far side's P node on Metal1 under the VDDH bar."""
+    rule = kit.rule
+    latch_top = UPPER_Y + fingers(plan.sizing, "latch_p")[0][0]
+    if latch_top + rule("Cnt_e") + 80 > LATCH_CONTACT[0]:
+        plan.refuse("latch_p.w leaves no room for the latch gate contacts above it")
+    one = plan.gate_spans("P2", first)[0]
+    two = plan.gate_spans("P1", second)[0]
+    for span, y in ((one, LATCH_CONTACT[0]), (two, LATCH_CONTACT[1])):
+        x = (span[0] + span[1]) // 2
+        plan.box("GatPoly.drawing", span[0], latch_top, span[1], y)
+        poly_contact(plan.drawing, x, y)
+    p2 = plan.metal("P2", second)[0]
+    p1 = plan.metal("P1", first)[-1]
+    plan.box("Metal1.drawing", (one[0] + one[1]) // 2 - 130, LATCH_CONTACT[0] - 80, p2.right, LATCH_CONTACT[0] + 80)
+    plan.rail(p2, LATCH_CONTACT[0])
+    plan.box("Metal1.drawing", p1.left, LATCH_CONTACT[1] - 80, (two[0] + two[1]) // 2 + 130, LATCH_CONTACT[1] + 80)
+    plan.rail(p1, LATCH_CONTACT[1])
+
+
+def clamp(plan, x, source, drain):
+    """A clamp from VDDH to a P node, gate on the VDD rail."""
+    strip = plan.chain("sg13_hv_nmos", [("clamp_n", source, "VDD", drain)], x, CLAMP_Y)[0]
+    if strip.box.top + kit.rule("M1_b") + 145 > TRACK_P:
+        plan.refuse("clamp_n.w is too wide for the P track above the clamps")
+    return strip
+
+
+def supplies(plan, bar, rows, clamps):
+    """VDDH from the bar to the PMOS sources and the clamps, every thick VDD gate to the VDD rail."""
+    rule = kit.rule
+    sources = [metal for strip in rows for metal in plan.metal("VDDH", strip)]
+    for metal in sources:
+        plan.column_via(metal, TRACK_VDDH)
+    for strip in clamps:
+        metal = plan.metal("VDDH", strip)[0]
+        x, y = metal.center().x, metal.center().y
+        via1(plan.drawing, x, y, m1_along="y", m2_along="y")
+        plan.pad(x, y)
+        plan.box("Metal2.drawing", x - 100, TRACK_VDDH, x + 100, y + 145)
+        sources.append(metal)
+    centre = bar.center().x
+    plan.bus(TRACK_VDDH, [metal.center().x for metal in sources if metal.right < bar.left] + [centre])
+    plan.bus(TRACK_VDDH, [metal.center().x for metal in sources if metal.left > bar.right] + [centre])
+
+    # VDD GATES ON THE RAIL
+    rail = (ROW - frame.RAIL_TAP, ROW + frame.RAIL_TAP)
+    half = rule("Cnt_a") // 2
+    spans = []
+    for name, (left, right), strip, index in plan.gates:
+        if name != "VDD":
+            continue
+        spans.append((left, right))
+        if strip.y < ROW:
+            plan.box("GatPoly.drawing", left, strip.y + strip.widths[index], right, rail[1])
+        else:
+            plan.box("GatPoly.drawing", left, rail[0], right, strip.y)
+    placed = []
+    for left, right in sorted(spans):
+        x = (left + right) // 2
+        if placed and x - placed[-1] < rule("Cnt_a") + rule("Cnt_b"):
+            continue
+        placed.append(x)
+        plan.box("Cont.drawing", x - half, ROW - half, x + half, ROW + half)
+    plan.box("GatPoly.drawing", min(spans)[0], rail[0], max(spans)[1], rail[1])
+
+
+def via_grid(span):
+    """Vmim count, first offset and last end along one side of a MIM, centred as the kit's cap_cmim does."""
+    size, space, over = kit.rule("TV1_a"), 840, kit.rule("Mim_d")
+    count = (span - 2 * over + space) // (size + space)
+    used = count * (size + space) - space + 2 * over
+    first = (span - used) // 2 // 5 * 5 + over
+    return count, first, first + (count - 1) * (size + space) + size
+
+
+def kick_places(plan, bar):
+    """The left edges of the two MIMs and the right edge that the second one's TopMetal1 needs."""
+    rule = kit.rule
+    widths, length = fingers(plan.sizing, "kick")
+    if len(widths) != 1:
+        plan.refuse("kick must have one finger, each capacitor is one MIM")
+    width = widths[0]
+    if length + 2 * rule("Mim_c") > HEIGHT - 2 * 400:
+        plan.refuse("kick.l does not fit the cell's height with its Metal5 plate")
+    _, first, last = via_grid(width)
+    enclosure = rule("TV1_d")
+    clear = STRIPE_HALF + rule("TM1_b")
+    reach = rule("Mim_c") + rule("Mn_b") + rule("TV1_c") + rule("TV1_a") + enclosure
+    one = kit.up(bar.center().x - clear - (last + enclosure)) - 5
+    two = kit.up(bar.center().x + clear - (first - enclosure))
+    if one - reach < rule("TM1_b") // 2 or (two + width + reach) - (one + first - enclosure) + 2 * clear > \
+            STRIPE_PITCH * 2:
+        plan.refuse("the kick capacitors do not fit between the power stripes beside the VDDH bar")
+    return (one, two), width, length, two + width + reach + rule("TM1_b") // 2
+
+
+def capacitor(plan, x, width, length, toward):
+    """One cap_cmim at x, centred in height; its top plate reaches a TopVia1 on a Metal5 island on side `toward`."""
+    rule = kit.rule
+    y = (HEIGHT - length) // 2
+    plan.box("MIM.drawing", x, y, x + width, y + length)
+    edge = rule("Mim_c")
+    plate = plan.box("Metal5.drawing", x - edge, y - edge, x + width + edge, y + length + edge)
+    size, pitch = rule("TV1_a"), rule("TV1_a") + 840
+    columns, first_x, last_x = via_grid(width)
+    rows, first_y, last_y = via_grid(length)
+    for column in range(columns):
+        for row in range(rows):
+            left, bottom = x + first_x + column * pitch, y + first_y + row * pitch
+            plan.box("Vmim.drawing", left, bottom, left + size, bottom + size)
+    enclosure = rule("TV1_d")
+    top = plan.box("TopMetal1.drawing", x + first_x - enclosure, y + first_y - enclosure, x + last_x + enclosure,
+                   y + last_y + enclosure)
+
+    # TOPVIA1 ON AN ISLAND BESIDE THE PLATE
+    island = size + 2 * rule("TV1_c")
+    island_x = plate.left - rule("Mn_b") - island // 2 if toward < 0 else plate.right + rule("Mn_b") + island // 2
+    plan.box("Metal5.drawing", island_x - island // 2, ROW - island // 2, island_x + island // 2, ROW + island // 2)
+    plan.box("TopVia1.drawing", island_x - size // 2, ROW - size // 2, island_x + size // 2, ROW + size // 2)
+    reach = size // 2 + enclosure
+    band = max(rule("TM1_a"), 2 * reach) // 2
+    if toward < 0:
+        plan.box("TopMetal1.drawing", island_x - reach, ROW - band, top.left + 10, ROW + band)
+    else:
+        plan.box("TopMetal1.drawing", top.right - 10, ROW - band, island_x + reach, ROW + band)
+    strap = (rule("Vn_a") + 2 * rule("Vn_c1")) // 2
+    plan.box("Metal5.drawing", island_x - strap, ROW, island_x + strap, STACK_UP)
+    return plate, island_x
+
+
+def kick_wiring(plan, caps):
+    """D stacks from each bottom plate to both D columns, P stacks from each island to the P track."""
+    for (plate, island_x), d_net, p_net in zip(caps, ("D1", "D2"), ("P1", "P2")):
+        lower = [metal for metal in plan.metal(d_net) if metal.top < ROW]
+        upper = [metal for metal in plan.metal(d_net) if metal.bottom > ROW]
+        for metal in lower:
+            plan.column_via(metal, TRACK_D)
+        x_low = min(max(lower[0].center().x, plate.left + 250), plate.right - 250)
+        stack(plan, x_low, STACK_LOW, 2, 5)
+        plan.bus(TRACK_D, [metal.center().x for metal in lower] + [x_low])
+        x_up = upper[0].center().x
+        if not plate.left <= x_up <= plate.right:
+            plan.refuse(f"the {d_net} column of the floor is not under its kick plate")
+        plan.column_via(upper[0], STACK_UP)
+        stack(plan, x_up, STACK_UP, 2, 5)
+        stack(plan, island_x, STACK_UP, 2, 5)
+        p_columns = [metal for metal in plan.metal(p_net) if metal.bottom > ROW]
+        for metal in p_columns:
+            plan.column_via(metal, TRACK_P)
+        plan.box("Metal2.drawing", island_x - 100, TRACK_P, island_x + 100, STACK_UP)
+        plan.bus(TRACK_P, [metal.center().x for metal in p_columns] + [island_x] + plan.p_vias.get(p_net, []))
+
+
 def build(sizing):
     """The layout of ovel_lsup_1 for a sizing, as (layout, cell)."""
     expect(sizing, DEVICES)
     rule = kit.rule
-    metal_space, wide_space = rule("M1_b"), rule("M1_e")
-    contact, to_activ = rule("Cnt_a"), rule("Cnt_e")
-    poly_space, poly_to_activ, endcap = rule("Gat_b"), rule("Gat_d"), rule("Gat_c")
-    enclosure = rule("Cnt_c")
+    plan = Floorplan(sizing)
 
-    input_n, thin_length = fingers(sizing, "input_n")
-    input_p, thin_length_p = fingers(sizing, "input_p")
-    pull_n, pull_length = fingers(sizing, "pull_n")
-    latch_p, latch_length = fingers(sizing, "latch_p")
-    out_n, out_n_length = fingers(sizing, "out_n")
-    out_p, out_p_length = fingers(sizing, "out_p")
-    if thin_length != thin_length_p:
-        raise DeviceError(f"{sizing['path']}: the input inverter is drawn with one gate, so input_n.l must equal input_p.l")
-    if pull_length != out_n_length or latch_length != out_p_length:
-        raise DeviceError(f"{sizing['path']}: pull_n and out_n, latch_p and out_p share a strip and need one length each")
+    # LOWER HALF
+    inverter_p, precharge, piece = input_stage(plan)
+    output_n, pulls, ab_x = pull_downs(plan, piece)
+    first_n, second_n = cascodes(plan, pulls.box.right + STRIP_GAP)
+    ab_column = plan.metal("AB", inverter_p)[-1]
+    plan.column_via(ab_column, TRACK_AB)
+    plan.bus(TRACK_AB, [ab_column.center().x, ab_x])
+    plan.column_via(plan.metal("M1", precharge)[0], TRACK_M1)
+    plan.column_via(plan.metal("M2", precharge)[0], TRACK_M2)
+    for net, track in (("M1", TRACK_M1), ("M2", TRACK_M2)):
+        plan.bus(track, [metal.center().x for metal in plan.metal(net)])
 
-    layout, cell, drawing = frame.new_cell(NAME)
-    metal_top = ROW - RAIL // 2 - wide_space          # highest Metal1 of the lower half
-    metal_bottom = ROW + RAIL // 2 + wide_space       # lowest Metal1 of the upper half
-    deep_bar = (RAIL_TAP + poly_to_activ, RAIL_TAP + poly_to_activ + endcap)
+    # UPPER HALF
+    clamp_one = clamp(plan, piece.right + rule("NW_d1"), "P1", "VDDH")
+    output, first_p, second_p, bar, well = upper_rows(plan, clamp_one.box.right + rule("NW_d1"))
+    plan.p_vias["P1"] = [output_wiring(plan, output, JUMPER[0])]
+    latch_wiring(plan, first_p, second_p, bar)
+    clamp_two = clamp(plan, well.right + rule("NW_d1"), "VDDH", "P2")
+    supplies(plan, bar, (output, first_p, second_p), (clamp_one, clamp_two))
 
-    # INPUT INVERTER
-    thin_n = draw_strip(drawing, "sg13_lv_nmos", thin_length, input_n, THIN_X, THIN_N_Y)
-    p_top = ROW - RAIL_TAP - rule("pSD_d1") - rule("pSD_i")
-    thin_p = draw_strip(drawing, "sg13_lv_pmos", thin_length, input_p, THIN_X, p_top - input_p[0])
-    if thin_p.y < frame.BAND[0] + rule("NW_c"):
-        raise DeviceError(f"{sizing['path']}: input_p.w does not fit between the VDD band edge and the VDD rail")
-    gate = thin_n.gates[0]
-    drawing.box("GatPoly.drawing", gate[0], deep_bar[0], gate[1], thin_p.y + input_p[0] + endcap)
-    implant = implant_box(thin_p)
-    drawing.box("pSD.drawing", -frame.IMPLANT_REACH, frame.BAND[0] + 10, implant.right, implant.top)
-    left_piece = frame.vdd_piece(drawing, 0, "left", well_box(thin_p).right)
-
-    # A PIN
-    pin_a = box(THIN_X, PIN_A[0], AB_RISER[0] - metal_space, PIN_A[1])
-    if pin_a.bottom < thin_n.metal[1].top + metal_space or pin_a.top > thin_p.metal[0].bottom - metal_space:
-        raise DeviceError(f"{sizing['path']}: no room for pin A between the inverter's transistors; "
-                          "input_n.w or input_p.w is too wide for this floorplan")
-    poly_contact(drawing, (gate[0] + gate[1]) // 2, (pin_a.bottom + pin_a.top) // 2)
+    # X JUMPER AND PIN
+    plan.box("GatPoly.drawing", JUMPER[0], (X_LOW[0] + X_LOW[1]) // 2 - 150, JUMPER[1], X_UP + 150)
+    jumper_x = (JUMPER[0] + JUMPER[1]) // 2
+    poly_contact(plan.drawing, jumper_x, (X_LOW[0] + X_LOW[1]) // 2)
+    poly_contact(plan.drawing, jumper_x, X_UP)
+    pin = box(JUMPER[0], PIN_X[0], frame.pin_reach(JUMPER[0]), PIN_X[1])
     for layer in ("Metal1.drawing", "Metal1.pin"):
-        drawing.region(layer, db.Region(pin_a))
-    drawing.label("Metal1.text", "A", (pin_a.left + pin_a.right) // 2, (pin_a.bottom + pin_a.top) // 2)
+        plan.drawing.region(layer, db.Region(pin))
+    plan.drawing.label("Metal1.text", "X", pin.center().x, pin.center().y)
 
-    # INVERTER SUPPLIES
-    source_n, drain_n = thin_n.metal
-    source_p, drain_p = thin_p.metal
-    drawing.box("Metal1.drawing", source_n.left, 0, source_n.right, source_n.top)
-    drawing.box("Metal1.drawing", source_p.left, source_p.bottom, source_p.right, ROW)
+    # KICKS AND WIDTH
+    (one, two), kick_width, kick_length, kick_right = kick_places(plan, bar)
+    least = max(second_n.box.right + rule("NW_d1"), clamp_two.box.right + rule("NW_d1"),
+                well.right + rule("NW_b1")) + frame.piece_width()
+    width = frame.cell_width(max(least, kick_right))
+    caps = [capacitor(plan, one, kick_width, kick_length, -1), capacitor(plan, two, kick_width, kick_length, 1)]
+    kick_wiring(plan, caps)
 
-    # UPPER ROWS: latch PMOS below, output PMOS above, sharing three columns
-    well_top = HEIGHT - RAIL_TAP - rule("NW_f")
-    row2_top = well_top - rule("NW_c1")
-    row1_bottom = metal_bottom + rule("M1_c1") - enclosure
-    track_n1 = (TRACK_N2[1] + metal_space, TRACK_N2[1] + metal_space + TRACK_N2[1] - TRACK_N2[0])
-    row2_bottom = row2_top - out_p[0]
-    least_bottom = track_n1[1] + metal_space - enclosure + rule("M1_c1")
-    if row2_bottom < least_bottom:
-        raise DeviceError(f"{sizing['path']}: out_p.w per finger exceeds the {row2_top - least_bottom} nm "
-                          "that the upper half leaves")
-    tap_width = contact + 2 * enclosure
-    well_gap = left_piece.right + rule("NW_b1")
-    least_x = well_gap + rule("NW_c1") + tap_width + rule("Act_b")
-    column_centre = enclosure + contact + rule("Cnt_f") + latch_length + rule("Cnt_f") + contact // 2
-    pmos_x = least_x
-    while (pmos_x + column_centre) % frame.TRACK_X:
-        pmos_x += 5
-    row1 = draw_strip(drawing, "sg13_hv_pmos", latch_length, latch_p * 2, pmos_x, row1_bottom)
-    row2 = draw_strip(drawing, "sg13_hv_pmos", out_p_length, out_p, pmos_x, row2_bottom)
-    vddh_tap = box(pmos_x - rule("Act_b") - tap_width, row1_bottom, pmos_x - rule("Act_b"), row2_top)
-    well_tie(drawing, vddh_tap.left, vddh_tap.bottom, vddh_tap.right, vddh_tap.top)
-    tap_centre = (vddh_tap.left + vddh_tap.right) // 2
-    pmos_implant = implant_box(row1) + implant_box(row2)
-    drawing.region("pSD.drawing", db.Region(pmos_implant))
-    well = box(vddh_tap.left - rule("NW_c1"), row1_bottom - rule("NW_c1"), row1.box.right + rule("NW_c1"), well_top)
-    drawing.region("NWell.drawing", db.Region(well))
-
-    # LOWER STRIP: pull-downs on AB and A, then the output pull-down
-    strip_x = pmos_x - STRIP_LEAD
-    if out_n[0] > pull_n[0]:
-        raise DeviceError(f"{sizing['path']}: out_n.w may not exceed a pull_n finger, whose top sets the AB and N1 bars")
-    lower = draw_strip(drawing, "sg13_hv_nmos", pull_length, pull_n * 2 + out_n, strip_x, STRIP_Y)
-    if well_box(thin_p).right + rule("NW_d1") > strip_x:
-        raise DeviceError(f"{sizing['path']}: the lower strip is too close to the VDD NWell")
-    strip_top = lower.y + max(pull_n)
-    gates = lower.gates
-
-    # STRIP SOURCES
-    for column in (0, 2, 4):
-        metal = lower.metal[column]
-        drawing.box("Metal1.drawing", metal.left, 0, metal.right, metal.top)
-
-    # A: deep poly bar under the strip from the inverter gate to the pull-down gates
-    drawing.box("GatPoly.drawing", gate[0], deep_bar[0], gates[3][1], deep_bar[1])
-    for number in (2, 3):
-        drawing.box("GatPoly.drawing", gates[number][0], deep_bar[0], gates[number][1], lower.y - endcap)
-
-    # AB: inverter drains to the pull-down gates
-    # A strip whose contacts reach higher pushes the route up, to keep Metal1 space over the source column.
-    ab_low = max(strip_top + 110, lower.metal[0].top + metal_space)
-    ab_route = (ab_low, ab_low + 220)
-    drawing.box("Metal1.drawing", drain_n.left, drain_n.bottom, AB_RISER[1], drain_n.bottom + 230)
-    drawing.box("Metal1.drawing", AB_RISER[0], drain_n.bottom, AB_RISER[1], ab_route[1])
-    drawing.box("Metal1.drawing", drain_p.left, ab_route[0], gates[0][0] + 430, ab_route[1])
-    if ab_route[0] < pin_a.top + metal_space:
-        raise DeviceError(f"{sizing['path']}: pull_n.w per finger is too short for AB to pass above pin A")
-    drawing.box("Metal1.drawing", drain_p.left, min(drain_p.bottom, ab_route[0]), drain_p.right,
-                max(drain_p.top, ab_route[1]))
-    ab_bar = (strip_top + poly_to_activ, strip_top + poly_to_activ + endcap)
-    drawing.box("GatPoly.drawing", gates[0][0], ab_bar[0], gates[1][1], ab_bar[1])
-    ab_contact_y = strip_top + to_activ + contact // 2
-    drawing.box("GatPoly.drawing", gates[0][0], lower.y, gates[0][1], ab_contact_y + contact // 2 + rule("Cnt_d"))
-    poly_contact(drawing, (gates[0][0] + gates[0][1]) // 2, ab_contact_y)
-
-    # N2: pull-down drain up to the latch PMOS gate that comes down from row 1
-    upper_gate0, upper_gate1 = row1.gates
-    n2_low = ab_bar[1] + poly_space
-    n2_contact_y = n2_low + rule("Cnt_d") + contact // 2
-    drawing.box("GatPoly.drawing", upper_gate0[0], n2_low, upper_gate0[1], TRACK_N2[1] + 20)
-    n2_pad = poly_contact(drawing, (upper_gate0[0] + upper_gate0[1]) // 2, n2_contact_y)
-    n2_metal = lower.metal[1]
-    drawing.box("Metal1.drawing", n2_metal.left, n2_metal.bottom, n2_metal.right, n2_contact_y + 100)
-    drawing.box("Metal1.drawing", n2_metal.left, n2_contact_y - 100, n2_pad.right, n2_contact_y + 100)
-
-    # N1: pull-down drain to the gate that runs through both rows, and on to the output pull-down
-    n1_bar = (strip_top + endcap + poly_space, strip_top + endcap + poly_space + 200)
-    drawing.box("GatPoly.drawing", upper_gate1[0], n1_bar[0], upper_gate1[1], row2.y + out_p[0] + endcap)
-    drawing.box("GatPoly.drawing", upper_gate1[0], n1_bar[0], gates[4][1], n1_bar[1])
-    drawing.box("GatPoly.drawing", gates[4][0], lower.y, gates[4][1], n1_bar[1])
-    n1_contact_y = n1_bar[0] + rule("Cnt_d") + contact // 2
-    n1_pad = poly_contact(drawing, (upper_gate1[0] + upper_gate1[1]) // 2, n1_contact_y)
-    n1_metal = lower.metal[3]
-    drawing.box("Metal1.drawing", n1_metal.left, n1_metal.bottom, n1_metal.right, n1_contact_y + 100)
-    drawing.box("Metal1.drawing", n1_pad.left, n1_contact_y - 100, n1_metal.right, n1_contact_y + 100)
-    if max(n1_contact_y, n2_contact_y) + 100 > metal_top:
-        raise DeviceError(f"{sizing['path']}: pull_n.w per finger leaves no room above the lower strip")
-
-    # LATCH TRACKS between the rows
-    n2_track_y = (TRACK_N2[0] + TRACK_N2[1]) // 2
-    n2_track_pad = poly_contact(drawing, (upper_gate0[0] + upper_gate0[1]) // 2, n2_track_y)
-    drawing.box("Metal1.drawing", n2_track_pad.left, TRACK_N2[0], row1.metal[2].right, TRACK_N2[1])
-    drawing.box("Metal1.drawing", row1.metal[2].left, row1.metal[2].bottom, row1.metal[2].right, TRACK_N2[1])
-    n1_track_y = (track_n1[0] + track_n1[1]) // 2
-    n1_track_pad = poly_contact(drawing, (upper_gate1[0] + upper_gate1[1]) // 2, n1_track_y)
-    drawing.box("Metal1.drawing", row1.metal[0].left, track_n1[0], n1_track_pad.right, track_n1[1])
-    drawing.box("Metal1.drawing", row1.metal[0].left, row1.metal[0].bottom, row1.metal[0].right, track_n1[1])
-
-    # output PMOS gate 0 joins gate 1 above row 2
-    top_gate = row2.gates[0]
-    drawing.box("GatPoly.drawing", top_gate[0], row2.y - endcap, top_gate[1], row2.y + out_p[0] + endcap + 180)
-    drawing.box("GatPoly.drawing", top_gate[0], row2.y + out_p[0] + endcap, upper_gate1[1],
-                row2.y + out_p[0] + endcap + 180)
-
-    # VDDH: bar over the shared column, tie and both rows' sources
-    bar_track = (pmos_x + column_centre) // frame.TRACK_X
-    bar = frame.vddh_bar(drawing, bar_track, "upper")
-    bar_x = bar_track * frame.TRACK_X
-    source = row1.metal[1]
-    if source.top + 5 + metal_space > TRACK_N2[0]:
-        raise DeviceError(f"{sizing['path']}: latch_p.w per finger leaves no Metal1 space between the VDDH strap "
-                          "and the N2 track")
-    drawing.box("Metal1.drawing", bar_x - 180, source.bottom, bar_x + 180, source.top + 5)
-    via1(drawing, bar_x, bar.bottom + 100, m2_along="x")
-    via_y = (row2.y + row2.y + out_p[0]) // 2
-    via1(drawing, bar_x, via_y, m2_along="x")
-    # Short output fingers leave the via's pad alone under M1.d, so it grows across the bar.
-    pad_height = rule("V1_a") + 2 * rule("V1_c")
-    pad = kit.up(-(-kit.area_rule("M1_d") // (2 * pad_height)))
-    drawing.box("Metal1.drawing", bar_x - pad, via_y - pad_height // 2, bar_x + pad, via_y + pad_height // 2)
-    via1(drawing, tap_centre, via_y, m2_along="x")
-    drawing.box("Metal2.drawing", tap_centre - 145, via_y - 100, bar_x + 145, via_y + 100)
-
-    # X: output PMOS drains over the top, down the right side, poly jumper to the output pull-down
-    x_strip = (row2.metal[0].top + metal_space, row2.metal[0].top + metal_space + 260)
-    x_right = (row1.box.right + metal_space + 110, row1.box.right + metal_space + 310)
-    for column in (0, 2):
-        metal = row2.metal[column]
-        drawing.box("Metal1.drawing", metal.left, metal.bottom, metal.right, x_strip[1])
-    drawing.box("Metal1.drawing", row2.metal[0].left, x_strip[0], x_right[1], x_strip[1])
-    drawing.box("Metal1.drawing", x_right[0], metal_bottom, x_right[1], x_strip[1])
-    jumper_x = gates[4][1] + poly_space + 150
-    drawing.box("Metal1.drawing", x_right[0], metal_bottom, jumper_x + 130, metal_bottom + 260)
-    low_y = lower.y + out_n[0] + to_activ + contact // 2
-    drawing.box("GatPoly.drawing", jumper_x - 100, low_y, jumper_x + 100, metal_bottom + 130)
-    poly_contact(drawing, jumper_x, low_y)
-    poly_contact(drawing, jumper_x, metal_bottom + 130)
-    x_metal = lower.metal[5]
-    drawing.box("Metal1.drawing", x_metal.left, x_metal.bottom, x_metal.right, low_y + 80)
-    drawing.box("Metal1.drawing", x_metal.left, low_y - 80, jumper_x + 130, low_y + 80)
-
-    # X PIN
-    pin_x = box(x_metal.left - 120, PIN_X[0], frame.pin_reach(x_metal.left - 120), PIN_X[1])
-    for layer in ("Metal1.drawing", "Metal1.pin"):
-        drawing.region(layer, db.Region(pin_x))
-    gap = low_y - 80 - pin_x.top
-    if 0 < gap < metal_space:
-        drawing.box("Metal1.drawing", x_metal.left, pin_x.top, jumper_x + 130, low_y - 80)
-    drawing.label("Metal1.text", "X", (pin_x.left + pin_x.right) // 2, (pin_x.bottom + pin_x.top) // 2)
-
-    # THICK OXIDE over every hv device, and the frame around all
-    oxide = thick_box(lower) + thick_box(row1) + thick_box(row2) + vddh_tap.enlarged(rule("TGO_a"), rule("TGO_a"))
-    drawing.region("ThickGateOx.drawing", db.Region(oxide))
-    width = frame.cell_width(max(lower.box.right + rule("NW_d1") + frame.piece_width(),
-                                 well.right + frame.side_clearance(), pin_x.right + 300))
-    frame.check_oxide(db.Region(oxide), width, NAME)
-    right_piece = frame.vdd_piece(drawing, width, "right", 0)
-    frame.check_vddh_well(well, width, [left_piece, right_piece], NAME)
-    frame.draw_frame(drawing, width, NAME)
-    return layout, cell
+    # IMPLANTS, OXIDE AND FRAME
+    plan.drawing.region("pSD.drawing", plan.implant)
+    # ThickGateOx closer than TGO.e merges, as the deck asks
+    merge = kit.up(kit.rule("TGO_e") // 2)
+    plan.oxide = plan.oxide.sized(merge).sized(-merge)
+    plan.drawing.region("ThickGateOx.drawing", plan.oxide)
+    frame.check_oxide(plan.oxide, width, NAME)
+    right_piece = frame.vdd_piece(plan.drawing, width, "right", 0)
+    frame.check_vddh_well(well, width, [piece, right_piece], NAME)
+    frame.draw_frame(plan.drawing, width, NAME)
+    return plan.layout, plan.cell

@@ -40,5 +40,6 @@ def fill(template, sizing):
 
 
 def cdl(text):
-    """The filled schematic as the kit's KLayout LVS reads it: kit devices as M elements."""
-    return re.sub(r"^[xX](\S+)(?=(?:\s+\S+){4}\s+sg13_)", r"M\1", text, flags=re.M)
+    """The filled schematic as the kit's KLayout LVS reads it: kit transistors as M elements, MIMs as C elements."""
+    text = re.sub(r"^[xX](\S+)(?=(?:\s+\S+){4}\s+sg13_)", r"M\1", text, flags=re.M)
+    return re.sub(r"^[xX](\S+)(?=(?:\s+\S+){2}\s+cap_cmim\b)", r"C\1", text, flags=re.M)

@@ -1,25 +1,52 @@
-* ovel_lsup_1: cross-coupled up-shifter, X = A, A in the VDD domain, X in the VDDH domain
+* ovel_lsup_1: up-shifter, X = A, A in the VDD domain, X in the VDDH domain. The stage kicked_latch of the stress
+* study: a PMOS latch on the P nodes, whose floors (gate VDD) keep P above VDD, kicked down through MIM from the D
+* nodes, which thick-oxide cascodes (gate VDD) pull down; no thick-oxide gate sees the full 3.3 V swing.
 .subckt ovel_lsup_1 A X VDD VDDH VSS
 .param input_n_w=0.74u input_n_l=0.13u input_n_fingers=1
-+ input_p_w=1.12u input_p_l=0.13u input_p_fingers=1
-+ pull_n_w=3.6u pull_n_l=0.60u pull_n_fingers=2
-+ latch_p_w=0.30u latch_p_l=0.50u latch_p_fingers=1
-+ out_n_w=1.0u out_n_l=0.60u out_n_fingers=1
-+ out_p_w=2.0u out_p_l=0.50u out_p_fingers=2
++ input_p_w=2.48u input_p_l=0.13u input_p_fingers=2
++ pull_n_w=5.0u pull_n_l=0.13u pull_n_fingers=4
++ pre_p_w=0.5u pre_p_l=0.13u pre_p_fingers=1
++ cas_n_w=12.0u cas_n_l=0.60u cas_n_fingers=5
++ floor_p_w=4.0u floor_p_l=0.50u floor_p_fingers=2
++ kick_w=5.5u kick_l=5.5u kick_fingers=1
++ clamp_n_w=0.3u clamp_n_l=0.60u clamp_n_fingers=1
++ latch_p_w=0.5u latch_p_l=0.50u latch_p_fingers=1
++ out_p_w=5.0u out_p_l=0.50u out_p_fingers=5
++ out_cas_p_w=6.0u out_cas_p_l=0.50u out_cas_p_fingers=3
++ out_cas_n_w=8.0u out_cas_n_l=0.60u out_cas_n_fingers=4
++ out_n_w=3.0u out_n_l=0.13u out_n_fingers=3
 
 * INPUT INVERTER
 xinn AB A VSS VSS sg13_lv_nmos w=input_n_w l=input_n_l ng=input_n_fingers
 xinp AB A VDD VDD sg13_lv_pmos w=input_p_w l=input_p_l ng=input_p_fingers
 
-* PULL-DOWNS
-xpull1 N1 A VSS VSS sg13_hv_nmos w=pull_n_w l=pull_n_l ng=pull_n_fingers
-xpull2 N2 AB VSS VSS sg13_hv_nmos w=pull_n_w l=pull_n_l ng=pull_n_fingers
+* PULL-DOWNS and their PRECHARGE to VDD
+xpull1 M1 A VSS VSS sg13_lv_nmos w=pull_n_w l=pull_n_l ng=pull_n_fingers
+xpull2 M2 AB VSS VSS sg13_lv_nmos w=pull_n_w l=pull_n_l ng=pull_n_fingers
+xpre1 M1 A VDD VDD sg13_lv_pmos w=pre_p_w l=pre_p_l ng=pre_p_fingers
+xpre2 M2 AB VDD VDD sg13_lv_pmos w=pre_p_w l=pre_p_l ng=pre_p_fingers
+
+* CASCODES (gate VDD) and FLOORS (gate VDD), which keep D in the VDD domain below and P above VDD
+xcasn1 D1 VDD M1 VSS sg13_hv_nmos w=cas_n_w l=cas_n_l ng=cas_n_fingers
+xcasn2 D2 VDD M2 VSS sg13_hv_nmos w=cas_n_w l=cas_n_l ng=cas_n_fingers
+xfloor1 D1 VDD P1 VDDH sg13_hv_pmos w=floor_p_w l=floor_p_l ng=floor_p_fingers
+xfloor2 D2 VDD P2 VDDH sg13_hv_pmos w=floor_p_w l=floor_p_l ng=floor_p_fingers
+
+* KICKS: P follows D through MIM, top plate on P
+xkick1 P1 D1 cap_cmim w=kick_w l=kick_l
+xkick2 P2 D2 cap_cmim w=kick_w l=kick_l
+
+* CLAMPS from VDDH, which hold P up while its side is high
+xclamp1 VDDH VDD P1 VSS sg13_hv_nmos w=clamp_n_w l=clamp_n_l ng=clamp_n_fingers
+xclamp2 VDDH VDD P2 VSS sg13_hv_nmos w=clamp_n_w l=clamp_n_l ng=clamp_n_fingers
 
 * LATCH
-xlatch1 N1 N2 VDDH VDDH sg13_hv_pmos w=latch_p_w l=latch_p_l ng=latch_p_fingers
-xlatch2 N2 N1 VDDH VDDH sg13_hv_pmos w=latch_p_w l=latch_p_l ng=latch_p_fingers
+xlatch1 P1 P2 VDDH VDDH sg13_hv_pmos w=latch_p_w l=latch_p_l ng=latch_p_fingers
+xlatch2 P2 P1 VDDH VDDH sg13_hv_pmos w=latch_p_w l=latch_p_l ng=latch_p_fingers
 
-* OUTPUT INVERTER
-xoutn X N1 VSS VSS sg13_hv_nmos w=out_n_w l=out_n_l ng=out_n_fingers
-xoutp X N1 VDDH VDDH sg13_hv_pmos w=out_p_w l=out_p_l ng=out_p_fingers
+* OUTPUT: PMOS on P1 over its cascode, NMOS on AB under its cascode
+xoutp XP P1 VDDH VDDH sg13_hv_pmos w=out_p_w l=out_p_l ng=out_p_fingers
+xcasp X VDD XP VDDH sg13_hv_pmos w=out_cas_p_w l=out_cas_p_l ng=out_cas_p_fingers
+xcaso X VDD XN VSS sg13_hv_nmos w=out_cas_n_w l=out_cas_n_l ng=out_cas_n_fingers
+xoutn XN AB VSS VSS sg13_lv_nmos w=out_n_w l=out_n_l ng=out_n_fingers
 .ends ovel_lsup_1
