@@ -401,13 +401,11 @@ def supplies(plan, bar, rows, clamps):
             plan.box("GatPoly.drawing", left, strip.y + strip.widths[index], right, rail[1])
         else:
             plan.box("GatPoly.drawing", left, rail[0], right, strip.y)
-    placed = []
-    for left, right in sorted(spans):
-        x = (left + right) // 2
-        if placed and x - placed[-1] < rule("Cnt_a") + rule("Cnt_b"):
-            continue
-        placed.append(x)
-        plan.box("Cont.drawing", x - half, ROW - half, x + half, ROW + half)
+    left, right = min(spans)[0], max(spans)[1]
+    # Contacts on the kit's tie pitch, as every contact under a rail is
+    for x in range(frame.SITE_WIDTH // 2, right, frame.SITE_WIDTH):
+        if left + rule("Cnt_d") <= x - half and x + half <= right - rule("Cnt_d"):
+            plan.box("Cont.drawing", x - half, ROW - half, x + half, ROW + half)
     plan.box("GatPoly.drawing", min(spans)[0], rail[0], max(spans)[1], rail[1])
 
 
