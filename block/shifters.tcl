@@ -20,7 +20,7 @@ foreach row [$block getRows] {
   puts $out "row [$row getName] [$site getName] [$row getOrient] [box_text [$row getBBox]]"
 }
 puts $out "site $site_width"
-foreach net {VDD VSS VDDH} layer {TopMetal1 TopMetal1 Metal3} {
+foreach net {VDD VSS VDDH VDDH} layer {TopMetal1 TopMetal1 Metal3 TopMetal1} {
   foreach swire [[$block findNet $net] getSWires] {
     foreach box [$swire getWires] {
       if { ![$box isVia] && [[$box getTechLayer] getName] == $layer } {

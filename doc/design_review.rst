@@ -226,8 +226,8 @@ The stage chosen by the stress study (``kicked_latch``, ``doc/stress_study.md``)
    * - S1
      - high
      - The two 5.5 um MIM capacitors need Metal5 plates of at least 6.7 um (MIM.c), which cover the VDD rail in a 7.56 um cell, and the block's TopMetal1 stripes (VDD, VSS and VDDH, placed over the shifters' bars) would short to or crowd their top plates. Nothing in the frame or the block stops it. The reviewer's rebuild still switched with 4.5 um capacitors, with a faster worse edge at ss.
-     - Not yet built. The redraw of ``ovel_lsup_1`` decides the capacitors' size, form and place before layout: with MIM, the frame gains Metal5 and TopMetal1 rules, the LEF carries both as OBS, and the block keeps its TopMetal1 stripes off the capacitors.
-     - ``plan:layout:mim`` on ``signoff/pending`` until the redraw, whose routed block must pass DRC and LVS with a shifter under every kind of stripe.
+     - The redraw keeps the 5.5 um MIMs and stands one on each side of the VDDH bar. Their Metal5 plates cross the VDD rail, which is safe because the power grid's via stacks come down only under TopMetal1 stripes, and every TopMetal1 shape of the cell stays 2.74 to 16.16 um from the bar, clear by TM1.b of the stripe over the bar and of the stripes 18.9 um to either side (``doc/frame.md``). The LEF carries Metal3 to TopMetal1 as obstructions, and ``ovel straps`` refuses a placement where a TopMetal1 stripe of any net comes within TM1.b of a TopMetal1 obstruction, or a VDDH Metal3 stripe within Mn.b (Mn.e beside a wide stripe) of a Metal3 obstruction. The cell grew to 60 sites for it.
+     - ``tests/test_block.py`` runs the clearance check at its limits in both flips. The routed block places the redrawn cell under VDD and under VSS stripes, and signoff's routed DRC and LVS judge it.
    * - S2
      - medium
      - With VDD off and VDDH at 3.3 V, the gates of the floors, clamps and output PMOS cascode fall to 0 V, so their gate-to-bulk and gate-to-drain pairs sit at exactly 3.300 V for as long as VDD is off. The plan's claim that no thick-oxide gate sees the full swing does not hold in that mode, and no row runs it.
@@ -236,13 +236,13 @@ The stage chosen by the stress study (``kicked_latch``, ``doc/stress_study.md``)
    * - S3
      - medium
      - The study's least margin is at sf and -40 C, where neither signoff nor the loop judged stress. The margin rests on the capacitive divider between the MIM and the P node, so the cap corner and the extracted wiring on P move it (30 mV for ``cap_wcs`` and 70 mV for 0.5 fF of wiring in the reviewer's rebuild).
-     - ``signoff/ovel_skew.toml`` now holds the stress rows at sf, -40 C and 125 C. The present cell misses there by 535 and 471 mV, listed as ``ovel_skew:spec:stress``. The loop's stress criterion at sf and the cap corners are left to the loop's own issue.
+     - ``signoff/ovel_skew.toml`` now holds the stress rows at sf, -40 C and 125 C. The cross-coupled stage missed there by 535 and 471 mV. The redrawn cell keeps 499 and 508 mV (the worst thick-oxide pair 690 and 672 mV) on its extracted netlist, with the MIM as ``cap_cmim`` and the wiring of ``signoff extract``. The loop's stress criterion at sf and the cap corners are left to the loop's own issue.
      - ``signoff run signoff/ovel_skew.toml``: the stress rows run at both sf points.
    * - S4
      - medium
      - The pulled side's P node floats between the clamp's cut-off near VDD - Vtn and the floor's near VDD + abs(Vtp), and settles over tens of microseconds, so the next fall depends on how long A was high. Liberty, the loop and the re-check all start at the DC point, which gives the fastest fall.
-     - ``benches/study/history.sp`` times the fall three ways. The chosen stage falls in 430 ps from the DC point at tt, 512 ps after 10 ns high following 10 ns low and 626 ps after 10 ns high from a settled low (45 %, 67 % at ss). The P node needs a resting level that it reaches within nanoseconds before the stage is drawn. ``boosted_latch`` stays within 4 %, but draws 143 nA at ff and 125 C.
-     - ``tests/test_study.py`` keeps the case that the chosen stage falls within 5 % whatever came before as a listed miss, and ``study:history:kicked_latch`` stands on ``signoff/pending``.
+     - ``benches/study/history.sp`` times the fall three ways. The chosen stage falls in 430 ps from the DC point at tt, 512 ps after 10 ns high following 10 ns low and 626 ps after 10 ns high from a settled low (45 %, 67 % at ss). The P node needs a resting level that it reaches within nanoseconds. ``boosted_latch`` stays within 4 %, but draws 143 nA at ff and 125 C. The redraw draws the stage as the study chose it, without such a level. On the extracted cell the pulled P node settles at DC near the clamp's level (0.68 V at tt), ngspice finds that operating point only through its pseudo-transient fallback, and the VDDH leakage after a 1 us hold depends on the state the solver starts from (424 against 0.93 pW with A low). The characteriser therefore runs each point after a reset and takes leakage at the end of a hold rather than from an operating point.
+     - ``tests/test_study.py`` keeps the case that the chosen stage falls within 5 % whatever came before as a listed miss, ``tests/test_views.py`` keeps the VDDH leakage against a metered second deck as two listed misses, and ``study:history:kicked_latch`` stands on ``signoff/pending``.
    * - S5
      - low
      - The study gave the static current at tt, ss, the contention point, sf and ff at -40 C, but the static rows also run at ff, 1.32 V and 125 C, where the reviewer's rebuild drew 87.7 nA from VDD with A high, and each um of the off pull-down adds about 11 nA.

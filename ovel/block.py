@@ -1,7 +1,10 @@
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from ovel import library
+import klayout.db as db
+
+from ovel import kit, lef, library
 
 COPIES = 4                     # instances of each row cell, half of them placed flipped
 NAME = "ovel_block"
@@ -98,6 +101,7 @@ def write(out, config=library.CONFIG):
 VIA_HALF = 95                  # half of a Via2 cut (Via2 width 0.19 um)
 VIA_END = 50                   # Metal2 and Metal3 past the cut's end (V2 enclosure)
 RAIL_CLEAR = 500               # no VDDH shape this close to a rail centre
+LEF_FOLDER = library.ROOT / "lef"
 
 
 @dataclass(frozen=True, order=True)
@@ -138,7 +142,7 @@ class Shifter:
 @dataclass(frozen=True)
 class Geometry:
     rows: list
-    rails: dict                # VDD and VSS stripes on the layer whose vias reach the rails
+    topmetal: dict             # TopMetal1 stripes of VDD, VSS and VDDH
     vddh: list                 # VDDH Metal3 stripes
     shifters: list
     site_width: int
@@ -147,7 +151,7 @@ class Geometry:
 def read_geometry(path):
     """The rows, stripes and shifters that the block script writes after the power grid."""
     path = Path(path)
-    rows, rails, vddh, shifters, site_width = [], {}, [], [], None
+    rows, topmetal, vddh, shifters, site_width = [], {}, [], [], None
     try:
         lines = path.read_text().splitlines()
     except FileNotFoundError:
@@ -161,10 +165,11 @@ def read_geometry(path):
                 site_width = int(fields[1])
             elif fields[0] == "row" and len(fields) == 8:
                 rows.append(Row(fields[1], fields[2], fields[3], Box(*map(int, fields[4:]))))
-            elif fields[0] == "stripe" and len(fields) == 7 and fields[1] in ("VDD", "VSS"):
-                rails.setdefault(fields[1], []).append(Box(*map(int, fields[3:])))
-            elif fields[0] == "stripe" and len(fields) == 7 and fields[1] == "VDDH":
+            elif fields[0] == "stripe" and len(fields) == 7 and fields[1:3] == ["VDDH", "Metal3"]:
                 vddh.append(Box(*map(int, fields[3:])))
+            elif fields[0] == "stripe" and len(fields) == 7 and fields[2] == "TopMetal1" \
+                    and fields[1] in ("VDD", "VSS", "VDDH"):
+                topmetal.setdefault(fields[1], []).append(Box(*map(int, fields[3:])))
             elif fields[0] == "shifter" and len(fields) > 5 and (len(fields) - 5) % 4 == 0:
                 numbers = list(map(int, fields[5:]))
                 bars = tuple(Box(*numbers[index:index + 4]) for index in range(0, len(numbers), 4))
@@ -175,25 +180,28 @@ def read_geometry(path):
             raise BlockError(f"{path}:{number}: cannot read '{line.strip()}'") from None
     if site_width is None:
         raise BlockError(f"{path}: no site line")
-    return Geometry(rows, rails, vddh, shifters, site_width)
+    return Geometry(rows, topmetal, vddh, shifters, site_width)
 
 
-def placed_bar(shifter, bar, x, y, orient):
+def placed_box(shifter, box, x, y, orient):
+    """A box of the master's own frame in the block, for an instance at (x, y) standing R0 (N) or MX (FS)."""
     if orient == "R0":
-        return Box(x + bar.x1, y + bar.y1, x + bar.x2, y + bar.y2)
+        return Box(x + box.x1, y + box.y1, x + box.x2, y + box.y2)
     if orient == "MX":
-        return Box(x + bar.x1, y + shifter.height - bar.y2, x + bar.x2, y + shifter.height - bar.y1)
+        return Box(x + box.x1, y + shifter.height - box.y2, x + box.x2, y + shifter.height - box.y1)
     raise BlockError(f"{shifter.name}: no placement for orientation {orient}")
 
 
-def place(geometry, site="ovel_dh"):
+def place(geometry, site="ovel_dh", lefs=None):
     """Each shifter's lower left corner and orientation, with its VDDH bars under a TopMetal1 stripe.
 
     Shifters go in pairs into two neighbouring double-height rows, so that each cell stands both
     ways up. Pairs take turns between the VDD and the VSS stripes, so that the via stacks of both
     rails meet the bars. A pair under VDD starts on an even row and meets in the tops of its
     cells, and a pair under VSS starts on an odd row and meets in their bottoms. Each stripe's
-    column is filled before the next.
+    column is filled before the next. The placement is refused where a stripe comes too close to
+    the upper metal of a cell (see clearance), with the obstructions read from lef/<master>.lef
+    unless lefs maps the master to another LEF file.
     """
     if not geometry.shifters:
         raise BlockError("no shifter to place")
@@ -203,38 +211,120 @@ def place(geometry, site="ovel_dh"):
     left, right = min(row.box.x1 for row in rows), max(row.box.x2 for row in rows)
     slots = {}
     for net, first in (("VDD", 0), ("VSS", 1)):
-        columns = sorted((box for box in geometry.rails.get(net, []) if box.y2 - box.y1 > box.x2 - box.x1
+        columns = sorted((box for box in geometry.topmetal.get(net, []) if box.y2 - box.y1 > box.x2 - box.x1
                           and left <= box.centre[0] <= right), key=lambda box: box.x1)
         if not columns:
             raise BlockError(f"no vertical {net} stripe to place a shifter under")
         slots[net] = [(column, rows[start + half]) for column in columns
                       for start in range(first, len(rows) - 1, 2) for half in (0, 1)]
     order = sorted(geometry.shifters, key=lambda cell: cell.name)
+
+    def corner(shifter, stripe, row):
+        bar_centre = (shifter.bars[0].x1 + shifter.bars[0].x2) // 2
+        steps = (stripe.centre[0] - bar_centre - row.box.x1 + geometry.site_width // 2) // geometry.site_width
+        return row.box.x1 + steps * geometry.site_width, row.box.y1
+
+    # A stripe whose column would push a wide cell past the row's ends is passed over for that cell
     chosen = []
     for index, shifter in enumerate(order):
         net = ("VDD", "VSS")[index // 2 % 2]
-        if not slots[net]:
+        fitting = [slot for slot in slots[net] if Box(*corner(shifter, *slot), corner(shifter, *slot)[0] + shifter.width,
+                                                       slot[1].box.y1 + shifter.height).inside(slot[1].box)]
+        if not fitting:
             raise BlockError(f"{len(order)} shifters, but the {net} stripes have no room for {shifter.name}")
-        chosen.append(slots[net].pop(0))
+        chosen.append(fitting[0])
+        slots[net].remove(fitting[0])
 
     placements, taken = [], []
     for shifter, (stripe, row) in zip(order, chosen):
-        bar_centre = (shifter.bars[0].x1 + shifter.bars[0].x2) // 2
-        steps = (stripe.centre[0] - bar_centre - row.box.x1 + geometry.site_width // 2) // geometry.site_width
-        x = row.box.x1 + steps * geometry.site_width
-        y = row.box.y1
+        x, y = corner(shifter, stripe, row)
         outline = Box(x, y, x + shifter.width, y + shifter.height)
         if not outline.inside(row.box):
             raise BlockError(f"{shifter.name} does not fit in row {row.name}")
         for bar in shifter.bars:
-            bar = placed_bar(shifter, bar, x, y, row.orient)
+            bar = placed_box(shifter, bar, x, y, row.orient)
             if not (stripe.x1 <= bar.x1 and bar.x2 <= stripe.x2):
                 raise BlockError(f"a VDDH bar of {shifter.name} is not under the stripe at x = {stripe.x1}")
         if any(outline.overlaps(other) for other in taken):
             raise BlockError(f"{shifter.name} overlaps another shifter")
         taken.append(outline)
         placements.append((shifter, x, y, row.orient))
+
+    clearance(placements, read_obstructions({shifter.master for shifter in order}, lefs), geometry)
     return placements
+
+
+# CLEARANCE TO THE CELLS' UPPER METAL
+# A TopMetal1 stripe over a cell's MIM top plate would short it, and the via stacks that a
+# stripe drops to the rails and to the Metal3 stripes would short the metal beneath it.
+
+SPACINGS = {"TopMetal1": "TM1_b", "Metal3": "Mn_b"}
+
+
+def read_obstructions(masters, lefs=None):
+    """{master: {layer: [Box]}} from the OBS of each master's LEF."""
+    found = {}
+    for master in sorted(masters):
+        path = Path((lefs or {}).get(master, LEF_FOLDER / f"{master}.lef"))
+        try:
+            layers = lef.obstructions(path, master)
+        except lef.LefError as error:
+            raise BlockError(str(error)) from None
+        found[master] = {layer: [Box(*box) for box in boxes] for layer, boxes in layers.items()}
+    return found
+
+
+def distance(one, other):
+    across = max(one.x1 - other.x2, other.x1 - one.x2, 0)
+    along = max(one.y1 - other.y2, other.y1 - one.y2, 0)
+    return math.hypot(across, along)
+
+
+def spacing_fault(stripe, shapes, layer):
+    """(rule, gap, shape) for the first of a cell's placed shapes that is too close to a stripe, or None."""
+    rule = SPACINGS[layer]
+    for shape in shapes:
+        gap = distance(stripe, shape)
+        if gap < kit.rule(rule):
+            return rule, gap, shape
+    if layer != "Metal3":
+        return None
+
+    # Mn_e is run as the kit's deck runs it, on merged shapes, because the LEF's rectangles
+    # cut a long edge into pieces that each look short.
+    half = kit.rule("Mn_e_w") // 2
+    line = db.Region(db.Box(stripe.x1, stripe.y1, stripe.x2, stripe.y2))
+    cell = db.Region([db.Box(shape.x1, shape.y1, shape.x2, shape.y2) for shape in shapes]).merged()
+    for one, other, side in ((cell, line, 0), (line, cell, 1)):
+        wide = other.sized(-half).sized(half)
+        for pair in one.separation_check(other=wide, d=kit.rule("Mn_e"), min_projection=kit.rule("Mn_e_cr") + 1).each():
+            edge = (pair.first, pair.second)[side].bbox()
+            return "Mn_e", pair.distance(), Box(edge.left, edge.bottom, edge.right, edge.top)
+    return None
+
+
+def clearance(placements, obstructions, geometry):
+    """Refuse a placement with a cell's TopMetal1 or Metal3 closer to a stripe of the same layer than the kit allows."""
+    stripes = {"TopMetal1": sorted((net, stripe) for net, boxes in geometry.topmetal.items() for stripe in boxes),
+               "Metal3": [("VDDH", stripe) for stripe in geometry.vddh]}
+    for shifter, x, y, orient in placements:
+        for layer in SPACINGS:
+            shapes = [placed_box(shifter, box, x, y, orient) for box in obstructions[shifter.master].get(layer, [])]
+            if not shapes:
+                continue
+
+            # Without the VDDH stripes of a layer the check would pass blind, so it stops instead.
+            if not any(net == "VDDH" for net, _ in stripes[layer]):
+                raise BlockError(f"{shifter.master} has {layer} obstructions, but the geometry has no VDDH {layer} "
+                                 f"stripe to check {shifter.name} against")
+
+            for net, stripe in stripes[layer]:
+                fault = spacing_fault(stripe, shapes, layer)
+                if fault:
+                    rule, gap, where = fault
+                    raise BlockError(f"{shifter.name} ({shifter.master} at {x} {y} {orient}): its {layer} "
+                                     f"obstruction at {where} is {gap:g} nm from the {net} {layer} stripe {stripe}, "
+                                     f"closer than {rule} ({kit.rule(rule)} nm)")
 
 
 def straps(bars, stripes, rails):
@@ -271,10 +361,10 @@ def straps(bars, stripes, rails):
     return vias, stubs
 
 
-def plan(geometry):
+def plan(geometry, lefs=None):
     """Placement lines and strap lines for the block script."""
-    placements = place(geometry)
-    bars = {shifter.name: [placed_bar(shifter, bar, x, y, orient) for bar in shifter.bars]
+    placements = place(geometry, lefs=lefs)
+    bars = {shifter.name: [placed_box(shifter, bar, x, y, orient) for bar in shifter.bars]
             for shifter, x, y, orient in placements}
     rails = sorted({row.box.y1 for row in geometry.rows} | {row.box.y2 for row in geometry.rows})
     vias, stubs = straps(bars, geometry.vddh, rails)

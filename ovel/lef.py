@@ -1,10 +1,12 @@
+from decimal import Decimal
 from pathlib import Path
 
 import klayout.db as db
 
 from ovel import frame, kit
 
-METALS = ("Metal1", "Metal2")
+PIN_METALS = ("Metal1", "Metal2")
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")   # names as in the kit's tech LEF
 DIRECTIONS = ("INPUT", "OUTPUT", "INOUT")
 USES = ("SIGNAL", "POWER", "GROUND", "CLOCK", "ANALOG")
 
@@ -84,7 +86,7 @@ def rect_line(box):
 def pin_shapes(layout, cell, ports):
     """{port: {metal: Region}} of the pin-layer shapes that each port's labels touch."""
     found = {name: {} for name in ports}
-    for metal in METALS:
+    for metal in PIN_METALS:
         pins = list(region(layout, cell, f"{metal}.pin").each())
         owners = {}
         for name, x, y in labels(layout, cell, f"{metal}.text"):
@@ -147,7 +149,7 @@ def macro(layout, cell, ports):
     # PINS
     for name, (direction, use) in ports.items():
         lines += [f"  PIN {name}", f"    DIRECTION {direction} ;", f"    USE {use} ;", "    PORT"]
-        for metal in METALS:
+        for metal in PIN_METALS:
             if metal in pins[name]:
                 lines.append(f"      LAYER {metal} ;")
                 lines += [f"        {rect_line(piece)}"
@@ -187,3 +189,58 @@ def write(gds_path, cell_name, ports, out_path):
         "END LIBRARY",
     ]
     Path(out_path).write_text("\n".join(lines) + "\n")
+
+
+# READING OBSTRUCTIONS
+
+def nanometres(word):
+    value = Decimal(word) * 1000
+    if not value.is_finite() or value != value.to_integral_value():
+        raise ValueError(word)
+    return int(value)
+
+
+def obstructions(path, cell_name):
+    """{layer: [(left, bottom, right, top)]} in nm from the OBS of one MACRO of a LEF file.
+
+    Only the LAYER and RECT lines that write() puts in an OBS are read, and anything else there
+    fails, so that a shape the reader does not know is never left out.
+    """
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except FileNotFoundError:
+        raise LefError(f"{path}: no such LEF file") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise LefError(f"{path}: not readable ({error})") from None
+
+    found, inside, blocked, layer = {}, False, False, None
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if not inside:
+            inside = words == ["MACRO", cell_name]
+            continue
+        if words == ["END", cell_name]:
+            if blocked:
+                raise LefError(f"{path}:{number}: MACRO {cell_name} ends inside its OBS")
+            return found
+        if not blocked:
+            blocked = words == ["OBS"]
+            continue
+
+        if words == ["END"]:
+            blocked, layer = False, None
+        elif len(words) == 3 and words[0] == "LAYER" and words[2] == ";":
+            layer = words[1]
+        elif len(words) == 6 and words[0] == "RECT" and words[5] == ";" and layer is not None:
+            try:
+                left, bottom, right, top = map(nanometres, words[1:5])
+            except (ArithmeticError, ValueError):
+                raise LefError(f"{path}:{number}: cannot read '{line.strip()}'") from None
+            box = (min(left, right), min(bottom, top), max(left, right), max(bottom, top))
+            found.setdefault(layer, []).append(box)
+        else:
+            raise LefError(f"{path}:{number}: cannot read '{line.strip()}' in the OBS of {cell_name}")
+    if inside:
+        raise LefError(f"{path}: MACRO {cell_name} has no END")
+    raise LefError(f"{path}: no MACRO {cell_name}")

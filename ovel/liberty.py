@@ -26,6 +26,12 @@ STEP = 0.005             # ns, largest time step
 SETTLED = 0.01           # the output must end within this fraction of its swing from the rail
 OPTIONS = ".option klu method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-16"
 LEAKAGE_OPTIONS = ".option klu gmin=1e-15 reltol=1e-6 abstol=1e-16"
+# Leakage is the average over the end of a hold in each state. An operating point alone is not used, because a
+# latch node of the kicked latch has no DC solution within these tolerances, and ngspice's fallback then returns
+# the unsettled currents of a pseudo-transient.
+LEAK_HOLD = 1000.0        # ns in each state
+LEAK_WINDOW = 200.0       # ns averaged at its end
+LEAK_STEP = 1.0           # ns, largest time step
 
 
 @dataclass(frozen=True)
@@ -215,6 +221,7 @@ def arc_deck(arc, netlist, corner, grid, side):
     lines.append(instance(netlist))
     supplies = list(rails(arc.cell, corner))
     vectors = [f"v({arc.pin})", f"v({arc.output})"] + [f"i(v{pin})" for pin in supplies] + [f"i(v{arc.pin})"]
+    # Each point starts afresh: a high-impedance node's operating point otherwise follows the point run before it
     lines += [".control", "set wr_singlescale", "set wr_vecnames"]
     for index, (slew, load) in enumerate(grid):
         points, ramp_end = ramp(arc, corner, slew)
@@ -223,7 +230,7 @@ def arc_deck(arc, netlist, corner, grid, side):
                   f"alter @v{arc.pin}[pwl] = [ {' '.join(f'{value:g}' for value in points)} ]",
                   f"tran {STEP / 5:g}n {stop:g}n 0 {STEP:g}n",
                   f"wrdata point{index}.txt {' '.join(vectors)}",
-                  "destroy all"]
+                  "destroy all", "reset"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", vectors
 
@@ -329,9 +336,11 @@ def leakage_deck(cell, netlist, corner):
     for number, state in enumerate(states(cell)):
         for pin, level in state.items():
             lines.append(f"alter v{pin} dc = {level * pin_volts(cell, corner, pin):g}")
-        lines.append("op")
+        lines.append(f"tran {LEAK_STEP / 10:g}n {LEAK_HOLD:g}n 0 {LEAK_STEP:g}n")
         for supply, volts in supplies.items():
-            lines.append(f"let leak{number}_{supply.lower()} = {-volts:g} * i(v{supply}) * 1e12")
+            lines.append(f"meas tran i{supply.lower()} avg i(v{supply}) from={LEAK_HOLD - LEAK_WINDOW:g}n "
+                         f"to={LEAK_HOLD:g}n")
+            lines.append(f"let leak{number}_{supply.lower()} = {-volts:g} * i{supply.lower()} * 1e12")
             lines.append(f"print leak{number}_{supply.lower()}")
         lines.append("destroy all")
     lines += [".endc", ".end"]
@@ -500,6 +509,7 @@ def output_group(tables, pin, power, function, ground):
     lines = [f"    pin ({pin}) {{", "      direction : output;", f"      function : \"{function}\";",
              f"      related_power_pin : {power};", f"      related_ground_pin : {ground};",
              f"      max_capacitance : {number(max(tables.loads))};",
+             f"      max_transition : {number(max(tables.slews))};",
              "      power_down_function : \"" + " | ".join(f"!{supply}" for supply in rails(tables.cell, tables.corner))
              + f" | {ground}\";"]
     for related in sorted({arc.pin for arc in arcs_of(tables.cell) if arc.output == pin}):

@@ -43,7 +43,8 @@ TIE_Y = (5800, 6410)
 STACK_UP = 6690               # via stacks to the kick plates, above the VDDH Metal3 stripe of the row
 X_TOP = 6590                  # X on Metal1 over the output PMOS cascode
 # Kick capacitors, over the cell on Metal5 and TopMetal1. TopMetal1 keeps TM1.b from a 2.2 um power stripe over the
-# VDDH bar and from the stripes 18.9 um to either side of it, as the routed block places them.
+# VDDH bar and from the stripes 18.9 um to either side of it, as the routed block places them, with half a site more
+# because a placement on the site grid leaves the bar up to that far from the stripe's centre.
 STRIPE_HALF = 1100
 STRIPE_PITCH = 18900
 
@@ -429,7 +430,7 @@ def kick_places(plan, bar):
         plan.refuse("kick.l does not fit the cell's height with its Metal5 plate")
     _, first, last = via_grid(width)
     enclosure = rule("TV1_d")
-    clear = STRIPE_HALF + rule("TM1_b")
+    clear = STRIPE_HALF + rule("TM1_b") + frame.SITE_WIDTH // 2
     reach = rule("Mim_c") + rule("Mn_b") + rule("TV1_c") + rule("TV1_a") + enclosure
     one = kit.up(bar.center().x - clear - (last + enclosure)) - 5
     two = kit.up(bar.center().x + clear - (first - enclosure))

@@ -1,5 +1,6 @@
 import re
 
+import klayout.db as db
 import pytest
 
 from ovel import frame, kit, lef, library
@@ -12,7 +13,7 @@ LABELS = [("Metal1.text", "A", 400, 1650), ("Metal1.text", "VSS", WIDTH // 2, 0)
           ("Metal2.text", "VDDH", 480, 5670)]
 
 
-def small_cell(tmp_path, labels=LABELS, boundary=(0, 0, WIDTH, HEIGHT)):
+def small_cell(tmp_path, labels=LABELS, boundary=(0, 0, WIDTH, HEIGHT), upper=()):
     layout, cell, drawing = frame.new_cell("small")
     drawing.box("prBoundary.boundary", *boundary)
     for y in (0, ROW, HEIGHT):
@@ -27,6 +28,8 @@ def small_cell(tmp_path, labels=LABELS, boundary=(0, 0, WIDTH, HEIGHT)):
     drawing.box("Metal1.drawing", 600, 1500, 1000, 1800)
     drawing.box("Metal2.drawing", 335, 5950, 625, 6150)
 
+    for layer, *box in upper:
+        drawing.box(layer, *box)
     for layer, name, x, y in labels:
         drawing.label(layer, name, x, y)
     path = tmp_path / "small.gds"
@@ -51,6 +54,19 @@ def pins(text):
 def obstructions(text):
     match = re.search(r"^  OBS\n(.*?)^  END$", text, re.M | re.S)
     return layers(match.group(1)) if match else {}
+
+
+def uncovered(gds, cell_name, text):
+    """Metals of the layout with drawn shapes outside every PIN and OBS rectangle of the abstract."""
+    layout, cell = lef.read_cell(gds, cell_name)
+    covered = {}
+    for found in [*pins(text).values(), obstructions(text)]:
+        for metal, rects in found.items():
+            for rect in rects:
+                left, bottom, right, top = (round(float(word) * 1000) for word in rect.split())
+                covered.setdefault(metal, db.Region()).insert(db.Box(left, bottom, right, top))
+    return [metal for metal in lef.METALS
+            if not (lef.region(layout, cell, f"{metal}.drawing") - covered.get(metal, db.Region())).is_empty()]
 
 
 def layers(body):
@@ -86,6 +102,29 @@ def test_obstructions_leave_pins_out(tmp_path):
         "Metal1": ["0.6 1.5 1 1.8"],
         "Metal2": ["0.335 5.95 0.38 6.15", "0.58 5.95 0.625 6.15"],
     }
+
+
+# MIM plates on Metal5 (drawn in two touching halves) and TopMetal1, a Metal3 pad, nothing on Metal4
+UPPER = [("Metal3.drawing", 100, 2600, 900, 3000), ("Metal3.drawing", 700, 2800, 1300, 3400),
+         ("Metal5.drawing", 100, 1000, 1340, 4000), ("Metal5.drawing", 100, 4000, 1340, 6500),
+         ("TopMetal1.drawing", 200, 1200, 1240, 6300)]
+
+
+def test_upper_metal_is_obstructed(tmp_path):
+    text = abstract(tmp_path, small_cell(tmp_path, upper=UPPER), "small", PORTS)
+    found = obstructions(text)
+    assert list(found) == ["Metal1", "Metal2", "Metal3", "Metal5", "TopMetal1"]
+    assert found["Metal3"] == ["0.1 2.6 0.7 3", "0.7 2.6 0.9 3.4", "0.9 2.8 1.3 3.4"]
+    assert found["Metal5"] == ["0.1 1 1.34 6.5"]
+    assert found["TopMetal1"] == ["0.2 1.2 1.24 6.3"]
+    assert {layer for pin in pins(text).values() for layer in pin} == {"Metal1", "Metal2"}
+    assert uncovered(tmp_path / "small.gds", "small", text) == []
+
+
+def test_upper_metal_off_grid_fails(tmp_path):
+    gds = small_cell(tmp_path, upper=[("TopMetal1.drawing", 200, 1200, 1241, 6300)])
+    with pytest.raises(lef.LefError, match=r"small: TopMetal1.drawing: \(200,1200;1241,6300\) is off the 5 nm grid"):
+        abstract(tmp_path, gds, "small", PORTS)
 
 
 def test_port_without_label(tmp_path):
@@ -138,9 +177,56 @@ def test_level_shifter(tmp_path, lsup_cell):
     assert f"  SIZE {lef.microns(width)} BY 7.56 ;" in text.splitlines()
     assert list(pins(text)) == ["A", "X", "VDD", "VDDH", "VSS"]
     assert pins(text)["VDDH"].keys() == {"Metal2"}
+    assert uncovered(gds, "ovel_lsup_1", text) == []
 
 
 def test_site_file_matches_frame():
     text = (library.ROOT / "lef/ovel_site.lef").read_text()
     assert f"SITE {frame.SITE}\n" in text
     assert f"SIZE {lef.microns(frame.SITE_WIDTH)} BY {lef.microns(frame.HEIGHT)} ;" in text
+
+
+# OBSTRUCTIONS READ BACK
+
+def test_obstructions_read_back(tmp_path):
+    abstract(tmp_path, small_cell(tmp_path, upper=UPPER), "small", PORTS)
+    assert lef.obstructions(tmp_path / "small.lef", "small") == {
+        "Metal1": [(600, 1500, 1000, 1800)],
+        "Metal2": [(335, 5950, 380, 6150), (580, 5950, 625, 6150)],
+        "Metal3": [(100, 2600, 700, 3000), (700, 2600, 900, 3400), (900, 2800, 1300, 3400)],
+        "Metal5": [(100, 1000, 1340, 6500)],
+        "TopMetal1": [(200, 1200, 1240, 6300)],
+    }
+
+
+def test_committed_abstract_reads():
+    found = lef.obstructions(library.ROOT / "lef" / "ovel_lsup_1.lef", "ovel_lsup_1")
+    assert found["Metal1"] and all(left < right and bottom < top for boxes in found.values()
+                                   for left, bottom, right, top in boxes)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("MACRO small", "MACRO other", ": no MACRO small$"),
+    ("END small", "END other", ": MACRO small has no END$"),
+    ("  END\nEND small", "END small", r":\d+: MACRO small ends inside its OBS$"),
+    ("  OBS\n    LAYER Metal1 ;\n", "  OBS\n", r":\d+: cannot read 'RECT 0.6 1.5 1 1.8 ;' in the OBS of small$"),
+    ("RECT 0.6 1.5 1 1.8 ;", "RECT 0.6 1.5 1 ;", r":\d+: cannot read 'RECT 0.6 1.5 1 ;'"),
+    ("RECT 0.6 1.5 1 1.8 ;", "RECT 0.6 1.5 1 1.8x ;", r":\d+: cannot read 'RECT 0.6 1.5 1 1.8x ;'$"),
+    ("RECT 0.6 1.5 1 1.8 ;", "RECT 0.6 1.5 1 1.8001 ;", r":\d+: cannot read 'RECT 0.6 1.5 1 1.8001 ;'$"),
+    ("RECT 0.6 1.5 1 1.8 ;", "RECT 0.6 1.5 1 nan ;", r":\d+: cannot read 'RECT 0.6 1.5 1 nan ;'$"),
+    ("RECT 0.6 1.5 1 1.8 ;", "RECT MASK 1 0.6 1.5 1 1.8 ;", r":\d+: cannot read 'RECT MASK 1"),
+], ids=["no_macro", "no_end", "open_obs", "rect_before_layer", "short_rect", "not_a_number", "under_a_nm", "nan",
+        "mask"])
+def test_unreadable_obstructions_fail(tmp_path, old, new, message):
+    abstract(tmp_path, small_cell(tmp_path), "small", PORTS)
+    text = (tmp_path / "small.lef").read_text()
+    assert text.count(old) == 1
+    path = tmp_path / "edited.lef"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(lef.LefError, match="^" + re.escape(str(path)) + message):
+        lef.obstructions(path, "small")
+
+
+def test_missing_abstract_fails(tmp_path):
+    with pytest.raises(lef.LefError, match=re.escape(str(tmp_path / "absent.lef")) + ": no such LEF file"):
+        lef.obstructions(tmp_path / "absent.lef", "small")

@@ -83,12 +83,15 @@ def test_plates_count_only_past_the_devices(tmp_path):
 
 
 def test_drawn_band_by_hand(tmp_path):
-    # ovel_lsup_1's start: 0.74 x 0.51 + 1.12 x 0.51 + 2 x 3.6 x 0.98 + 2 x 0.3 x 0.88 + 1.0 x 0.98 + 2.0 x 0.88
-    transistors = 0.74 * 0.51 + 1.12 * 0.51 + 2 * 3.6 * 0.98 + 2 * 0.3 * 0.88 + 1.0 * 0.98 + 2.0 * 0.88
-    assert study.drawn_band() == pytest.approx(transistors / (9.6 - 4.9))
+    # ovel_lsup_1's start, W x (L + 0.38) per device: the inverter, two pull-downs, two precharge PMOS, two NMOS
+    # cascodes, two floors, two clamps, two latch PMOS, the output PMOS and its cascode, the output cascode and NMOS
+    thin, thick_n, thick_p = 0.51, 0.98, 0.88
+    transistors = (0.74 * thin + 2.48 * thin + 2 * 5.0 * thin + 2 * 0.5 * thin + 2 * 12.0 * thick_n + 2 * 4.0 * thick_p
+                   + 2 * 0.3 * thick_n + 2 * 0.5 * thick_p + 5.0 * thick_p + 6.0 * thick_p + 8.0 * thick_n + 3.0 * thin)
+    assert study.drawn_band() == pytest.approx(transistors / (28.8 - 4.9))
     drawn = tmp_path / "ovel_lsup_1.spice"
     drawn.write_text(schematic.fill(library.template_path("ovel_lsup_1"), sizing.load(library.sizing_path("ovel_lsup_1"))))
-    assert study.area_estimate(drawn, study.drawn_band()) == pytest.approx(9.6 * 7.56)
+    assert study.area_estimate(drawn, study.drawn_band()) == pytest.approx(28.8 * 7.56)
 
 
 @pytest.mark.parametrize("old, new, said", [("w=1u l=0.6u", "w=wide l=0.6u", "no size"),
@@ -290,3 +293,83 @@ def test_a_missing_or_empty_history_figure_fails(monkeypatch, printed, said):
     monkeypatch.setattr(study.loop, "run_bench", lambda *args: printed)
     with pytest.raises(SimulationError, match=said):
         study.history(STAGE, study.points()[0], "unused")
+
+
+# HAND CALCULATION ON THE DRAWN CELL
+
+EXTRACTED = ROOT / "build" / "extracted" / "ovel_lsup_1.spice"
+DRAWN_DC = """* extracted ovel_lsup_1 settled with A low
+{header}
+.include {netlist}
+vdd VDD 0 {vdd}
+vddh VDDH 0 {vddh}
+vss VSS 0 0
+va A 0 0
+xdut A X VDD VDDH VSS ovel_lsup_1
+cx X 0 10f
+.control
+op
+{prints}
+.endc
+.end
+"""
+DRAWN_NODES = ("m1", "d1", "p1", "m2", "d2", "p2", "xn", "xp", "x")
+
+
+def drawn_nodes(netlist, folder):
+    corner = study.points()[0]
+    ports = {"x"}
+    prints = "\n".join(f"let node_{node} = v({node if node in ports else 'xdut.' + node})\nprint node_{node}"
+                       for node in DRAWN_NODES)
+    deck = DRAWN_DC.format(header=ngspice.header(corner), netlist=netlist, vdd=corner.vdd, vddh=corner.vddh,
+                           prints=prints)
+    printed = ngspice.values(ngspice.run(deck, folder, "drawn_dc"))
+    return {node: printed[f"node_{node}"][0] for node in DRAWN_NODES}
+
+
+def drawn_misses(volts, corner, floor_threshold, cascode_threshold):
+    """Each node of the extracted cell, settled with A low, that lies off its hand value (hand_misses, node by node)."""
+    vdd, vddh = corner.vdd, corner.vddh
+    exact = {"m1": vdd, "d1": vddh, "p1": vddh, "m2": 0.0, "d2": 0.0, "xn": 0.0, "x": 0.0}
+    bounded = {"xp": (vdd, vdd + cascode_threshold), "p2": (vdd - floor_threshold, vdd + floor_threshold)}
+    misses = [f"{node}: {volts[node]:.3f} V, by hand {value:.3f} V"
+              for node, value in exact.items() if abs(volts[node] - value) > 0.01]
+    misses += [f"{node}: {volts[node]:.3f} V, by hand {low:.3f} to {high:.3f} V"
+               for node, (low, high) in bounded.items() if not low <= volts[node] <= high]
+    return misses
+
+
+def planted(tmp_path, role, terminal, net):
+    """The extracted netlist with one terminal of every finger of a device moved to another net."""
+    lines, moved = [], 0
+    for line in EXTRACTED.read_text().splitlines():
+        words = line.split()
+        if line[:1] in "Xx" and len(words) > 5 and role(words):
+            words[terminal] = net
+            line = " ".join(words)
+            moved += 1
+        lines.append(line)
+    assert moved, "no finger of the device was found"
+    path = tmp_path / EXTRACTED.name
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def first_cascode(words):
+    return words[5] == "sg13_hv_nmos" and {words[1].split("__")[0].lower(), words[3].split("__")[0].lower()} == {"d1", "m1"}
+
+
+def output_cascode(words):
+    return words[5] == "sg13_hv_pmos" and {words[1].split("__")[0].lower(), words[3].split("__")[0].lower()} == {"x", "xp"}
+
+
+def test_drawn_cell_at_dc_against_the_hand_calculation(thresholds, tmp_path):
+    assert EXTRACTED.exists(), f"{EXTRACTED} is missing; make extract writes it"
+    assert drawn_misses(drawn_nodes(EXTRACTED, tmp_path), study.points()[0], *thresholds) == []
+
+
+@pytest.mark.parametrize("role, terminal, net", [(first_cascode, 2, "VDDH"), (output_cascode, 2, "VSS")],
+                         ids=["first cascode gate on VDDH", "output cascode gate on VSS"])
+def test_the_drawn_hand_calculation_catches_a_wrong_rail(thresholds, tmp_path, role, terminal, net):
+    netlist = planted(tmp_path, role, terminal, net)
+    assert drawn_misses(drawn_nodes(netlist, tmp_path / "run"), study.points()[0], *thresholds)

@@ -9,7 +9,7 @@ make size     # set up and size ovel_lsup_1 from its hand-sized start on the def
 make test     # set up, rebuild every cell and the routed block, run signoff on every configuration, then pytest
 ```
 
-`make size CELL=...` runs `ovel size` on any cell of `ovel/library.py` that has bounds in `limits/loop.toml`. Each candidate is drawn, checked with the kit's DRC and LVS, extracted with klayout-pex (Magic where kpex fails), gated on switching and static current and scored on delay, energy, area and stress margin at tt and ss. The run ends on the best candidate that is no worse than the start in all four, writes it with its scores to `cells/CELL/chosen.yaml` and `scores.toml`, and every candidate to `runs/CELL/pareto.csv`. `make recheck` (`ovel recheck`) measures the committed result again with its own extraction and decks. `doc/loop.md` describes both and the result on `ovel_lsup_1`: 12 % less delay and 16 % less energy than the start at the same area and a stress margin no worse, measured at 10 fF. The library's cell is still drawn from the start, because the loop scores one load only.
+`make size CELL=...` runs `ovel size` on any cell of `ovel/library.py` that has bounds in `limits/loop.toml`. Each candidate is drawn, checked with the kit's DRC and LVS, extracted with klayout-pex (Magic where kpex fails), gated on switching and static current and scored on delay, energy, area and stress margin at tt and ss. The run ends on the best candidate that is no worse than the start in all four, writes it with its scores to `cells/CELL/chosen.yaml` and `scores.toml`, and every candidate to `runs/CELL/pareto.csv`. `make recheck` (`ovel recheck`) measures the committed result again with its own extraction and decks. `doc/loop.md` describes both. Since the redraw on the kicked latch, the committed scores of `ovel_lsup_1` are those of its hand-sized start (`ovel size --start-only`), and the library draws that start. A search on the new cell has not been run.
 
 Other targets: `make cells` writes `build/gds`, `build/cells` (the schematics filled in from the sizing files) and `build/lef`; `make extract` writes the netlists that signoff simulates to `build/extracted`; `make lib` characterises those netlists into `build/lib/ovel_tt.lib` and `build/lib/ovel_ss.lib` and writes the Verilog models to `build/verilog`; `make kit` copies the kit's `sg13g2_LevelUp` out of the IO library's GDS into `build/kit` and extracts it; `make datasheet` writes `build/datasheets`; `make block` places and routes every row cell beside kit cells in `build/block` (`doc/block.md`); `make views` renews the committed LEF, Liberty, Verilog, datasheets and block top from the build. signoff holds every committed view equal to the rebuilt one.
 
@@ -28,11 +28,13 @@ The characteriser runs our own ngspice benches on the netlist that `signoff extr
 
 | Cell | Function | Size | State |
 |---|---|---|---|
-| `ovel_lsup_1` | X = A, cross-coupled up-shifter with input and output inverters | 9.60 by 7.56 um, 72.6 um2 | drawn, DRC, LVS, LEF, abutment, contention and static rows, logic, Liberty, arcs and the routed block pass; the stress rows miss by 549 mV at tt and VDDH 3.3 V (`doc/stress.md`) |
+| `ovel_lsup_1` | X = A, kicked-latch up-shifter: thin pull-downs under thick-oxide cascodes, a PMOS latch whose nodes are kicked through MIM capacitors, a cascoded output | 28.80 by 7.56 um, 217.7 um2 | drawn, DRC, LVS, LEF, abutment, contention, static, lowest-VDD and stress rows, logic, Liberty, arcs and the routed block pass |
 
 The kit's own shifter, `sg13g2_LevelUp` of the IO library, spans 3.51 by 18.80 um of Activ, GatPoly and Metal1 (66.0 um2, from `python3 -m ovel datasheet`) and draws its thick-oxide devices at 0.45 um, shorter than the lengths at which the process specification states the 3.3 V gate limit. Every thick-oxide device of ovel is drawn at 0.6 um (NMOS) or 0.5 um (PMOS) or longer. The frame is described in `doc/frame.md`.
 
-The datasheet (`doc/datasheets/ovel_lsup_1.md`, from `python3 -m ovel datasheet`) sets `ovel_lsup_1` beside `sg13g2_LevelUp`, both extracted by `signoff extract` and simulated by the same arc benches. At tt with 10 fF and a 100 ps input edge, X of `ovel_lsup_1` rises 397 ps and falls 710 ps after A, against 561 ps and 633 ps for the kit cell, and draws 197 and 205 fJ from VDDH on the two edges against 338 and 307 fJ. At ss the figures are 832 and 1272 ps against 1377 and 1297 ps. Our fall is the slower edge, because the latch node that drives the output inverter is then pulled up by a latch PMOS of only 0.30 um, and only after the input inverter and the other pull-down have switched.
+The datasheet (`doc/datasheets/ovel_lsup_1.md`, from `python3 -m ovel datasheet`) sets `ovel_lsup_1` beside `sg13g2_LevelUp`, both extracted by `signoff extract` and simulated by the same arc benches. At tt with 10 fF and a 100 ps input edge, X of `ovel_lsup_1` rises 465 ps and falls 542 ps after A, against 561 ps and 633 ps for the kit cell, and draws 389 and 627 fJ from VDDH on the two edges against 338 and 307 fJ. At ss the figures are 759 and 670 ps against 1377 and 1297 ps. Each edge charges the released side's D node and its 47 fF kick capacitor back up towards VDDH, which is where most of that energy goes.
+
+`ovel_lsup_1` is the stage that the stress study chose (`doc/stress_study.md`), drawn. No thick-oxide device of it sees more than 2.78 V between any two terminals at any corner that signoff runs, where the cross-coupled stage it replaced reached 3.87 V and `sg13g2_LevelUp` reaches 3.84 V (`doc/stress.md`). It pays for that in area, about 3.3 times the kit cell's, because of its two 47 fF kick capacitors' clearances and its 17 devices.
 
 ## Sign-off
 
@@ -44,7 +46,7 @@ The project needs `signoff` on the PATH. Only a last line of `SIGNOFF PASS` is s
 | `signoff/ovel_skew.toml` | analog | tt, sf, fs and ff, VDDH 3.3 V, -40 C and 125 C | the contention, static current and stress rows where slow NMOS meet fast PMOS, and static current at the fast and hot end; characterises nothing |
 | `signoff/ovel_fast.toml` | analog | ff (1.32 V, VDDH 3.3 V, -40 C); tt and ss are named because the kind needs them | the device stress rows at the fast end; characterises nothing |
 
-Device voltages are our own check, because signoff does not judge them. `limits/devices.toml` holds the limits of the process specification, one row per device class and terminal pair with its stated conditions, and `python3 -m ovel stress` judges a run of `benches/stress.sp` against it (signoff calls it as the bench's post script). `doc/stress.md` describes both and gives the results. `ovel_lsup_1` and `sg13g2_LevelUp` both overshoot the 3.3 V thick-oxide gate limit at VDDH 3.3 V, so the stress rows stand on `signoff/pending`. `python3 -m ovel study` runs the stages of `benches/study/` in schematic at tt, ss, the contention point, sf cold and hot and ff, and `doc/stress_study.md` gives the result: of six stages, a stacked latch with MIM kicks and clamps on its latch nodes (`kicked_latch`) keeps every thick-oxide pair at least 432 mV inside the limits, and it is the stage that `ovel_lsup_1` is to be redrawn on.
+Device voltages are our own check, because signoff does not judge them. `limits/devices.toml` holds the limits of the process specification, one row per device class and terminal pair with its stated conditions, and `python3 -m ovel stress` judges a run of `benches/stress.sp` against it (signoff calls it as the bench's post script). `doc/stress.md` describes both and gives the results: `ovel_lsup_1` keeps at least 277 mV on every pair at every corner, while `sg13g2_LevelUp` overshoots the 3.3 V thick-oxide gate limit at VDDH 3.3 V. `python3 -m ovel study` runs the stages of `benches/study/` in schematic at tt, ss, the contention point, sf cold and hot and ff, and `doc/stress_study.md` gives the result that chose the stage of `ovel_lsup_1`.
 
 ## Needs
 

@@ -34,10 +34,24 @@ Two of our cells in neighbouring double-height rows, one placed N and the one be
 
 A shifter needs a VDDH well and a VDD piece at both sides. The VDDH well stays 1.8 um from each piece, and with a thick-oxide PMOS of one finger at 0.5 um and the VDDH tie beside it, the well is 2.93 um wide. With bare pieces (0.65 um) on both sides that gives 0.65 + 1.8 + 2.93 + 1.8 + 0.65 = 7.83 um, 17 sites. Where the left piece also holds the input inverter's PMOS (1.32 um), the least is 18 sites.
 
-`ovel_lsup_1` is 20 sites (9.60 um, 72.6 um2). Its width is set by the lower half, which holds the input inverter and a strip of five thick-oxide NMOS fingers (four of the pull-downs and the output pull-down), 0.62 um (NW.d1) from both VDD pieces. The kit's `sg13g2_LevelUp` is 65 um2 with its thick-oxide devices at 0.45 um.
+`ovel_lsup_1` is 60 sites (28.80 um, 217.7 um2). Its width is set by the kick capacitors, which must keep clear of the power stripes beside the VDDH bar (below), and the lower half needs 56 sites of its own. The kit's `sg13g2_LevelUp` is 66.0 um2 with its thick-oxide devices at 0.45 um.
+
+## Capacitors
+
+A cell may hold MIM capacitors (`cap_cmim`) over its devices, with the Metal5 plate below and TopMetal1 on top. They meet the frame as follows.
+
+| Item | Value |
+|---|---|
+| Metal5 plate | inside the cell, at least 0.43 um from the top and bottom sides |
+| TopMetal1 | at least 0.82 um (half of TM1.b) from every side, at least 2.98 um (half a 2.2 um stripe, TM1.b and half a site) from the centre of the VDDH bar, and within 15.92 um of it |
+| Top plate | reaches its TopVia1 on a Metal5 island beside the Metal5 plate, then down a via stack |
+| Via stacks | Metal2 to Metal5 pads at y = 0.90 um or 6.69 um, clear of the VDDH Metal3 stripe in the middle of each half by Mn.b |
+
+The block places a shifter with its bar under a 2.2 um TopMetal1 stripe of the power grid, and the next stripes of any net lie 18.9 um to either side. The block snaps a cell to the site grid, so the bar can lie up to half a site (0.24 um) from the stripe's centre. The window of 2.98 to 15.92 um from the bar keeps every TopMetal1 shape of the cell TM1.b clear of all three stripes, whichever stripe the bar is under, so the capacitors stand on both sides of the bar. The first routed run, with a window of 2.74 um, was refused by the block script: a cell half a site off the stripe's centre had its top plate 1.565 um from the stripe. The LEF carries Metal3 to TopMetal1 as obstructions, and the block script refuses a placement where a TopMetal1 stripe comes within TM1.b of a TopMetal1 obstruction or a VDDH Metal3 stripe within Mn.b of a Metal3 obstruction. A block of the user's must keep the same clearances: its TopMetal1 stripes may only cross the cell over the bar.
 
 ## Layout of ovel_lsup_1
 
-- The lower half holds the input inverter at the left side and the thick-oxide NMOS strip: the pull-downs gated by AB, those gated by A, then the output pull-down.
-- The upper half holds the VDDH well with two rows of thick-oxide PMOS on three shared columns: the latch pair below and the two output fingers above, the VDDH column in the middle under the bar.
-- A reaches its pull-downs on a GatPoly bar under the strip. The latch PMOS gates continue down under the VDD rail to meet the pull-down drains, and the latch is cross-coupled on two Metal1 tracks between the PMOS rows. X crosses the rail on a GatPoly jumper beside the strip.
+- The lower half holds, from the left side, the input inverter and the two precharge PMOS (the PMOS in the left VDD piece), the output's thick-oxide NMOS cascode, one thin NMOS strip with the pull-downs on A and AB and the output's thin NMOS sharing their VSS columns, and the two thick-oxide NMOS cascodes under the latch.
+- The upper half holds the first clamp, then the VDDH well with the output PMOS and its cascode, the first floor and latch, the VDDH tie under its bar, the second latch and floor, and then the second clamp.
+- Every thick-oxide gate tied to VDD reaches the VDD rail on GatPoly and is contacted under it. A reaches the inverter and the pull-downs on GatPoly under the strips, and X crosses the VDD rail on a GatPoly jumper beside the output cascode. M1, M2, AB, XN and the D nets run on Metal2 tracks of the lower half, VDDH, XP and the P nets on tracks of the upper half, and each latch gate reaches the far P node on Metal1 under the bar.
+- The kick capacitors stand on either side of the bar. Each bottom plate joins its D net in both halves, so the D nets cross the rail on Metal5, and each top plate reaches its P track through a via stack in the upper half.

@@ -1,6 +1,6 @@
 # Device stress
 
-Every device of a cell must keep its terminal voltages inside the limits of the SG13G2 Process Specification Rev. 1.2, section 2. signoff does not judge voltages across devices, so we do it ourselves: `benches/stress.sp` runs the extracted cell through both edges of its input and writes every node voltage, and `ovel stress` judges the largest magnitude of every terminal pair of every device against `limits/devices.toml`. The cross-coupled stage of `ovel_lsup_1` does not meet the thick-oxide gate limit at VDDH 3.3 V, and neither does the kit's `sg13g2_LevelUp`.
+Every device of a cell must keep its terminal voltages inside the limits of the SG13G2 Process Specification Rev. 1.2, section 2. signoff does not judge voltages across devices, so we do it ourselves: `benches/stress.sp` runs the extracted cell through both edges of its input and writes every node voltage, and `ovel stress` judges the largest magnitude of every terminal pair of every device against `limits/devices.toml`. `ovel_lsup_1`, redrawn on the stage that the stress study chose (`doc/stress_study.md`), keeps every pair inside the limits at every corner that signoff runs. The kit's `sg13g2_LevelUp` and the cross-coupled stage that `ovel_lsup_1` used to be do not meet the thick-oxide gate limit at VDDH 3.3 V.
 
 ## Limits
 
@@ -27,31 +27,34 @@ The model cards carry their own safe operating area (VGS_MAX 3.0 V, VDB_MAX 1.6 
 
 `ovel stress` reads the deck and the netlists it includes, expands every instance of our own subcircuits down to the kit's devices and maps each terminal to its node in the waveform. Parasitic R and C elements are wiring. It fails, with a message and no figure, on a device model with no row, a pair with no row, a node that is not in the waveform, an empty, truncated or garbled waveform, and a thick-oxide device shorter than its row's stated length. It prints `margin_mv`, the least margin of any pair in mV, and writes every pair to `stress.md` in the run folder.
 
-signoff runs the bench as a `[[bench]]` with `ovel stress` as its post script. `signoff/ovel.toml` holds the rows `stress` (margin_mv at least 0) and `stress_switches` at tt and ss, each at VDDH 3.0 and 3.3 V. `signoff/ovel_fast.toml` holds the same rows at ff, VDD 1.32 V, VDDH 3.3 V and -40 C, and nothing else. `signoff/ovel_skew.toml` holds them at sf, VDD 1.08 V, VDDH 3.3 V, -40 C and 125 C, where the stress study (`doc/stress_study.md`) found the least margin of its stages; the present cell reaches 3.835 V and 3.771 V there (`signoff run signoff/ovel_skew.toml --only spec`).
+signoff runs the bench as a `[[bench]]` with `ovel stress` as its post script. `signoff/ovel.toml` holds the rows `stress` (margin_mv at least 0) and `stress_switches` at tt and ss, each at VDDH 3.0 and 3.3 V. `signoff/ovel_fast.toml` holds the same rows at ff, VDD 1.32 V, VDDH 3.3 V and -40 C, and nothing else. `signoff/ovel_skew.toml` holds them at sf, VDD 1.08 V, VDDH 3.3 V, -40 C and 125 C, where the stress study found the least margin of its stages.
 
 ## Results
 
-| Corner | VDDH (V) | Worst pair of `ovel_lsup_1` | Largest (V) | Margin (mV) |
-|---|---|---|---|---|
-| tt, 1.2 V, 25 C | 3.0 | x3 g-b (n2 to VDDH) | 3.549 | -248.6 |
-| tt | 3.3 | x3 g-b | 3.849 | -548.7 |
-| ss, 1.08 V, 125 C | 3.0 | x3 g-b | 3.475 | -174.9 |
-| ss | 3.3 | x3 g-b | 3.775 | -475.2 |
-| ff, 1.32 V, -40 C | 3.3 | x3 g-b | 3.867 | -567.2 |
+| Corner | VDDH (V) | Worst pair of `ovel_lsup_1` | Largest (V) | Margin (mV) | Worst thick-oxide pair | Largest (V) | Margin (mV) |
+|---|---|---|---|---|---|---|---|
+| tt, 1.2 V, 25 C | 3.0 | thin NMOS g-d (AB to M2) | 1.260 | 389.6 | latch PMOS g-b (P2 to VDDH) | 2.488 | 812.1 |
+| tt | 3.3 | thin NMOS g-d (AB to M2) | 1.260 | 389.6 | latch PMOS g-b | 2.708 | 592.2 |
+| ss, 1.08 V, 125 C | 3.0 | precharge PMOS g-b (AB to VDD) | 1.152 | 498.2 | latch PMOS g-b | 2.434 | 866.2 |
+| ss | 3.3 | precharge PMOS g-b | 1.152 | 498.2 | latch PMOS g-b | 2.644 | 656.3 |
+| ff, 1.32 V, -40 C | 3.3 | precharge PMOS g-b | 1.373 | 276.8 | latch PMOS g-b | 2.778 | 522.2 |
+| sf, 1.08 V, -40 C | 3.3 | thin NMOS g-d | 1.151 | 499.3 | latch PMOS g-b | 2.610 | 689.9 |
+| sf, 1.08 V, 125 C | 3.3 | thin NMOS g-d | 1.142 | 507.8 | latch PMOS g-b | 2.628 | 672.2 |
 
-These were made by `signoff sim signoff/ovel.toml stress` and `signoff sim signoff/ovel_fast.toml stress --corner ff`. The worst pair is the gate of the latch PMOS x3 against its bulk at VDDH. Its gate, the latch node n2, dips to -0.55 V just after A rises, while the pull-downs take it and the latch has not yet turned, and it reaches 3.46 V when A falls. The output NMOS x10 sees 3.70 V from gate to drain and the latch node n1 reaches 3.47 V. Every thin-oxide pair, drain and junction keeps margin (433 mV or more on the thin-oxide gates at tt).
+These were made by `signoff run signoff/ovel.toml --only spec`, `signoff run signoff/ovel_fast.toml --only spec` and `signoff run signoff/ovel_skew.toml --only spec` at 641a602, each on the netlist of `signoff extract`. The least margin of every run is now a thin-oxide gate at the VDD level, the input inverter's output against the pull-down it drives, which leaves the 1.65 V row 277 mV at ff and 1.32 V. The worst thick-oxide pair is the gate of a latch PMOS against its bulk: its gate, the pulled side's P node, falls to about 0.6 V, the level that the clamp holds, so 2.71 V stand across that oxide at tt. In schematic the stress study found 2.674 V there at tt and 2.711 V at ff, and the drawn cell reaches 2.708 V and 2.778 V. The MIM kick is 47 fF in schematic and 47.3 fF in kpex's extraction, and the extracted wiring on the P nodes moves the divider by the few tens of mV seen here.
 
 | Corner | Cell | Worst pair | Largest (V) | Overshoot (mV) | Highest VDDH meeting the limits (V) |
 |---|---|---|---|---|---|
-| tt | `ovel_lsup_1` | x3 g-b (n2 to VDDH) | 3.849 | 549 | 2.74 |
+| tt | `ovel_lsup_1` (cross-coupled stage, before the redraw) | x3 g-b (n2 to VDDH) | 3.849 | 549 | 2.74 |
 | tt | `sg13g2_LevelUp` | x1 g-b (lvld to iovdd) | 3.822 | 522 | 2.77 |
-| ss, VDDH 3.0 V | `ovel_lsup_1` | x3 g-b | 3.475 | 175 | 2.82 |
+| ss, VDDH 3.0 V | `ovel_lsup_1` (before the redraw) | x3 g-b | 3.475 | 175 | 2.82 |
 | ss, VDDH 3.0 V | `sg13g2_LevelUp` | x1 g-b | 3.447 | 147 | 2.85 |
+| ff, VDDH 3.3 V | `ovel_lsup_1` (before the redraw) | x3 g-b | 3.867 | 567 | |
 | ff, VDDH 3.3 V | `sg13g2_LevelUp` | x1 g-b | 3.841 | 541 | |
 
-The tt and ss rows are from `python3 -m ovel datasheet`, which runs the same deck on both extracted netlists (`signoff extract`) and searches VDDH by 7 halvings between 2.0 and 3.3 V for the highest value at which every pair keeps its margin and X still switches. The ff row of the kit cell was run once with `stress.measure` at ff, 1.32 V, -40 C and VDDH 3.3 V. The kit cell overshoots as ours does, on the same pair of its latch. It also fails on a second count: its thick-oxide devices are drawn at L 0.45 um, where the specification states no gate limit at all. Both cells meet the limits only below about 2.75 V at tt.
+The rows of the cell before the redraw are from `python3 -m ovel datasheet` and signoff at e1e4e4c. The kit cell overshoots on the gate of its latch PMOS, as the cross-coupled stage did. It also fails on a second count: its thick-oxide devices are drawn at L 0.45 um, where the specification states no gate limit at all. The datasheet's stress table and highest VDDH come from the same deck on both extracted netlists (`doc/datasheets/ovel_lsup_1.md`).
 
-The rows stay in `signoff/pending` with these figures. The limit is not loosened. A stage that keeps every thick-oxide gate off the full swing is the work of the stress study.
+The redrawn cell still has one mode outside these rows. With VDD ramped to 0 V and VDDH held at 3.3 V, the gates of the floors, clamps and output cascodes fall to 0 V while their bulks or sources stay near VDDH, so those pairs sit at the full 3.3 V, with no margin (`benches/study/vdd_off.sp`, design review S2). No signoff row runs that mode yet (`plan:bench:vdd_off` on `signoff/pending`).
 
 ## Tests
 
