@@ -21,7 +21,7 @@ add_pdn_stripe -grid {grid} -layer {TopMetal2} -width {2.200} -pitch {75.6} -off
 # VDDH
 add_pdn_stripe -grid {grid} -layer {Metal3} -width {0.8} -pitch {3.78} -offset {1.89} \
   -extend_to_core_ring -nets {VDDH}
-add_pdn_stripe -grid {grid} -layer {TopMetal1} -width {2.200} -pitch {75.6} -offset {32.5} \
+add_pdn_stripe -grid {grid} -layer {TopMetal1} -width {2.200} -pitch {75.6} -offset {64.0} \
   -extend_to_core_ring -nets {VDDH}
 
 add_pdn_connect -grid {grid} -layers {Metal1 TopMetal1}

@@ -25,7 +25,9 @@ DECAY = 40.0             # ns per pF of load, added to the tail
 STEP = 0.005             # ns, largest time step
 SETTLED = 0.01           # the output must end within this fraction of its swing from the rail
 OPTIONS = ".option klu method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-16"
-LEAKAGE_OPTIONS = ".option klu gmin=1e-15 reltol=1e-6 abstol=1e-16"
+# No gmin stepping: where Newton fails, the kicked latch's floating node makes it end on a singular matrix, and
+# source stepping and the transient fallback reach the start of the hold without one.
+LEAKAGE_OPTIONS = ".option klu gmin=1e-15 reltol=1e-6 abstol=1e-16 gminsteps=0"
 # Leakage is the average over the end of a hold in each state. An operating point alone is not used, because a
 # latch node of the kicked latch has no DC solution within these tolerances, and ngspice's fallback then returns
 # the unsettled currents of a pseudo-transient.

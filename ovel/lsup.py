@@ -19,8 +19,8 @@ THICK_Y = 770                 # ThickGateOx half of TGO.e above the bottom side
 DEEP_BAR = (220, 400)         # A on poly under the thin NMOS, Gat.d above the substrate tie
 A_BAR = (1820, 1990)          # A on poly under the thin PMOS
 AB_BAR = (1700, 1860)         # AB on Metal1 from the inverter to the precharge gate
-PIN_A = (1160, 1520)          # holds the Metal1 track at y = 1.26 um
-JUMPER = (3600, 3900)         # X on poly under the VDD rail, between the VDD piece and the output cascode
+PIN_A = (1160, 1480)          # holds the Metal1 track at y = 1.26 um, M1.e below the AB bar
+JUMPER = (240, 540)           # X on poly under the VDD rail, this far right of the left VDD piece
 X_LOW = (3100, 3300)          # X on Metal1 over the output cascode
 STACK_LOW = 900               # via stacks to the kick plates, below the VDDH Metal3 stripe of the row
 TRACK_D = 900                 # Metal2 tracks of the lower half
@@ -43,10 +43,10 @@ TIE_Y = (5800, 6410)
 STACK_UP = 6690               # via stacks to the kick plates, above the VDDH Metal3 stripe of the row
 X_TOP = 6590                  # X on Metal1 over the output PMOS cascode
 # Kick capacitors, over the cell on Metal5 and TopMetal1. TopMetal1 keeps TM1.b from a 2.2 um power stripe over the
-# VDDH bar and from the stripes 18.9 um to either side of it, as the routed block places them, with half a site more
+# VDDH bar and from the stripes 25.2 um to either side of it, as the routed block places them, with half a site more
 # because a placement on the site grid leaves the bar up to that far from the stripe's centre.
 STRIPE_HALF = 1100
-STRIPE_PITCH = 18900
+STRIPE_PITCH = 25200
 
 
 def fingers(sizing, name):
@@ -165,14 +165,17 @@ def input_stage(plan):
     if inverter_p.box.top > band_top:
         plan.refuse(f"input_p.w per finger exceeds the {band_top - BAND_P_Y} nm between the VDD band edge "
                     "and the VDD rail's tie")
-    if max(metal.top for metal in inverter_n.metal) + rule("M1_b") > AB_BAR[0]:
-        plan.refuse("input_n.w is too wide for the AB bar above it")
+    if max(metal.top for metal in inverter_n.metal) + rule("M1_b") > AB_BAR[0] or \
+            inverter_n.box.top + rule("NW_d") > frame.BAND[0]:
+        plan.refuse("input_n.w is too wide for the room below the VDD band and the AB bar")
     if inverter_n.gates[0] != inverter_p.gates[0]:
         plan.refuse("input_n and input_p must start with the same column, so that they share their first gate")
+    if plan.sizing["devices"]["pre_p"]["fingers"] != 1:
+        plan.refuse("pre_p must have one finger, so that both precharge PMOS share their VDD column")
     precharge = plan.chain("sg13_lv_pmos", [("pre_p", "M1", "A", "VDD"), ("pre_p", "VDD", "AB", "M2")],
                            inverter_p.box.right + rule("Act_b"), BAND_P_Y)[0]
-    if len(precharge.gates) != 2:
-        plan.refuse("pre_p must have one finger, so that both precharge PMOS share their VDD column")
+    if precharge.box.top > band_top:
+        plan.refuse(f"pre_p.w exceeds the {band_top - BAND_P_Y} nm between the VDD band edge and the VDD rail's tie")
 
     # A ON POLY
     gate = inverter_n.gates[0]
@@ -218,8 +221,10 @@ def pull_downs(plan, piece):
     """The output's NMOS cascode, then the thin pull-downs and the output's thin NMOS in one strip."""
     rule = kit.rule
     cascode = plan.chain("sg13_hv_nmos", [("out_cas_n", "XN", "VDD", "X")], piece.right + rule("NW_d1"), THICK_Y)[0]
-    if cascode.box.left < JUMPER[1] + rule("Gat_d"):
+    if cascode.box.left < piece.right + JUMPER[1] + rule("Gat_d"):
         plan.refuse("the output cascode leaves no room for the X jumper beside the VDD piece")
+    if max(metal.top for metal in plan.metal("XN", cascode)) + rule("M1_b") > X_LOW[0]:
+        plan.refuse("out_cas_n.w per finger brings its XN columns within M1.b of the X bar above them")
     pulls = plan.chain("sg13_lv_nmos", [("pull_n", "VSS", "A", "M1"), ("pull_n", "VSS", "AB", "M2"),
                                         ("out_n", "VSS", "AB", "XN")],
                        cascode.box.right + STRIP_GAP, THIN_N_Y)
@@ -265,7 +270,7 @@ def pull_downs(plan, piece):
     x_columns = plan.metal("X", cascode)
     for metal in x_columns:
         plan.rail(metal, X_LOW[1])
-    plan.box("Metal1.drawing", JUMPER[0] + 20, X_LOW[0], x_columns[-1].right, X_LOW[1])
+    plan.box("Metal1.drawing", piece.right + JUMPER[0] + 20, X_LOW[0], x_columns[-1].right, X_LOW[1])
     return cascode, pulls, contact_x
 
 
@@ -306,12 +311,13 @@ def upper_rows(plan, left):
             plan.refuse("a PMOS finger is too tall for the VDDH well under the VSS rail's tie")
         plan.implant.insert(implant_box(strip))
     tie_metal = well_tie(plan.drawing, tie.left, tie.bottom, tie.right, tie.top)
-    plan.oxide.insert(tie.enlarged(rule("TGO_a"), rule("TGO_a")))
+    # The tie's own oxide is drawn TGO.e wide, so that it never stands alone narrower above short PMOS
+    plan.oxide.insert(tie.enlarged(max(rule("TGO_a"), kit.up((rule("TGO_e") - tie.width()) // 2 + 5)), rule("TGO_a")))
     bar = frame.vddh_bar(plan.drawing, bar_track, "upper")
     via1(plan.drawing, bar.center().x, tie_metal.center().y, m1_along="y", m2_along="y")
     plan.pad(bar.center().x, tie_metal.center().y)
     well = box(output.box.left - rule("NW_c1"), UPPER_Y - rule("NW_c1"), second.box.right + rule("NW_c1"),
-               max(strip.box.top for strip in (output, first, second)) + rule("NW_c1"))
+               max([strip.box.top + rule("NW_c1") for strip in (output, first, second)] + [tie.top + rule("NW_e1")]))
     plan.drawing.region("NWell.drawing", db.Region(well))
     return output, first, second, bar, well
 
@@ -320,6 +326,8 @@ def output_wiring(plan, output, pin_left):
     """X from the jumper and pin to the cascode's drains, XP between the rows, the output PMOS gates to P1."""
     rule = kit.rule
     x_columns = plan.metal("X", output)
+    if max(metal.top for metal in output.metal if metal not in x_columns) + rule("M1_b") > X_TOP:
+        plan.refuse("out_cas_p.w per finger brings its XP columns within M1.b of the X bar above them")
     for metal in x_columns:
         plan.rail(metal, X_TOP + 200)
     plan.box("Metal1.drawing", x_columns[0].left, X_TOP, x_columns[-1].right, X_TOP + 200)
@@ -339,9 +347,12 @@ def output_wiring(plan, output, pin_left):
     middle = spans[len(spans) // 2]
     x = (middle[0] + middle[1]) // 2
     contact_y = bar[1] + 20
+    if contact_y - 80 > TRACK_P + 145 - rule("M1_a"):
+        plan.refuse("out_p.w per finger leaves no room for its gate contact below the P track")
     poly_contact(plan.drawing, x, contact_y)
     plan.box("Metal1.drawing", x - 130, contact_y - 80, x + 130, TRACK_P + 145)
     via1(plan.drawing, x, TRACK_P, m1_along="y", m2_along="x")
+    plan.pad(x, TRACK_P)
     return x
 
 
@@ -518,17 +529,18 @@ def build(sizing):
     # UPPER HALF
     clamp_one = clamp(plan, piece.right + rule("NW_d1"), "P1", "VDDH")
     output, first_p, second_p, bar, well = upper_rows(plan, clamp_one.box.right + rule("NW_d1"))
-    plan.p_vias["P1"] = [output_wiring(plan, output, JUMPER[0])]
+    jumper = (piece.right + JUMPER[0], piece.right + JUMPER[1])
+    plan.p_vias["P1"] = [output_wiring(plan, output, jumper[0])]
     latch_wiring(plan, first_p, second_p, bar)
     clamp_two = clamp(plan, well.right + rule("NW_d1"), "VDDH", "P2")
     supplies(plan, bar, (output, first_p, second_p), (clamp_one, clamp_two))
 
     # X JUMPER AND PIN
-    plan.box("GatPoly.drawing", JUMPER[0], (X_LOW[0] + X_LOW[1]) // 2 - 150, JUMPER[1], X_UP + 150)
-    jumper_x = (JUMPER[0] + JUMPER[1]) // 2
+    plan.box("GatPoly.drawing", jumper[0], (X_LOW[0] + X_LOW[1]) // 2 - 150, jumper[1], X_UP + 150)
+    jumper_x = (jumper[0] + jumper[1]) // 2
     poly_contact(plan.drawing, jumper_x, (X_LOW[0] + X_LOW[1]) // 2)
     poly_contact(plan.drawing, jumper_x, X_UP)
-    pin = box(JUMPER[0], PIN_X[0], frame.pin_reach(JUMPER[0]), PIN_X[1])
+    pin = box(jumper[0], PIN_X[0], frame.pin_reach(jumper[0]), PIN_X[1])
     for layer in ("Metal1.drawing", "Metal1.pin"):
         plan.drawing.region(layer, db.Region(pin))
     plan.drawing.label("Metal1.text", "X", pin.center().x, pin.center().y)

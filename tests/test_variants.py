@@ -9,7 +9,15 @@ from ovel.devices import DeviceError
 CASES = ROOT / "tests" / "cases"
 
 
-@pytest.mark.parametrize("case", ["ovel_lsup_1_small", "ovel_lsup_1_long", "ovel_lsup_1_tall_contacts"])
+def listed_miss(reason):
+    # Only a failed check counts as the miss. A refusal added later, or a run without a verdict, fails the test.
+    return pytest.mark.xfail(strict=True, raises=AssertionError, reason=f"listed miss: {reason}")
+
+
+VARIANTS = ["ovel_lsup_1_small", "ovel_lsup_1_long", "ovel_lsup_1_tall_contacts"]
+
+
+@pytest.mark.parametrize("case", VARIANTS)
 def test_other_sizings_pass_the_kits_drc_and_lvs(tmp_path, case):
     size = sizing.load(CASES / f"{case}.yaml")
     layout, cell = lsup.build(size)
@@ -17,23 +25,43 @@ def test_other_sizings_pass_the_kits_drc_and_lvs(tmp_path, case):
     layout.write(str(gds))
     netlist = tmp_path / "ovel_lsup_1.cdl"
     netlist.write_text(schematic.cdl(schematic.fill(library.template_path("ovel_lsup_1"), size)))
+    failures = []
 
+    # DRC
     code, log = kit_run(kit.tech_path("klayout", "tech", "drc", "run_drc.py"),
                         [f"--path={gds}", "--topcell=ovel_lsup_1", f"--run_dir={tmp_path / 'drc'}", "--mp=2",
                          "--no_density"], tmp_path)
-    assert "No DRC violations" in log, re.findall(r"Violated rules.*", log) or log[-2000:]
+    if "No DRC violations" not in log:
+        violated = re.findall(r"Violated rules.*", log)
+        if not violated:
+            raise RuntimeError(f"the kit's DRC gave no verdict:\n{log[-2000:]}")
+        failures.append(" ".join(violated))
 
+    # LVS
     code, log = kit_run(kit.tech_path("klayout", "tech", "lvs", "run_lvs.py"),
                         [f"--layout={gds}", f"--netlist={netlist}", "--topcell=ovel_lsup_1",
                          f"--run_dir={tmp_path / 'lvs'}", "--run_mode=deep"], tmp_path)
-    assert code == 0 and "Netlists match" in log, log[-2000:]
+    if code != 0 or "Netlists match" not in log:
+        if "Netlists don't match" not in log:
+            raise RuntimeError(f"the kit's LVS gave no verdict:\n{log[-2000:]}")
+        failures.append(f"LVS: {log[-2000:]}")
+    assert not failures, "\n".join(failures)
 
 
-def test_input_too_wide_for_pin_a_is_refused_with_the_file_named():
-    with pytest.raises(DeviceError, match="ovel_lsup_1_wide_input.yaml: no room for pin A"):
-        lsup.build(sizing.load(CASES / "ovel_lsup_1_wide_input.yaml"))
+@pytest.mark.parametrize("case, reason", [
+    ("ovel_lsup_1_wide_input", "input_p.w per finger exceeds the 1240 nm between the VDD band edge"),
+    ("ovel_lsup_1_tall_output", "out_p.w per finger leaves no room for its gate contact"),
+])
+def test_sizing_the_generator_cannot_draw_is_refused_with_the_file_named(case, reason):
+    with pytest.raises(DeviceError, match=f"{case}.yaml: .*{reason}"):
+        lsup.build(sizing.load(CASES / f"{case}.yaml"))
 
 
 def test_cdl_turns_only_kit_devices_into_m_elements():
     text = "xinn AB A VSS VSS sg13_lv_nmos w=1u l=0.13u\nxsub A B ovel_other\n"
     assert schematic.cdl(text) == "Minn AB A VSS VSS sg13_lv_nmos w=1u l=0.13u\nxsub A B ovel_other\n"
+
+
+def test_cdl_turns_two_net_mims_into_c_elements():
+    odd = "xodd P1 D1 VSS cap_cmim w=5.5u l=5.5u\nxlone P1 cap_cmim w=5.5u l=5.5u\n"
+    assert schematic.cdl("xkick1 P1 D1 cap_cmim w=5.5u l=5.5u\n" + odd) == "Ckick1 P1 D1 cap_cmim w=5.5u l=5.5u\n" + odd

@@ -1,11 +1,17 @@
-# Pull-down fingers of 1.72 um, whose contact columns reach close enough to the AB route to break M1.b before the
-# route was placed above them (a candidate of the loop's second run).
+# Tall corner: each finger at the greatest height that the generator draws.
 cell: ovel_lsup_1
 load_ff: 10
 devices:
-  input_n: {w: 0.63, l: 0.13, fingers: 1}
-  input_p: {w: 0.96, l: 0.13, fingers: 1}
-  pull_n: {w: 3.44, l: 0.60, fingers: 2}
-  latch_p: {w: 0.30, l: 0.50, fingers: 1}
-  out_n: {w: 1.24, l: 0.60, fingers: 1}
-  out_p: {w: 0.88, l: 0.50, fingers: 2}
+  input_n: {w: 0.94, l: 0.13, fingers: 1}
+  input_p: {w: 2.48, l: 0.13, fingers: 2}
+  pull_n: {w: 5.56, l: 0.13, fingers: 4}
+  pre_p: {w: 1.24, l: 0.13, fingers: 1}
+  cas_n: {w: 12.0, l: 0.60, fingers: 5}
+  floor_p: {w: 4.28, l: 0.50, fingers: 2}
+  kick: {w: 5.5, l: 5.5, fingers: 1}
+  clamp_n: {w: 0.695, l: 0.60, fingers: 1}
+  latch_p: {w: 0.5, l: 0.50, fingers: 1}
+  out_p: {w: 6.475, l: 0.50, fingers: 5}
+  out_cas_p: {w: 6.135, l: 0.50, fingers: 3}
+  out_cas_n: {w: 9.34, l: 0.60, fingers: 4}
+  out_n: {w: 3.615, l: 0.13, fingers: 3}

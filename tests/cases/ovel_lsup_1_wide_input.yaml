@@ -1,10 +1,17 @@
-# An input NMOS too wide for pin A between the inverter's transistors.
+# Refused: input PMOS fingers of 1.3 um, taller than the 1.24 um between the VDD band's edge and the VDD rail's tie.
 cell: ovel_lsup_1
 load_ff: 10
 devices:
-  input_n: {w: 1.0, l: 0.13, fingers: 1}
-  input_p: {w: 1.2, l: 0.13, fingers: 1}
-  pull_n: {w: 3.6, l: 0.60, fingers: 2}
-  latch_p: {w: 0.30, l: 0.50, fingers: 1}
-  out_n: {w: 1.0, l: 0.60, fingers: 1}
-  out_p: {w: 2.0, l: 0.50, fingers: 2}
+  input_n: {w: 0.74, l: 0.13, fingers: 1}
+  input_p: {w: 2.6, l: 0.13, fingers: 2}
+  pull_n: {w: 5.0, l: 0.13, fingers: 4}
+  pre_p: {w: 0.5, l: 0.13, fingers: 1}
+  cas_n: {w: 12.0, l: 0.60, fingers: 5}
+  floor_p: {w: 4.0, l: 0.50, fingers: 2}
+  kick: {w: 5.5, l: 5.5, fingers: 1}
+  clamp_n: {w: 0.3, l: 0.60, fingers: 1}
+  latch_p: {w: 0.5, l: 0.50, fingers: 1}
+  out_p: {w: 5.0, l: 0.50, fingers: 5}
+  out_cas_p: {w: 6.0, l: 0.50, fingers: 3}
+  out_cas_n: {w: 8.0, l: 0.60, fingers: 4}
+  out_n: {w: 3.0, l: 0.13, fingers: 3}

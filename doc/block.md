@@ -14,7 +14,7 @@
 
 The die is 170 by 170 um and the core 119.52 by 117.18 um, 25 um inside the die, because the kit's power ring carries VDDH as a third net and needs 23.5 um. The floorplan has 31 `CoreSite` rows, and `ADDITIONAL_SITES = ovel_dh` adds 15 double-height rows on the pairs that start on an R0 row. These rows alternate R0 and MX, so a shifter stands N or FS and always has VSS at its top and bottom. Tracks are made at 0.48 um in x and 0.42 um in y on Metal1 to Metal5, with the kit's TopMetal1 and TopMetal2 tracks.
 
-The shifters are placed by `block/shifters.tcl` right after the power grid and fixed there. It writes the rows, the stripes and each shifter's VDDH bars to `shifters.geometry` in the results folder, and `ovel straps` returns the positions and straps (`ovel/block.py`). It runs under the Python that runs make, passed in as `OVEL_PYTHON`, because OpenROAD puts its own python3 first on the PATH. Each shifter goes under a TopMetal1 stripe of the kit's grid with every bar inside the stripe's 2.2 um width. The shifters stand in pairs in neighbouring double-height rows, so each cell is placed both ways up, and the pairs of a cell take turns between a VDD and a VSS stripe. A pair under VDD starts on an R0 row, so its two cells meet top to top, and a pair under VSS starts on an MX row, so they meet bottom to bottom. Each stripe's column is filled from the bottom of the core before the next one is used. The core has two VDD and two VSS stripes inside it, which hold 28 shifters of each kind, so the die must grow once the library has more than 14 row cells at four copies each. `ovel straps` stops with the stripe that has run out of room. A cell with bars in both halves must keep them within one 2.2 um column.
+The shifters are placed by `block/shifters.tcl` right after the power grid and fixed there. It writes the rows, the stripes and each shifter's VDDH bars to `shifters.geometry` in the results folder, and `ovel straps` returns the positions and straps (`ovel/block.py`). It runs under the Python that runs make, passed in as `OVEL_PYTHON`, because OpenROAD puts its own python3 first on the PATH. Each shifter goes under a TopMetal1 stripe of the kit's grid with every bar inside the stripe's 2.2 um width, on the site that brings its bar nearest the stripe's centre. A stripe whose column would push a cell past either end of the row is passed over for that cell. The shifters stand in pairs in neighbouring double-height rows, so each cell is placed both ways up, and the pairs of a cell take turns between a VDD and a VSS stripe. A pair under VDD starts on an R0 row, so its two cells meet top to top, and a pair under VSS starts on an MX row, so they meet bottom to bottom. Each stripe's column is filled from the bottom of the core before the next one is used. The core has two VDD and two VSS stripes inside it. `ovel_lsup_1`, 28.8 um wide with its bar 17.76 um from its left side, fits under one of each (the VDD stripe at x = 89.2 um and the VSS stripe at 51.4 um of the core), which hold 14 cells of its kind each. `ovel straps` stops with the stripe that has run out of room. A cell with bars in both halves must keep them within one 2.2 um column.
 
 The placer then puts the kit cells around the shifters, and fill cells (`sg13g2_fill_1`, `sg13g2_fill_2`, no decap cells) close every gap. `make block` lists what touches each side of each shifter in `build/block/neighbours.txt` (`block/neighbours.py`).
 
@@ -22,7 +22,7 @@ The placer then puts the kit cells around the shifters, and fill cells (`sg13g2_
 
 VDD and VSS use the kit's grid: Metal1 rails, TopMetal1 and TopMetal2 stripes 2.2 um wide at a 75.6 um pitch, and the ring. The TopMetal1 stripes reach the rails through Metal1-to-TopMetal1 via stacks, which land Metal2 on every rail they cross. A VDD stripe passes over the bars of half of each cell's copies and a VSS stripe over the other half, so a bar that came within reach of a rail's via stack would short that rail to VDDH, and routed DRC and LVS would show it.
 
-VDDH is a secondary power net of the core domain (`set_voltage_domain -secondary_power VDDH` in `block/pdn.tcl`). Its Metal3 stripes are 0.8 um wide and run in the middle of every `CoreSite` row, 1.49 um from each rail centre, so a bar in the upper or the lower half of a cell is crossed by one of them. A stripe at the double-row pitch would miss the bars of every cell placed the other way up. A stripe with its spacing takes about three of the nine Metal3 tracks of each row over the 1.2 V logic as well, which this sparse block does not feel but a dense one can. Two TopMetal1 VDDH stripes, 2.2 um wide at the 75.6 um pitch and 18.9 um right of each VDD stripe, join the Metal3 stripes through via stacks and end on the VDDH ring, which carries the block pins. pdngen connects no core cell pin above Metal1, so `block/shifters.tcl` adds a Via2 from each bar to the Metal3 stripe that crosses it, as a special wire of the VDDH net, and a Metal3 stub where a stripe ends short of a bar (none in this block). The script stops if a bar has no stripe across it or a VDDH stripe comes within 0.50 um of a rail centre. `check_power_grid` then reports every shape of VDD, VSS and VDDH connected.
+VDDH is a secondary power net of the core domain (`set_voltage_domain -secondary_power VDDH` in `block/pdn.tcl`). Its Metal3 stripes are 0.8 um wide and run in the middle of every `CoreSite` row, 1.49 um from each rail centre, so a bar in the upper or the lower half of a cell is crossed by one of them. A stripe at the double-row pitch would miss the bars of every cell placed the other way up. A stripe with its spacing takes about three of the nine Metal3 tracks of each row over the 1.2 V logic as well, which this sparse block does not feel but a dense one can. A TopMetal1 VDDH stripe, 2.2 um wide at the 75.6 um pitch and offset 64.0 um into the core, joins the Metal3 stripes through via stacks and ends on the VDDH ring, which carries the block pins. The kit grid puts each VSS stripe 25.2 um right of a VDD stripe, and the VDDH stripe stands in the middle of the remaining 50.4 um, so the stripes of the three nets are 25.2 um apart and none comes near the kick capacitors of a shifter under its neighbour. Only one VDDH stripe of that pitch falls inside this core. pdngen connects no core cell pin above Metal1, so `block/shifters.tcl` adds a Via2 from each bar to the Metal3 stripe that crosses it, as a special wire of the VDDH net, and a Metal3 stub where a stripe ends short of a bar (none in this block). The script stops if a bar has no stripe across it or a VDDH stripe comes within 0.50 um of a rail centre. It also refuses a placement where a TopMetal1 stripe of any net comes within TM1.b of a TopMetal1 obstruction of the cell, or a VDDH Metal3 stripe within Mn.b (Mn.e beside a wide stripe) of a Metal3 obstruction, so that no stripe or its via stacks can meet the kick capacitors or their via stacks (`doc/frame.md`). The obstructions are read from the committed LEF, so `make views` comes before `make block` when a cell changes. The geometry file therefore lists the VDDH TopMetal1 stripes as well as the VDD and VSS ones. `check_power_grid` then reports every shape of VDD, VSS and VDDH connected.
 
 The VDDH path is sized by the average current densities of the kit's technology LEF. The weakest link of a shifter is its single Via2 cut (0.4 mA). The Metal2 bar (0.29 um at 2 mA/um) carries 0.58 mA, a Metal3 stripe (0.8 um) 1.6 mA for all shifters of its row, and a TopMetal1 stripe (2.2 um at 15 mA/um) 33 mA. At tt with the largest load of the Liberty tables (0.1 pF) and a 0.1 ns input edge, `lib/ovel_tt.lib` gives 190.4 fJ and 192.4 fJ of VDDH internal energy on the two edges of X, which is 116 fC at 3.3 V. The rising edge also draws the load's 0.1 pF times 3.3 V, 330 fC, so one input cycle takes 446 fC from VDDH. One Via2 therefore carries an input cycle rate of 0.4 mA / 446 fC = 0.90 GHz per shifter. The block's own register changes at most once per 10 ns clock, which draws 22 uA per shifter at that load. A larger drive has to repeat this sum at its own largest load and may need more cuts per bar.
 
