@@ -1,7 +1,7 @@
 Design review
 =============
 
-Every finding of the plan's design review is listed here with its failing case, severity, the fix and the test or run that covers it. A part that is not built yet names the issue that builds it, and its row stays on ``signoff/pending`` until then. The second review of the plan added four cases (R1 to R4), entered below in our own words. The changes made for them were reviewed once more, by one reader given only the requirements and the changed plan, and that reader's findings are RV1 to RV5. The routed block was reviewed by one reader given only the block issue, the plan, and the block and frame notes as first written, and that reader's findings are B1 to B8. The stage chosen by the stress study was reviewed by one reader given the study's requirements, the plan and the change, and its findings are S1 to S5. The planted faults are listed last.
+Every finding of the plan's design review is listed here with its failing case, severity, the fix and the test or run that covers it. A part that is not built yet names the issue that builds it, and its row stays on ``signoff/pending`` until then. The second review of the plan added four cases (R1 to R4), entered below in our own words. The changes made for them were reviewed once more, by one reader given only the requirements and the changed plan, and that reader's findings are RV1 to RV5. The routed block was reviewed by one reader given only the block issue, the plan, and the block and frame notes as first written, and that reader's findings are B1 to B8. The stage chosen by the stress study was reviewed by one reader given the study's requirements, the plan and the change, and its findings are S1 to S5. The planted faults come next, and the findings R19-1 to R19-5 of the review of the redraw of ``ovel_lsup_1`` on that stage are listed last.
 
 Findings of the first review
 ----------------------------
@@ -241,8 +241,8 @@ The stage chosen by the stress study (``kicked_latch``, ``doc/stress_study.md``)
    * - S4
      - medium
      - The pulled side's P node floats between the clamp's cut-off near VDD - Vtn and the floor's near VDD + abs(Vtp), and settles over tens of microseconds, so the next fall depends on how long A was high. Liberty, the loop and the re-check all start at the DC point, which gives the fastest fall.
-     - ``benches/study/history.sp`` times the fall three ways. The chosen stage falls in 430 ps from the DC point at tt, 512 ps after 10 ns high following 10 ns low and 626 ps after 10 ns high from a settled low (45 %, 67 % at ss). The P node needs a resting level that it reaches within nanoseconds. ``boosted_latch`` stays within 4 %, but draws 143 nA at ff and 125 C. The redraw draws the stage as the study chose it, without such a level. On the extracted cell the pulled P node settles at DC near the clamp's level (0.68 V at tt), ngspice finds that operating point only through its pseudo-transient fallback, and the VDDH leakage after a 1 us hold depends on the state the solver starts from (424 against 0.93 pW with A low). The characteriser therefore runs each point after a reset and takes leakage at the end of a hold rather than from an operating point.
-     - ``tests/test_study.py`` keeps the case that the chosen stage falls within 5 % whatever came before as a listed miss, ``tests/test_views.py`` keeps the VDDH leakage against a metered second deck as two listed misses, and ``study:history:kicked_latch`` stands on ``signoff/pending``.
+     - ``benches/study/history.sp`` times the fall three ways. The chosen stage falls in 430 ps from the DC point at tt, 512 ps after 10 ns high following 10 ns low and 626 ps after 10 ns high from a settled low (45 %, 67 % at ss). The P node needs a resting level that it reaches within nanoseconds. ``boosted_latch`` stays within 4 %, but draws 143 nA at ff and 125 C. The redraw draws the stage as the study chose it, without such a level. On the extracted cell ngspice finds no settled operating point for the pulled P node with the arc benches' tolerances: its pseudo-transient fallback leaves P1 at 0.68 V at tt, gmin stepping under signoff's looser tolerances reaches 1.78 V, and the fall at a 566 ps input edge and 1 fF then takes 520 and 379 ps. The characteriser runs each point after a reset, so that a point does not follow the one before it, and takes leakage from an operating point that Newton reaches at reltol 1e-4, refusing a run that needed the fallback.
+     - ``tests/test_study.py`` keeps the case that the chosen stage falls within 5 % whatever came before as a listed miss, and ``study:history:kicked_latch`` and the two fall arcs that signoff's arcs check finds off the tables stand on ``signoff/pending``.
    * - S5
      - low
      - The study gave the static current at tt, ss, the contention point, sf and ff at -40 C, but the static rows also run at ff, 1.32 V and 125 C, where the reviewer's rebuild drew 87.7 nA from VDD with A high, and each um of the off pull-down adds about 11 nA.
@@ -250,3 +250,43 @@ The stage chosen by the stress study (``kicked_latch``, ``doc/stress_study.md``)
      - ``python3 -m ovel study`` at commit 004cc44 (``doc/stress_study.md``).
 
 The reader also checked ordinary operation at every point, input edges from 20 ps to 5 ns at sf and -40 C (711 to 766 mV of thick-oxide margin), VDDH rising and falling with VDD on (585 mV), VDD returning, the thin-oxide devices' limits and the MIM voltage, and found them sound.
+
+Review of the redraw
+--------------------
+
+The redraw of ``ovel_lsup_1`` on the chosen stage changes the frame (kick capacitors over the cell), the LEF, the block's stripes and placement check, and the characteriser's start state and leakage. It was reviewed by one reader given only the issue's requirements, the plan and the change written as a plan section, who rebuilt the stage in schematic with its own guesses at the sizes the section left out. Its findings are R19-1 to R19-5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R19-1
+     - high
+     - The pulled side's P node is held by leakage alone, so delay and the lowest VDD depend on how long A was held. In the reader's rebuild the fall at sf and -40 C takes 776 ps after a 1 us hold and 1771 ps after 1 s, at 125 C the drift goes the other way, and at VDD 0.80 V X has not fallen 30 ns after the edge once A was held 10 ms.
+     - Not fixed: the P node still needs a resting level that it reaches within the benches' holds (S4). The drawn stage is the one the study chose.
+     - ``study:history:kicked_latch`` on ``signoff/pending`` with these figures.
+   * - R19-2
+     - medium
+     - The leakage averaged at the end of a 1 us hold, as the change first took it, is mostly the kick capacitor settling, and every characterisation point starts from the same unsettled operating point after its reset, with the failed gmin and source stepping repeated each time.
+     - Signoff's arcs check also found that leakage 80 % over its own operating point with A low. Leakage is now taken from an operating point that Newton reaches at reltol 1e-4, and a run that needed the pseudo-transient fallback is refused. The reset before each delay point stays, because it makes a point independent of the points before it, which the datasheet's 1 % agreement with Liberty needed, but each point still starts from the fallback's unsettled state (R19-1). The characterisation time is in ``doc/ci_time.md``.
+     - ``tests/test_views.py`` compares both supplies' leakage in both states with a metered second deck. The two fall arcs that signoff finds off the tables stand on ``signoff/pending`` as ``ovel:arcs:*`` rows.
+   * - R19-3
+     - medium
+     - The TopMetal1 window of 2.74 um from the bar assumed a stripe centred on the bar, but a placement on the site grid leaves it up to half a site off, and the plan's stripes 18.9 um to either side did not match the grid, which put a VDDH stripe 6.3 um from a VSS stripe.
+     - Found by the block script before this review. The window is 2.98 um (half a site more), and the block's VDDH stripe moved so that the three nets' stripes stand 25.2 um apart.
+     - The routed block with shifters under a VDD and a VSS stripe in both flips, and ``tests/test_block.py``.
+   * - R19-4
+     - medium
+     - A user's grid with Metal5 stripes over the rails would short the Metal5 plates, which cross the VDD rail, and a placer left free would put TopMetal1 stripes over most positions of the cell.
+     - ``doc/frame.md`` states that only a TopMetal1 stripe over the bar may cross the cell and that no Metal4 or Metal5 strap may. The placement check runs in the project's block only.
+     - ``review:R19-4`` on ``signoff/pending``.
+   * - R19-5
+     - medium
+     - Detailed placement runs again after the check and could move or flip a shifter.
+     - ``block/shifters.tcl`` places every shifter FIRM (FIXED in DEF), which the later placement steps leave alone, and signoff's routed DRC and LVS read ``6_final``.
+     - ``signoff run signoff/ovel.toml``, routed.

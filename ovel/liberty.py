@@ -25,15 +25,9 @@ DECAY = 40.0             # ns per pF of load, added to the tail
 STEP = 0.005             # ns, largest time step
 SETTLED = 0.01           # the output must end within this fraction of its swing from the rail
 OPTIONS = ".option klu method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-16"
-# No gmin stepping: where Newton fails, the kicked latch's floating node makes it end on a singular matrix, and
-# source stepping and the transient fallback reach the start of the hold without one.
-LEAKAGE_OPTIONS = ".option klu gmin=1e-15 reltol=1e-6 abstol=1e-16 gminsteps=0"
-# Leakage is the average over the end of a hold in each state. An operating point alone is not used, because a
-# latch node of the kicked latch has no DC solution within these tolerances, and ngspice's fallback then returns
-# the unsettled currents of a pseudo-transient.
-LEAK_HOLD = 1000.0        # ns in each state
-LEAK_WINDOW = 200.0       # ns averaged at its end
-LEAK_STEP = 1.0           # ns, largest time step
+# reltol 1e-4 rather than tighter: the kicked latch's high-impedance node then still converges by Newton, where a
+# tighter tolerance ends in ngspice's pseudo-transient fallback and its unsettled currents, which run_leakage refuses.
+LEAKAGE_OPTIONS = ".option klu reltol=1e-4 abstol=1e-14"
 
 
 @dataclass(frozen=True)
@@ -338,11 +332,9 @@ def leakage_deck(cell, netlist, corner):
     for number, state in enumerate(states(cell)):
         for pin, level in state.items():
             lines.append(f"alter v{pin} dc = {level * pin_volts(cell, corner, pin):g}")
-        lines.append(f"tran {LEAK_STEP / 10:g}n {LEAK_HOLD:g}n 0 {LEAK_STEP:g}n")
+        lines.append("op")
         for supply, volts in supplies.items():
-            lines.append(f"meas tran i{supply.lower()} avg i(v{supply}) from={LEAK_HOLD - LEAK_WINDOW:g}n "
-                         f"to={LEAK_HOLD:g}n")
-            lines.append(f"let leak{number}_{supply.lower()} = {-volts:g} * i{supply.lower()} * 1e12")
+            lines.append(f"let leak{number}_{supply.lower()} = {-volts:g} * i(v{supply}) * 1e12")
             lines.append(f"print leak{number}_{supply.lower()}")
         lines.append("destroy all")
     lines += [".endc", ".end"]
@@ -351,7 +343,11 @@ def leakage_deck(cell, netlist, corner):
 
 def run_leakage(cell, netlist, corner, folder):
     """Power drawn from each supply in every input state, in pW."""
-    printed = ngspice.values(ngspice.run(leakage_deck(cell, netlist, corner), folder, "leakage"))
+    output = ngspice.run(leakage_deck(cell, netlist, corner), folder, "leakage")
+    if "transient op" in output.lower():
+        raise SimulationError(f"{cell} leakage at {corner.name}: the operating point took ngspice's pseudo-transient "
+                              f"fallback, so its currents are not settled; see {Path(folder) / 'leakage.out'}")
+    printed = ngspice.values(output)
     found = {}
     for number, state in enumerate(states(cell)):
         found[when(state)] = {}

@@ -24,7 +24,7 @@ VDD and VSS use the kit's grid: Metal1 rails, TopMetal1 and TopMetal2 stripes 2.
 
 VDDH is a secondary power net of the core domain (`set_voltage_domain -secondary_power VDDH` in `block/pdn.tcl`). Its Metal3 stripes are 0.8 um wide and run in the middle of every `CoreSite` row, 1.49 um from each rail centre, so a bar in the upper or the lower half of a cell is crossed by one of them. A stripe at the double-row pitch would miss the bars of every cell placed the other way up. A stripe with its spacing takes about three of the nine Metal3 tracks of each row over the 1.2 V logic as well, which this sparse block does not feel but a dense one can. A TopMetal1 VDDH stripe, 2.2 um wide at the 75.6 um pitch and offset 64.0 um into the core, joins the Metal3 stripes through via stacks and ends on the VDDH ring, which carries the block pins. The kit grid puts each VSS stripe 25.2 um right of a VDD stripe, and the VDDH stripe stands in the middle of the remaining 50.4 um, so the stripes of the three nets are 25.2 um apart and none comes near the kick capacitors of a shifter under its neighbour. Only one VDDH stripe of that pitch falls inside this core. pdngen connects no core cell pin above Metal1, so `block/shifters.tcl` adds a Via2 from each bar to the Metal3 stripe that crosses it, as a special wire of the VDDH net, and a Metal3 stub where a stripe ends short of a bar (none in this block). The script stops if a bar has no stripe across it or a VDDH stripe comes within 0.50 um of a rail centre. It also refuses a placement where a TopMetal1 stripe of any net comes within TM1.b of a TopMetal1 obstruction of the cell, or a VDDH Metal3 stripe within Mn.b (Mn.e beside a wide stripe) of a Metal3 obstruction, so that no stripe or its via stacks can meet the kick capacitors or their via stacks (`doc/frame.md`). The obstructions are read from the committed LEF, so `make views` comes before `make block` when a cell changes. The geometry file therefore lists the VDDH TopMetal1 stripes as well as the VDD and VSS ones. `check_power_grid` then reports every shape of VDD, VSS and VDDH connected.
 
-The VDDH path is sized by the average current densities of the kit's technology LEF. The weakest link of a shifter is its single Via2 cut (0.4 mA). The Metal2 bar (0.29 um at 2 mA/um) carries 0.58 mA, a Metal3 stripe (0.8 um) 1.6 mA for all shifters of its row, and a TopMetal1 stripe (2.2 um at 15 mA/um) 33 mA. At tt with the largest load of the Liberty tables (0.1 pF) and a 0.1 ns input edge, `lib/ovel_tt.lib` gives 190.4 fJ and 192.4 fJ of VDDH internal energy on the two edges of X, which is 116 fC at 3.3 V. The rising edge also draws the load's 0.1 pF times 3.3 V, 330 fC, so one input cycle takes 446 fC from VDDH. One Via2 therefore carries an input cycle rate of 0.4 mA / 446 fC = 0.90 GHz per shifter. The block's own register changes at most once per 10 ns clock, which draws 22 uA per shifter at that load. A larger drive has to repeat this sum at its own largest load and may need more cuts per bar.
+The VDDH path is sized by the average current densities of the kit's technology LEF. The weakest link of a shifter is its single Via2 cut (0.4 mA). The Metal2 bar (0.29 um at 2 mA/um) carries 0.58 mA, a Metal3 stripe (0.8 um) 1.6 mA for all shifters of its row, and a TopMetal1 stripe (2.2 um at 15 mA/um) 33 mA. At tt with the largest load of the Liberty tables (0.1 pF) and a 0.1 ns input edge, `lib/ovel_tt.lib` gives 392.2 fJ and 525.8 fJ of VDDH internal energy on the two edges of X, which is 278 fC at 3.3 V. The rising edge also draws the load's 0.1 pF times 3.3 V, 330 fC, so one input cycle takes 608 fC from VDDH. One Via2 therefore carries an input cycle rate of 0.4 mA / 608 fC = 0.66 GHz per shifter. The block's own register changes at most once per 10 ns clock, which draws 30 uA per shifter at that load. A larger drive has to repeat this sum at its own largest load and may need more cuts per bar.
 
 ## 3.3 V nets
 
@@ -32,7 +32,7 @@ A kit buffer or a resized driver on a 3.3 V net would put 3.3 V on a thin-oxide 
 
 ## Results
 
-`make block` on 8 cores took 58 s in a clone of main with an empty HOME, most of it spent starting the flow's tools, and 54 s under `taskset -c 0,1` (`doc/ci_time.md`). In the run after the last placement change, the final database held 3,729 instances: 4 `ovel_lsup_1`, 4 flip-flops, 5 XOR gates, 3 clock buffers and 3,713 fill cells. Detailed routing ended with no violation, `python3 -m ovel thick-nets` found no fault, and `signoff run signoff/ovel.toml --only routed,abutment,rebuilt` passed routed (DRC and LVS of `6_final.gds` against `6_final.odb`) and abutment. In `build/block/neighbours.txt` of that run, three of the four shifters touch a kit logic cell (an XOR gate, a clock buffer or a flip-flop) on a side or above, and the other sides touch fill cells, the other shifter of the pair, or the core's edge.
+`make block` on 8 cores took 58 s in a clone of main with an empty HOME, most of it spent starting the flow's tools, and 54 s under `taskset -c 0,1` (`doc/ci_time.md`). In the run with the redrawn `ovel_lsup_1` (commit b33c16e), the final database held 3,564 instances: 4 `ovel_lsup_1`, 4 flip-flops, 5 XOR gates, 3 clock buffers and 3,548 fill cells. Detailed routing ended with no violation, `python3 -m ovel thick-nets` found no fault, and `signoff run signoff/ovel.toml --only routed,abutment,rebuilt` passed routed (DRC and LVS of `6_final.gds` against `6_final.odb`) and abutment. In `build/block/neighbours.txt` of that run, three of the four shifters touch an XOR gate on a side, above or below, and the other sides touch fill cells, the other shifter of the pair, or the core's edge.
 
 The first routed run failed TGO.e (0.86 um between ThickGateOx shapes) at the two junctions where an FS shifter sat below an N one: the NMOS strip's oxide came 0.42 um from the cell's bottom side. Neither the flow's checks nor signoff's abutment array, which had passed, showed it. The frame now keeps ThickGateOx 0.43 um from every side (`doc/frame.md`), and `tests/test_frame.py` holds it.
 

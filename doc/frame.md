@@ -47,7 +47,7 @@ A cell may hold MIM capacitors (`cap_cmim`) over its devices, with the Metal5 pl
 | Top plate | reaches its TopVia1 on a Metal5 island beside the Metal5 plate, then down a via stack |
 | Via stacks | Metal2 to Metal5 pads at y = 0.90 um or 6.69 um, clear of the VDDH Metal3 stripe in the middle of each half by Mn.b |
 
-The block places a shifter with its bar under a 2.2 um TopMetal1 stripe of the power grid, and the stripes of VDD, VSS and VDDH stand 25.2 um apart (`doc/block.md`). The block snaps a cell to the site grid, so the bar can lie up to half a site (0.24 um) from the stripe's centre. The window of 2.98 to 22.22 um from the bar keeps every TopMetal1 shape of the cell TM1.b clear of the stripe over the bar and of its neighbours on either side, whichever stripe the bar is under, so the capacitors stand on both sides of the bar. The block script refused the first two routed runs of the redrawn cell. In the first, with a window of 2.74 um, a cell half a site off its stripe's centre had its top plate 1.565 um from that stripe. In the second, the VDDH TopMetal1 stripe stood only 6.3 um left of a VSS stripe and came within 0.545 um of a top plate, so the block's VDDH stripe moved to the middle of the widest gap. The LEF carries Metal3 to TopMetal1 as obstructions, and the block script refuses a placement where a TopMetal1 stripe comes within TM1.b of a TopMetal1 obstruction or a VDDH Metal3 stripe within Mn.b of a Metal3 obstruction. A block of the user's must keep the same clearances: its TopMetal1 stripes may only cross the cell over the bar.
+The block places a shifter with its bar under a 2.2 um TopMetal1 stripe of the power grid, and the stripes of VDD, VSS and VDDH stand 25.2 um apart (`doc/block.md`). The block snaps a cell to the site grid, so the bar can lie up to half a site (0.24 um) from the stripe's centre. The window of 2.98 to 22.22 um from the bar keeps every TopMetal1 shape of the cell TM1.b clear of the stripe over the bar and of its neighbours on either side, whichever stripe the bar is under, so the capacitors stand on both sides of the bar. The block script refused the first two routed runs of the redrawn cell. In the first, with a window of 2.74 um, a cell half a site off its stripe's centre had its top plate 1.565 um from that stripe. In the second, the VDDH TopMetal1 stripe stood only 6.3 um left of a VSS stripe and came within 0.545 um of a top plate, so the block's VDDH stripe moved to the middle of the widest gap. The LEF carries Metal3 to TopMetal1 as obstructions, and the block script refuses a placement where a TopMetal1 stripe comes within TM1.b of a TopMetal1 obstruction or a VDDH Metal3 stripe within Mn.b of a Metal3 obstruction. A block of the user's must keep the same clearances: its TopMetal1 stripes may only cross the cell over the bar, and no Metal4 or Metal5 power strap may cross the cell at all, because the Metal5 plates cross the VDD rail.
 
 ## Layout of ovel_lsup_1
 
