@@ -60,4 +60,14 @@ The library's `ovel_lsup_1` is still drawn from the start. The loop scores 10 fF
 
 The loop's figures come from `python3 -m ovel size --start-only` and the default run, the re-check's from `python3 -m ovel recheck`, and the schematic figures from the start evaluated with the schematic in place of the extraction. Both sides run kpex on the same layout and gear integration with a 5 ps largest step and no random element, so the scatter is in the deck methods alone and stays below 0.01 %. The tolerances sit well above that and several times below the schematic's gap. The wiring total alone would catch an unextracted netlist.
 
+The table above was measured on the cross-coupled stage, before `ovel_lsup_1` was redrawn. On the redrawn cell (the kicked latch, commit d194c29) we measured again:
+
+| Figure | Loop | Re-check | Apart | Schematic, not extracted | Gap | Tolerance |
+|---|---|---|---|---|---|---|
+| delay of the start (ps) | 713.06 (ss rise) | 1077.53 | 33.8 % | 701.32 | 1.7 % | 0.5 % |
+| energy of the start (fJ) | 373.607 | 494.163 | 24.4 % | 355.174 | 4.9 % | 0.5 % |
+| wiring of the start (fF) | 126.906 | 126.906 | 0.0002 % | 0 | 100 % | 1 % |
+
+`python3 -m ovel size ovel_lsup_1 --start-only --workers 2` took 100 s on 8 cores shared with other runs, and each of two runs of `python3 -m ovel recheck ovel_lsup_1` 38 s. The two re-check runs agreed to the last printed digit. The schematic figures come from the start evaluated by `loop.evaluate` with the schematic in place of kpex's netlist. The schematic's gap is 3.4 times the delay tolerance and 9.8 times the energy tolerance, so the tolerances still separate an unextracted score. The loop and the re-check no longer agree, though, and the wiring is the only figure within its tolerance. The loop times each edge from an operating point with A settled, while the re-check's one transient times the fall 10 ns after the rise, and the fall of the kicked latch depends on what came before it (design review S4 and R19-1). So `ovel recheck` fails on the committed start, and `loop:recheck:ovel_lsup_1` and the fault below stand on `signoff/pending`. The bounds in `limits/loop.toml` name six devices of the new cell. A search on them has not been run.
+
 The fault `unextracted_loop` in `signoff/ovel.toml` patches the loop to score the schematic (`tests/faults/unextracted_loop.patch`), builds by running the patched loop on the start alone, and must make `ovel recheck` fail.
