@@ -47,6 +47,7 @@ X_TOP = 6590                  # X on Metal1 over the output PMOS cascode
 # because a placement on the site grid leaves the bar up to that far from the stripe's centre.
 STRIPE_HALF = 1100
 STRIPE_PITCH = 25200
+PLATE_EDGE = 430              # Metal5 plates from the top and bottom sides, so that a neighbour's plate stays clear
 
 
 def fingers(sizing, name):
@@ -437,7 +438,7 @@ def kick_places(plan, bar):
     if len(widths) != 1:
         plan.refuse("kick must have one finger, each capacitor is one MIM")
     width = widths[0]
-    if length + 2 * rule("Mim_c") > HEIGHT - 2 * 400:
+    if length + 2 * rule("Mim_c") > HEIGHT - 2 * PLATE_EDGE:
         plan.refuse("kick.l does not fit the cell's height with its Metal5 plate")
     _, first, last = via_grid(width)
     enclosure = rule("TV1_d")
@@ -445,8 +446,9 @@ def kick_places(plan, bar):
     reach = rule("Mim_c") + rule("Mn_b") + rule("TV1_c") + rule("TV1_a") + enclosure
     one = kit.up(bar.center().x - clear - (last + enclosure)) - 5
     two = kit.up(bar.center().x + clear - (first - enclosure))
-    if one - reach < rule("TM1_b") // 2 or (two + width + reach) - (one + first - enclosure) + 2 * clear > \
-            STRIPE_PITCH * 2:
+    centre = bar.center().x
+    if one - reach < rule("TM1_b") // 2 or max(centre - (one - reach), two + width + reach - centre) > \
+            STRIPE_PITCH - clear:
         plan.refuse("the kick capacitors do not fit between the power stripes beside the VDDH bar")
     return (one, two), width, length, two + width + reach + rule("TM1_b") // 2
 

@@ -28,13 +28,13 @@ The characteriser runs our own ngspice benches on the netlist that `signoff extr
 
 | Cell | Function | Size | State |
 |---|---|---|---|
-| `ovel_lsup_1` | X = A, kicked-latch up-shifter: thin pull-downs under thick-oxide cascodes, a PMOS latch whose nodes are kicked through MIM capacitors, a cascoded output | 28.80 by 7.56 um, 217.7 um2 | drawn, DRC, LVS, LEF, abutment, contention, static, lowest-VDD and stress rows, logic, Liberty, arcs and the routed block pass |
+| `ovel_lsup_1` | X = A, kicked-latch up-shifter: thin pull-downs under thick-oxide cascodes, a PMOS latch whose nodes are kicked through MIM capacitors, a cascoded output | 28.80 by 7.56 um, 217.7 um2 | drawn, DRC, LVS, LEF, abutment, contention, static, lowest-VDD and stress rows, logic, Liberty and the routed block pass; two fall arcs at tt and the loop's re-check miss, because the fall depends on what came before it (`signoff/pending`) |
 
 The kit's own shifter, `sg13g2_LevelUp` of the IO library, spans 3.51 by 18.80 um of Activ, GatPoly and Metal1 (66.0 um2, from `python3 -m ovel datasheet`) and draws its thick-oxide devices at 0.45 um, shorter than the lengths at which the process specification states the 3.3 V gate limit. Every thick-oxide device of ovel is drawn at 0.6 um (NMOS) or 0.5 um (PMOS) or longer. The frame is described in `doc/frame.md`.
 
 The datasheet (`doc/datasheets/ovel_lsup_1.md`, from `python3 -m ovel datasheet`) sets `ovel_lsup_1` beside `sg13g2_LevelUp`, both extracted by `signoff extract` and simulated by the same arc benches. At tt with 10 fF and a 100 ps input edge, X of `ovel_lsup_1` rises 465 ps and falls 542 ps after A, against 561 ps and 633 ps for the kit cell, and draws 389 and 627 fJ from VDDH on the two edges against 338 and 307 fJ. At ss the figures are 759 and 669 ps against 1377 and 1297 ps. Each edge charges the released side's D node and its 47 fF kick capacitor back up towards VDDH, which is where most of that energy goes.
 
-`ovel_lsup_1` is the stage that the stress study chose (`doc/stress_study.md`), drawn. No thick-oxide device of it sees more than 2.78 V between any two terminals at any corner that signoff runs, where the cross-coupled stage it replaced reached 3.87 V and `sg13g2_LevelUp` reaches 3.84 V (`doc/stress.md`). It pays for that in area, about 3.3 times the kit cell's, because of its two 47 fF kick capacitors' clearances and its 17 devices.
+`ovel_lsup_1` is the stage that the stress study chose (`doc/stress_study.md`), drawn. No thick-oxide device of it sees more than 2.78 V between any two terminals at any corner that signoff runs, where the cross-coupled stage it replaced reached 3.87 V and `sg13g2_LevelUp` reaches 3.84 V (`doc/stress.md`). It pays for that in area, about 3.3 times the kit cell's, because of its two 47 fF kick capacitors' clearances and its 20 devices.
 
 ## Sign-off
 
