@@ -67,7 +67,7 @@ def test_the_bounds_name_six_devices_of_the_cell():
     assert set(spans) <= set(start()["devices"])
 
 
-@pytest.mark.parametrize("corner", itertools.product((0.0, 1.0), repeat=6))
+@pytest.mark.parametrize("corner", list(itertools.product((0.0, 1.0), repeat=6)))
 def test_every_corner_of_the_bounds_is_drawn(corner):
     chosen = loop.widths_of(start(), corner, loop.bounds("ovel_lsup_1"))
     library.CELLS["ovel_lsup_1"]["generator"].build(chosen)
@@ -154,7 +154,10 @@ def test_loop_delay_and_energy_agree_with_the_recheck_decks(both_decks, edge):
 
 def test_the_two_edges_differ_so_a_swap_cannot_pass(both_decks):
     ours, _ = both_decks
-    assert ours["fall"][0] > 1.1 * ours["rise"][0]
+    # Which edge is slower depends on the extraction (Magic's fall is the slower, kpex's the faster), so only the
+    # difference is asked for
+    rise, fall = ours["rise"][0], ours["fall"][0]
+    assert abs(fall - rise) > 0.1 * min(fall, rise)
 
 
 # RECHECK
