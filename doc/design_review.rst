@@ -236,7 +236,7 @@ The stage chosen by the stress study (``kicked_latch``, ``doc/stress_study.md``)
    * - S3
      - medium
      - The study's least margin is at sf and -40 C, where neither signoff nor the loop judged stress. The margin rests on the capacitive divider between the MIM and the P node, so the cap corner and the extracted wiring on P move it (30 mV for ``cap_wcs`` and 70 mV for 0.5 fF of wiring in the reviewer's rebuild).
-     - ``signoff/ovel_skew.toml`` now holds the stress rows at sf, -40 C and 125 C. The cross-coupled stage missed there by 535 and 471 mV. The redrawn cell keeps 499 and 508 mV (the worst thick-oxide pair 690 and 672 mV) on its extracted netlist, with the MIM as ``cap_cmim`` and the wiring of ``signoff extract``. The loop's stress criterion at sf and the cap corners are left to the loop's own issue.
+     - ``signoff/ovel_skew.toml`` now holds the stress rows at sf, -40 C and 125 C. The cross-coupled stage missed there by 535 and 471 mV. The redrawn cell keeps 501 and 509 mV (the worst thick-oxide pair 675 and 673 mV) on its extracted netlist, with the MIM as ``cap_cmim`` and the wiring of ``signoff extract``. The loop's stress criterion at sf and the cap corners are left to the loop's own issue.
      - ``signoff run signoff/ovel_skew.toml``: the stress rows run at both sf points.
    * - S4
      - medium

@@ -3,7 +3,7 @@ import re
 import pytest
 
 from conftest import ROOT
-from ovel import extract, liberty, ngspice
+from ovel import extract, kit, liberty, ngspice
 from ovel.extract import ExtractError
 
 CELL = "ovel_lsup_1"
@@ -57,6 +57,8 @@ def test_every_device_is_post_layout(request, run):
     found = devices(path)
     assert found
     for line in found:
+        if " cap_cmim " in f" {line} ":
+            continue
         assert line.split()[-1] == "pre_layout=0"
         assert line.count("pre_layout") == 1
     assert extract.wiring_capacitance(path) > 0
@@ -182,6 +184,24 @@ def simulated(extraction, folder):
     return {name: printed[name][0] for name in ("high", "low", "rise", "fall")}, corner
 
 
+def mim_capacitance(path):
+    """fF of the cap_cmim instances of a netlist at the kit's typical capacitance per um2."""
+    per_area = float(re.search(r"^\.LIB cap_typ\s.*?cap_carea\s*=\s*(\S+)", kit.tech_path(
+        "ngspice", "models", "cornerCAP.lib").read_text(), re.S | re.M | re.I)[1]) * 1e15
+    total = 0.0
+    for line in devices(path):
+        if " cap_cmim " in f" {line} ":
+            sizes = dict(re.findall(r"(\w+)=([\d.]+)u", line))
+            total += float(sizes["w"]) * float(sizes["l"]) * per_area
+    return total
+
+
+def test_mims_count_at_the_kits_capacitance_per_area(tmp_path):
+    path = tmp_path / "two.spice"
+    path.write_text("X1 p1 d1 cap_cmim l=5.5u w=5.5u\nX2 p2 d2 cap_cmim w=2u l=3u\nX3 a b c d sg13_lv_nmos w=1u l=0.13u\n")
+    assert mim_capacitance(path) == pytest.approx(1.5 * (5.5 * 5.5 + 2 * 3))
+
+
 def test_both_engines_simulate_and_agree_on_wiring(tmp_path, kpex_run, magic_run):
     totals = {}
     for extraction in (kpex_run, magic_run):
@@ -189,7 +209,9 @@ def test_both_engines_simulate_and_agree_on_wiring(tmp_path, kpex_run, magic_run
         assert found["high"] > 0.95 * corner.vddh
         assert found["low"] < 0.05 * corner.vddh
         assert 0 < found["rise"] < 1e-9 and 0 < found["fall"] < 1e-9
-        totals[extraction.engine] = extract.wiring_capacitance(extraction.path)
+        # kpex writes each MIM as a plate-to-plate capacitance and Magic as a cap_cmim, so Magic's MIMs are added at the
+        # kit's typical capacitance per area
+        totals[extraction.engine] = extract.wiring_capacitance(extraction.path) + mim_capacitance(extraction.path)
         print(f"{extraction.engine}: {totals[extraction.engine]:.3f} fF, rise {found['rise'] * 1e12:.1f} ps, "
               f"fall {found['fall'] * 1e12:.1f} ps")
     assert max(totals.values()) < 2 * min(totals.values())

@@ -34,7 +34,7 @@ The kit's own shifter, `sg13g2_LevelUp` of the IO library, spans 3.51 by 18.80 u
 
 The datasheet (`doc/datasheets/ovel_lsup_1.md`, from `python3 -m ovel datasheet`) sets `ovel_lsup_1` beside `sg13g2_LevelUp`, both extracted by `signoff extract` and simulated by the same arc benches. At tt with 10 fF and a 100 ps input edge, X of `ovel_lsup_1` rises 465 ps and falls 542 ps after A, against 561 ps and 633 ps for the kit cell, and draws 389 and 627 fJ from VDDH on the two edges against 338 and 307 fJ. At ss the figures are 759 and 669 ps against 1377 and 1297 ps. Each edge charges the released side's D node and its 47 fF kick capacitor back up towards VDDH, which is where most of that energy goes.
 
-`ovel_lsup_1` is the stage that the stress study chose (`doc/stress_study.md`), drawn. No thick-oxide device of it sees more than 2.78 V between any two terminals at any corner that signoff runs, where the cross-coupled stage it replaced reached 3.87 V and `sg13g2_LevelUp` reaches 3.84 V (`doc/stress.md`). It pays for that in area, about 3.3 times the kit cell's, because of its two 47 fF kick capacitors' clearances and its 20 devices.
+`ovel_lsup_1` is the stage that the stress study chose (`doc/stress_study.md`), drawn. No thick-oxide device of it sees more than 2.75 V between any two terminals at any corner that signoff runs, where the cross-coupled stage it replaced reached 3.87 V and `sg13g2_LevelUp` reaches 3.84 V (`doc/stress.md`). It pays for that in area, about 3.3 times the kit cell's, because of its two 47 fF kick capacitors' clearances and its 20 devices.
 
 ## Sign-off
 
@@ -46,7 +46,7 @@ The project needs `signoff` on the PATH. Only a last line of `SIGNOFF PASS` is s
 | `signoff/ovel_skew.toml` | analog | tt, sf, fs and ff, VDDH 3.3 V, -40 C and 125 C | the contention, static current and stress rows where slow NMOS meet fast PMOS, and static current at the fast and hot end; characterises nothing |
 | `signoff/ovel_fast.toml` | analog | ff (1.32 V, VDDH 3.3 V, -40 C); tt and ss are named because the kind needs them | the device stress rows at the fast end; characterises nothing |
 
-Device voltages are our own check, because signoff does not judge them. `limits/devices.toml` holds the limits of the process specification, one row per device class and terminal pair with its stated conditions, and `python3 -m ovel stress` judges a run of `benches/stress.sp` against it (signoff calls it as the bench's post script). `doc/stress.md` describes both and gives the results: `ovel_lsup_1` keeps at least 277 mV on every pair at every corner, while `sg13g2_LevelUp` overshoots the 3.3 V thick-oxide gate limit at VDDH 3.3 V. `python3 -m ovel study` runs the stages of `benches/study/` in schematic at tt, ss, the contention point, sf cold and hot and ff, and `doc/stress_study.md` gives the result that chose the stage of `ovel_lsup_1`.
+Device voltages are our own check, because signoff does not judge them. `limits/devices.toml` holds the limits of the process specification, one row per device class and terminal pair with its stated conditions, and `python3 -m ovel stress` judges a run of `benches/stress.sp` against it (signoff calls it as the bench's post script). `doc/stress.md` describes both and gives the results: `ovel_lsup_1` keeps at least 278 mV on every pair at every corner, while `sg13g2_LevelUp` overshoots the 3.3 V thick-oxide gate limit at VDDH 3.3 V. `python3 -m ovel study` runs the stages of `benches/study/` in schematic at tt, ss, the contention point, sf cold and hot and ff, and `doc/stress_study.md` gives the result that chose the stage of `ovel_lsup_1`.
 
 ## Needs
 

@@ -33,15 +33,15 @@ signoff runs the bench as a `[[bench]]` with `ovel stress` as its post script. `
 
 | Corner | VDDH (V) | Worst pair of `ovel_lsup_1` | Largest (V) | Margin (mV) | Worst thick-oxide pair | Largest (V) | Margin (mV) |
 |---|---|---|---|---|---|---|---|
-| tt, 1.2 V, 25 C | 3.0 | thin NMOS g-d (AB to M2) | 1.260 | 389.6 | latch PMOS g-b (P2 to VDDH) | 2.488 | 812.1 |
-| tt | 3.3 | thin NMOS g-d (AB to M2) | 1.260 | 389.6 | latch PMOS g-b | 2.708 | 592.2 |
-| ss, 1.08 V, 125 C | 3.0 | precharge PMOS g-b (AB to VDD) | 1.152 | 498.2 | latch PMOS g-b | 2.434 | 866.2 |
-| ss | 3.3 | precharge PMOS g-b | 1.152 | 498.2 | latch PMOS g-b | 2.644 | 656.3 |
-| ff, 1.32 V, -40 C | 3.3 | precharge PMOS g-b | 1.373 | 276.8 | latch PMOS g-b | 2.778 | 522.2 |
-| sf, 1.08 V, -40 C | 3.3 | thin NMOS g-d | 1.151 | 499.3 | latch PMOS g-b | 2.610 | 689.9 |
-| sf, 1.08 V, 125 C | 3.3 | thin NMOS g-d | 1.142 | 507.8 | latch PMOS g-b | 2.628 | 672.2 |
+| tt, 1.2 V, 25 C | 3.0 | thin NMOS g-d (AB to M2) | 1.259 | 391.3 | latch PMOS g-b (P2 to VDDH) | 2.488 | 812.4 |
+| tt | 3.3 | thin NMOS g-d (AB to M2) | 1.259 | 391.3 | latch PMOS g-b | 2.707 | 592.7 |
+| ss, 1.08 V, 125 C | 3.0 | precharge PMOS g-b (AB to VDD) | 1.150 | 500.4 | latch PMOS g-b | 2.434 | 866.5 |
+| ss | 3.3 | precharge PMOS g-b | 1.150 | 500.4 | latch PMOS g-b | 2.643 | 656.7 |
+| ff, 1.32 V, -40 C | 3.3 | precharge PMOS g-b | 1.372 | 278.1 | latch PMOS g-b | 2.745 | 554.8 |
+| sf, 1.08 V, -40 C | 3.3 | thin NMOS g-d | 1.149 | 501.0 | latch PMOS g-b | 2.626 | 674.5 |
+| sf, 1.08 V, 125 C | 3.3 | thin NMOS g-d | 1.141 | 509.4 | latch PMOS g-b | 2.627 | 672.6 |
 
-These were made by `signoff run signoff/ovel.toml --only spec`, `signoff run signoff/ovel_fast.toml --only spec` and `signoff run signoff/ovel_skew.toml --only spec` at 641a602, each on the netlist of `signoff extract`. The least margin of every run is now a thin-oxide gate at the VDD level, the input inverter's output against the pull-down it drives, which leaves the 1.65 V row 277 mV at ff and 1.32 V. The worst thick-oxide pair is the gate of a latch PMOS against its bulk: its gate, the pulled side's P node, falls to about 0.6 V, the level that the clamp holds, so 2.71 V stand across that oxide at tt. In schematic the stress study found 2.674 V there at tt and 2.711 V at ff, and the drawn cell reaches 2.708 V and 2.778 V. The MIM kick is 47 fF in schematic and 47.3 fF in kpex's extraction, and the extracted wiring on the P nodes moves the divider by the few tens of mV seen here.
+These were made by `signoff run` on `signoff/ovel.toml`, `signoff/ovel_fast.toml` and `signoff/ovel_skew.toml` in the clean-clone CI run at 32b41be, each on the netlist of `signoff extract`. The least margin of every run is now a thin-oxide gate at the VDD level, the input inverter's output against the pull-down it drives, which leaves the 1.65 V row 278 mV at ff and 1.32 V. The worst thick-oxide pair is the gate of a latch PMOS against its bulk: its gate, the pulled side's P node, falls to about 0.6 V, the level that the clamp holds, so 2.71 V stand across that oxide at tt. In schematic the stress study found 2.674 V there at tt and 2.711 V at ff, and the drawn cell reaches 2.707 V and 2.745 V. The MIM kick is a `cap_cmim` of 5.5 by 5.5 um in both, and the extracted wiring on the P nodes moves the divider by the few tens of mV seen here.
 
 | Corner | Cell | Worst pair | Largest (V) | Overshoot (mV) | Highest VDDH meeting the limits (V) |
 |---|---|---|---|---|---|
