@@ -202,3 +202,14 @@ def via1(drawing, x, y, m1_along="x", m2_along="y"):
                                     ("Metal2.drawing", m2_along, kit.rule("Vn_c1"), kit.rule("Vn_c"))):
         grow_x, grow_y = (end, side) if along == "x" else (side, end)
         drawing.box(layer, x - half - grow_x, y - half - grow_y, x + half + grow_x, y + half + grow_y)
+
+
+def via_stack(drawing, x, y, low, high):
+    """Vias from Metal`low` up to Metal`high` at (x, y), each metal with a pad of its least area, long along x."""
+    size, end = kit.rule("Vn_a"), kit.rule("Vn_c1")
+    half = size // 2
+    long = kit.up(-(-kit.area_rule("Mn_d") // (size + 2 * end)))
+    for level in range(low, high):
+        drawing.box(f"Via{level}.drawing", x - half, y - half, x + half, y + half)
+        for metal in (level, level + 1):
+            drawing.box(f"Metal{metal}.drawing", x - long // 2, y - half - end, x + long // 2, y + half + end)

@@ -1,8 +1,9 @@
 import klayout.db as db
 
 from ovel import frame, kit
-from ovel.devices import DeviceError, draw_strip, implant_box, poly_contact, thick_box, via1, well_box, well_tie
-from ovel.frame import HEIGHT, ROW, RAIL
+from ovel.devices import (DeviceError, draw_strip, implant_box, poly_contact, thick_box, via1, via_stack, well_box,
+                          well_tie)
+from ovel.frame import HEIGHT, ROW
 from ovel.sizing import expect
 
 NAME = "ovel_lsup_1"
@@ -141,17 +142,6 @@ class Floorplan:
     def rail(self, metal, y):
         """Join a column to the rail at height y."""
         self.box("Metal1.drawing", metal.left, min(metal.bottom, y), metal.right, max(metal.top, y))
-
-
-def stack(plan, x, y, low, high):
-    """Vias from Metal`low` up to Metal`high` at (x, y), each metal with a pad of its least area, long along x."""
-    size, end = kit.rule("Vn_a"), kit.rule("Vn_c1")
-    half = size // 2
-    long = kit.up(-(-kit.area_rule("Mn_d") // (size + 2 * end)))
-    for level in range(low, high):
-        plan.box(f"Via{level}.drawing", x - half, y - half, x + half, y + half)
-        for metal in (level, level + 1):
-            plan.box(f"Metal{metal}.drawing", x - long // 2, y - half - end, x + long // 2, y + half + end)
 
 
 # STAGES
@@ -357,7 +347,7 @@ def output_wiring(plan, output, pin_left):
     return x
 
 
-def latch_wiring(plan, first, second, bar):
+def latch_wiring(plan, first, second):
     """Each latch gate to the far side's P node on Metal1 under the VDDH bar."""
     rule = kit.rule
     latch_top = UPPER_Y + fingers(plan.sizing, "latch_p")[0][0]
@@ -495,14 +485,14 @@ def kick_wiring(plan, caps):
         for metal in lower:
             plan.column_via(metal, TRACK_D)
         x_low = min(max(lower[0].center().x, plate.left + 250), plate.right - 250)
-        stack(plan, x_low, STACK_LOW, 2, 5)
+        via_stack(plan.drawing, x_low, STACK_LOW, 2, 5)
         plan.bus(TRACK_D, [metal.center().x for metal in lower] + [x_low])
         x_up = upper[0].center().x
         if not plate.left <= x_up <= plate.right:
             plan.refuse(f"the {d_net} column of the floor is not under its kick plate")
         plan.column_via(upper[0], STACK_UP)
-        stack(plan, x_up, STACK_UP, 2, 5)
-        stack(plan, island_x, STACK_UP, 2, 5)
+        via_stack(plan.drawing, x_up, STACK_UP, 2, 5)
+        via_stack(plan.drawing, island_x, STACK_UP, 2, 5)
         p_columns = [metal for metal in plan.metal(p_net) if metal.bottom > ROW]
         for metal in p_columns:
             plan.column_via(metal, TRACK_P)
@@ -533,7 +523,7 @@ def build(sizing):
     output, first_p, second_p, bar, well = upper_rows(plan, clamp_one.box.right + rule("NW_d1"))
     jumper = (piece.right + JUMPER[0], piece.right + JUMPER[1])
     plan.p_vias["P1"] = [output_wiring(plan, output, jumper[0])]
-    latch_wiring(plan, first_p, second_p, bar)
+    latch_wiring(plan, first_p, second_p)
     clamp_two = clamp(plan, well.right + rule("NW_d1"), "VDDH", "P2")
     supplies(plan, bar, (output, first_p, second_p), (clamp_one, clamp_two))
 
