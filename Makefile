@@ -7,7 +7,7 @@ KPEX_VENV = build/kpex/venv
 BLOCK = build/block
 FINAL = $(BLOCK)/results/ihp-sg13g2/ovel_block/base
 
-.PHONY: setup cells lib kit datasheet views extract block signoff size recheck test pytest clean
+.PHONY: setup cells lib kit datasheet views extract block signoff size adopt recheck test pytest clean
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
@@ -55,17 +55,25 @@ signoff: datasheet block
 	echo "== signoff/pending"; grep -v '^[[:space:]]*$$' signoff/pending; \
 	exit $$status
 
-# The default search (limits/loop.toml) from the hand-sized start; the chosen sizing and its scores go to cells/CELL.
+# The default search (limits/loop.toml) from the hand-sized start; the chosen sizing and its scores go to runs/CELL.
 size: setup
 	$(PYTHON) -m ovel size $(CELL)
 
+# The run's result becomes the library's cell, and the committed views follow it.
+adopt:
+	$(PYTHON) -m ovel adopt $(CELL)
+	$(MAKE) views
+
+# Every cell with an adopted sizing, measured again against the scores the loop wrote for it.
+CHOSEN = $(patsubst cells/%/chosen.yaml,%,$(wildcard cells/*/chosen.yaml))
+
 recheck:
-	$(PYTHON) -m ovel recheck $(CELL)
+	@status=0; for cell in $(CHOSEN); do $(PYTHON) -m ovel recheck $$cell || status=1; done; exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-test: setup signoff pytest
+test: setup signoff recheck pytest
 
 clean:
 	rm -rf build

@@ -25,7 +25,7 @@ from ovel.study import StudyError
 def build(cells, out):
     for name in cells:
         entry = library.CELLS[name]
-        size = sizing.load(library.sizing_path(name))
+        size = sizing.load(library.drawn_sizing(name))
         if size["cell"] != name:
             raise SizingError(f"{size['path']}: field 'cell' names {size['cell']}, not {name}")
         layout, cell = entry["generator"].build(size)
@@ -75,7 +75,9 @@ def main(argv=None):
     sub = commands.add_parser("size", help="size a cell from its hand-sized start: draw, check, extract, simulate, search")
     sub.add_argument("cell", nargs="?", default="ovel_lsup_1")
     sub.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)), help="candidates evaluated at once")
-    sub.add_argument("--start-only", action="store_true", help="evaluate the start alone and commit its scores")
+    sub.add_argument("--start-only", action="store_true", help="evaluate the start alone and write its scores")
+    sub = commands.add_parser("adopt", help="copy a run's chosen sizing and scores into the library")
+    sub.add_argument("cell", nargs="?", default="ovel_lsup_1")
     sub = commands.add_parser("recheck", help="rebuild, extract and re-simulate the committed sizing against its scores")
     sub.add_argument("cell", nargs="?", default="ovel_lsup_1")
     sub = commands.add_parser("study", help="run the stress study's stages at every point and write its tables")
@@ -111,6 +113,8 @@ def main(argv=None):
             print(f"wrote {args.plan}")
         elif args.command == "size":
             loop.size(args.cell, args.workers, args.start_only)
+        elif args.command == "adopt":
+            print("\n".join(loop.adopt(args.cell)))
         elif args.command == "recheck":
             faults, lines = recheck.run(args.cell)
             print("\n".join(lines))

@@ -55,7 +55,14 @@ def folder(cell):
 
 
 def sizing_path(cell):
+    """The hand-sized start, the loop's reference."""
     return folder(cell) / "sizing.yaml"
+
+
+def drawn_sizing(cell):
+    """The sizing the library draws: the adopted loop result where one is committed, else the start."""
+    chosen = folder(cell) / "chosen.yaml"
+    return chosen if chosen.exists() else sizing_path(cell)
 
 
 def template_path(cell):

@@ -1,13 +1,9 @@
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from ovel import extract, liberty, library, loop, ngspice, sizing
 
-# TIMELINE (ns): A rises at RISE and falls at FALL; each edge's energy is taken up to the next edge
-RISE, FALL, STOP = 1.0, 11.0, 21.0
-BEFORE = 0.1             # ns, the energy window opens this long before an edge
-RAMP = loop.SLEW / 0.6   # ns from rail to rail for the loop's 20 to 80 % slew
+RISE, FALL, STOP, BEFORE, RAMP = loop.RISE, loop.FALL, loop.STOP, loop.BEFORE, loop.RAMP
 
 
 class RecheckError(RuntimeError):
@@ -16,8 +12,8 @@ class RecheckError(RuntimeError):
 
 @dataclass
 class Figures:
-    delay: float         # ns, worst edge over the corners
-    energy: float        # fJ, mean of both edges at tt, VDD plus VDDH
+    delay: tuple         # ns, worst edge over the corners, at each load of loop.LOADS
+    energy: tuple        # fJ, mean of both edges at tt, VDD plus VDDH, at each load
     wiring: float        # fF
 
 
@@ -33,18 +29,18 @@ def tolerances(path=loop.SETTINGS):
 
 
 def committed(cell):
-    """The chosen sizing and the scores the loop wrote beside it."""
+    """The chosen sizing, the figures the loop scored for exactly that sizing, and the scores file's other fields."""
     folder = library.folder(cell)
     try:
-        scores = tomllib.loads((folder / "scores.toml").read_text())
-    except FileNotFoundError:
-        raise RecheckError(f"{folder / 'scores.toml'}: no scores; ovel size writes them") from None
-    except tomllib.TOMLDecodeError as problem:
-        raise RecheckError(f"{folder / 'scores.toml'}: not readable as TOML ({problem})") from None
-    for key in ("delay", "energy", "wiring"):
-        if not isinstance(scores.get(key), (int, float)) or isinstance(scores.get(key), bool):
-            raise RecheckError(f"{folder / 'scores.toml'}: no number for {key}")
-    return sizing.load(folder / "chosen.yaml"), scores
+        table, edges, scores = loop.read_scores(folder / "scores.toml")
+    except loop.LoopError as error:
+        raise RecheckError(str(error)) from None
+    chosen = sizing.load(folder / "chosen.yaml")
+    if not loop.same_sizing(table, chosen):
+        raise RecheckError(f"{folder / 'scores.toml'}: its [sizing] is not {folder / 'chosen.yaml'}, so its scores "
+                           "are of another sizing")
+    delay, energy = loop.summary(edges)
+    return chosen, Figures(delay, energy, scores["wiring"]), scores
 
 
 # DECK
@@ -99,42 +95,45 @@ def edges(printed, corner, load_pf):
 # RECHECK
 
 def measure(cell, chosen, folder):
-    """Rebuilds and extracts the sizing and measures it with the recheck's own decks."""
+    """Rebuilds and extracts the sizing and measures both edges at each corner and load with the recheck's own deck."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     gds, _ = loop.draw(chosen, folder)
     extracted = extract.extract(gds, cell, folder / f"{cell}.cdl", folder)
     netlist = liberty.own_netlist(cell, extracted.path)
-    corners = ngspice.corners()
-    load = chosen["load_ff"] * 1e-3
-    found = {}
-    for name, corner in corners.items():
-        printed = ngspice.values(ngspice.run(deck(cell, netlist, corner, load), folder / name, "recheck"))
-        found[name] = edges(printed, corner, load)
-    delay = max(delay for corner in found.values() for delay, _ in corner.values())
-    typical = found["tt"]
-    energy = sum(sum(parts.values()) for _, parts in typical.values()) / len(typical)
+    found = []
+    for name, corner in ngspice.corners().items():
+        for load in loop.LOADS:
+            run_folder = folder / name / f"{load * 1000:g}ff"
+            printed = ngspice.values(ngspice.run(deck(cell, netlist, corner, load), run_folder, "recheck"))
+            for edge, (delay, energy) in edges(printed, corner, load).items():
+                found.append(loop.Edge(name, edge, round(load * 1000, 6), delay, energy["VDD"], energy["VDDH"]))
+    delay, energy = loop.summary(found)
     return Figures(delay, energy, extract.wiring_capacitance(extracted.path)), extracted.engine
 
 
 def differences(scores, figures, allowed):
-    """Each figure whose relative difference from the committed score is past its tolerance, as text."""
+    """Each figure whose relative difference from the loop's is past its tolerance, as text."""
     found = []
-    for key in ("delay", "energy", "wiring"):
-        mine, theirs = getattr(figures, key), scores[key]
+    pairs = [(f"{key} at {load * 1000:g} fF", mine, theirs, allowed[key])
+             for key in ("delay", "energy") for load, mine, theirs in zip(loop.LOADS, getattr(figures, key),
+                                                                         getattr(scores, key))]
+    pairs.append(("wiring", figures.wiring, scores.wiring, allowed["wiring"]))
+    for name, mine, theirs, tolerance in pairs:
         relative = abs(mine - theirs) / max(abs(mine), abs(theirs)) if max(abs(mine), abs(theirs)) else 0.0
-        if relative > allowed[key]:
-            found.append(f"{key}: the loop scored {theirs:.6g}, the recheck measures {mine:.6g} "
-                         f"({relative * 100:.2f}% apart, {allowed[key] * 100:g}% allowed)")
+        if relative > tolerance:
+            found.append(f"{name}: the loop scored {theirs:.6g}, the recheck measures {mine:.6g} "
+                         f"({relative * 100:.2f}% apart, {tolerance * 100:g}% allowed)")
     return found
 
 
 def run(cell, folder=None):
-    chosen, scores = committed(cell)
+    chosen, scored, table = committed(cell)
     allowed = tolerances()
     figures, engine = measure(cell, chosen, Path(folder or loop.RUNS / cell / "recheck"))
-    lines = [f"recheck {cell}: delay {figures.delay * 1000:.2f} ps, energy {figures.energy:.3f} fJ, wiring "
-             f"{figures.wiring:.4f} fF ({engine}); the loop scored {scores['delay'] * 1000:.2f} ps, "
-             f"{scores['energy']:.3f} fJ, {scores['wiring']:.4f} fF ({scores.get('engine', '?')})"]
-    return differences(scores, figures, allowed), lines
-
+    lines = [f"recheck {cell} at {'/'.join(f'{load * 1000:g}' for load in loop.LOADS)} fF: delay "
+             f"{'/'.join(f'{delay * 1000:.2f}' for delay in figures.delay)} ps, energy "
+             f"{'/'.join(f'{energy:.3f}' for energy in figures.energy)} fJ, wiring {figures.wiring:.4f} fF ({engine}); "
+             f"the loop scored {'/'.join(f'{delay * 1000:.2f}' for delay in scored.delay)} ps, "
+             f"{'/'.join(f'{energy:.3f}' for energy in scored.energy)} fJ, {scored.wiring:.4f} fF ({table['engine']})"]
+    return differences(scored, figures, allowed), lines

@@ -5,16 +5,16 @@ from pathlib import Path
 
 import numpy as np
 from scipy.optimize import differential_evolution
+from scipy.stats import qmc
 
 from ovel import library
 
 SETTINGS = library.ROOT / "limits" / "loop.toml"
 OTHER_TABLES = {"recheck", "bounds"}    # read by the loop, not here
-KEYS = ("seed", "popsize", "generations", "max_evaluations", "weights")
-SMALLEST_POPULATION = 5                 # scipy never draws fewer members
+KEYS = ("seed", "population", "generations", "max_evaluations", "weights")
+SMALLEST_POPULATION = 5                 # scipy never takes fewer members
 PENALTY = 1e3                           # objective of an infeasible candidate
 CEILING = 999.0                         # a feasible candidate stays below the penalty, however poor
-COLUMNS = ("delay_ns", "energy_fj", "energy_vdd_fj", "energy_vddh_fj", "area_um2", "margin_mv", "feasible", "reason")
 
 
 class SearchError(RuntimeError):
@@ -24,16 +24,24 @@ class SearchError(RuntimeError):
 @dataclass(frozen=True)
 class Settings:
     seed: int
-    popsize: int
+    population: int
     generations: int
     max_evaluations: int
     weights: tuple                       # weight vectors of (delay, energy, area)
 
 
 @dataclass(frozen=True)
+class Variable:
+    name: str
+    low: float
+    high: float
+    integer: bool = False
+
+
+@dataclass(frozen=True)
 class Scores:
-    delay: float                         # ns
-    energy: float                        # fJ
+    delay: tuple                         # ns, the worst edge at each scored load
+    energy: tuple                        # fJ per transition at each scored load
     area: float                          # um2
     margin: float                        # mV of stress margin, higher is better
     feasible: bool
@@ -58,7 +66,7 @@ def read_settings(path=SETTINGS):
         if key not in entry:
             raise SearchError(f"{path}: [search] {key} is missing")
     counts = {}
-    for key, least in (("seed", 0), ("popsize", 1), ("generations", 1), ("max_evaluations", 1)):
+    for key, least in (("seed", 0), ("population", SMALLEST_POPULATION), ("generations", 1), ("max_evaluations", 1)):
         value = entry[key]
         if isinstance(value, bool) or not isinstance(value, int) or value < least:
             raise SearchError(f"{path}: [search] {key} = {value!r}, not a whole number of at least {least}")
@@ -81,44 +89,61 @@ def weight_vector(vector, where):
     return tuple(float(weight) for weight in vector)
 
 
-def evaluations(settings, variables):
+def evaluations(settings):
     """Evaluations of one weight vector's run: the population once, then once per generation."""
-    population = max(SMALLEST_POPULATION, settings.popsize * variables)
-    return population * (settings.generations + 1)
+    return settings.population * (settings.generations + 1)
 
 
 def check_budget(settings, variables):
-    """The evaluations of one weight vector's run; more than max_evaluations raises."""
-    count = evaluations(settings, variables)
+    """The evaluations of one weight vector's run over a count of variables, or a SearchError saying why not."""
+    count = evaluations(settings)
     if count > settings.max_evaluations:
-        raise SearchError(f"popsize {settings.popsize} and {settings.generations} generations over {variables} "
-                          f"variables need {count} evaluations, more than max_evaluations {settings.max_evaluations}")
+        raise SearchError(f"a population of {settings.population} over {settings.generations} generations needs "
+                          f"{count} evaluations, more than max_evaluations {settings.max_evaluations}")
+    # Fewer members than variables leave the first population in a subspace that mutation alone does not leave
+    if variables >= settings.population:
+        raise SearchError(f"{variables} variables cannot be searched by a population of {settings.population} "
+                          f"in {count} evaluations: it needs more members than variables")
     return count
 
 
 # OBJECTIVE
 
+def per_load(values, what):
+    if not isinstance(values, tuple) or not values:
+        raise SearchError(f"{what} {values!r} is not a figure per load")
+    return values
+
+
 def criteria(scores):
-    """Delay, energy, area and the negated margin, so that lower is better in all four."""
-    values = (scores.delay, scores.energy, scores.area, scores.margin)
+    """Delay and energy at each load, area and the negated margin, so that lower is better in all."""
+    values = (*per_load(scores.delay, "delay"), *per_load(scores.energy, "energy"), scores.area, scores.margin)
     for value in values:
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise SearchError(f"scores {scores} hold {value!r}, not a finite number")
-    return values[0], values[1], values[2], -values[3]
+    return (*values[:-1], -values[-1])
+
+
+def worse(values, base):
+    """The greater ratio of a figure to the start's over the scored loads."""
+    if len(values) != len(base):
+        raise SearchError(f"{len(values)} loads scored against the start's {len(base)}")
+    return max(value / reference for value, reference in zip(values, base))
 
 
 def check_start(start):
     if not start.feasible:
         raise SearchError(f"the start is infeasible ({start.reason})")
-    if min(criteria(start)[:3]) <= 0:
+    if min(criteria(start)[:-1]) <= 0:
         raise SearchError(f"the start's scores {start} must be positive to divide by")
 
 
 def weighted(scores, start, weights):
-    """The weighted sum of delay, energy and area, each over the start's value, divided by the weights' total."""
-    values = criteria(scores)[:3]
-    total = sum(weight * value / base for weight, value, base in zip(weights, values, criteria(start)[:3]))
-    return total / sum(weights)
+    """The weighted sum of the worse load's delay and energy and of the area, each over the start's, divided by the
+    weights' total."""
+    criteria(scores)
+    terms = (worse(scores.delay, start.delay), worse(scores.energy, start.energy), scores.area / start.area)
+    return sum(weight * term for weight, term in zip(weights, terms)) / sum(weights)
 
 
 def objective(scores, start, weights):
@@ -129,22 +154,47 @@ def objective(scores, start, weights):
 
 # SEARCH
 
-def search(evaluate_many, settings, start, weights):
+def check_point(variables, point):
+    point = tuple(float(value) for value in point)
+    if len(point) != len(variables) or not variables:
+        raise SearchError(f"start {point} does not give one value to each of {len(variables)} variables")
+    for variable, value in zip(variables, point):
+        if not variable.low <= value <= variable.high or (variable.integer and value != round(value)):
+            raise SearchError(f"start {variable.name} = {value:g} is not a{'n integer' if variable.integer else ''} "
+                              f"value from {variable.low:g} to {variable.high:g}")
+    return point
+
+
+def first_population(variables, start, settings):
+    """The start, then a Latin hypercube over the bounds, integer variables spread evenly over their values."""
+    rest = qmc.LatinHypercube(d=len(variables), rng=settings.seed).random(settings.population - 1)
+    rows = [start]
+    for sample in rest:
+        row = []
+        for variable, share in zip(variables, sample):
+            if variable.integer:
+                count = int(variable.high - variable.low) + 1
+                row.append(float(variable.low + min(int(share * count), count - 1)))
+            else:
+                row.append(variable.low + share * (variable.high - variable.low))
+        rows.append(tuple(row))
+    return np.array(rows)
+
+
+def search(evaluate_many, settings, variables, start, weights):
     """Every evaluated (vector, Scores) in order, the start first, and the start's Scores."""
-    start = tuple(float(value) for value in start)
-    if not start or not all(0 <= value <= 1 for value in start):
-        raise SearchError(f"start {start} is not a point of the unit cube")
+    start = check_point(variables, start)
     weights = weight_vector(weights, "search weights")
-    budget = check_budget(settings, len(start))
+    budget = check_budget(settings, len(variables))
     points = []
 
     def evaluate_batch(function, vectors):
         batch = [tuple(float(value) for value in vector) for vector in vectors]
         first = not points
         if first:
-            # scipy scales x0 into its unit cube and back, which can move it by a rounding step, so
-            # the first member is checked against the start and then evaluated exactly as given.
-            if not np.allclose(batch[0], start, rtol=0, atol=1e-9):
+            # scipy scales the first population into its unit cube and back, which can move the start by a rounding
+            # step, so the first member is checked against the start and then evaluated exactly as given.
+            if not np.allclose(batch[0], start, rtol=1e-9, atol=1e-9):
                 raise SearchError(f"scipy's first member {batch[0]} is not the start {start}")
             batch[0] = start
         if len(points) + len(batch) > budget:
@@ -167,17 +217,20 @@ def search(evaluate_many, settings, start, weights):
 
     # With tol and atol at 0 scipy stops early only when every member's objective is equal,
     # and that run is short of the budget, never over it.
-    differential_evolution(unbatched, [(0.0, 1.0)] * len(start), rng=settings.seed, popsize=settings.popsize,
+    differential_evolution(unbatched, [(variable.low, variable.high) for variable in variables], rng=settings.seed,
                            maxiter=settings.generations, polish=False, tol=0, atol=0,
-                           init="latinhypercube", x0=start, updating="deferred", workers=evaluate_batch)
+                           init=first_population(variables, start, settings), updating="deferred",
+                           workers=evaluate_batch, integrality=[variable.integer for variable in variables])
     return points, points[0][1]
 
 
 # ARCHIVE
 
 def dominates(a, b):
-    """a is no worse than b in delay, energy, area and margin, and better in one."""
+    """a is no worse than b in delay and energy at each load, area and margin, and better in one."""
     first, second = criteria(a), criteria(b)
+    if len(first) != len(second):
+        raise SearchError(f"scores {a} and {b} are not of the same loads")
     return all(x <= y for x, y in zip(first, second)) and first != second
 
 
@@ -188,24 +241,21 @@ def front(points):
             if not any(dominates(points[other], points[index]) for other in feasible if other != index)]
 
 
-def choose(start, points, weights):
-    """The (vector, Scores) to end on and whether the search missed, from the start's pair and the evaluated pairs.
-
-    A candidate must be feasible and dominate the start. It is then never worse in stress margin, so once the
-    start's margin is not negative, no candidate with a negative margin is taken.
-    """
+def ranked(start, points, weights):
+    """The evaluated (vector, Scores) pairs that may end the run, best first: each is feasible and dominates the
+    start, so it is never worse in stress margin, at either load or in area. Ties in the weighted sum break on the
+    criteria and then on the vector, the same way in any order."""
     base = start[1]
     check_start(base)
     weights = weight_vector(weights, "choice weights")
     allowed = [(vector, scores) for vector, scores in points if scores.feasible and dominates(scores, base)]
-    if not allowed:
-        return start, True
-    return min(allowed, key=lambda point: (weighted(point[1], base, weights), criteria(point[1]), point[0])), False
+    return sorted(allowed, key=lambda point: (weighted(point[1], base, weights), criteria(point[1]), point[0]))
 
 
-def write_archive(path, rows, variables):
+def write_archive(path, names, rows, scores):
     """One CSV line per evaluation, values taken from a dict per row, marking the feasible Pareto front."""
-    names = [*variables, *COLUMNS]
+    if len(rows) != len(scores):
+        raise SearchError(f"{path}: {len(rows)} rows for {len(scores)} scores")
     for number, row in enumerate(rows):
         missing = [name for name in names if name not in row]
         extra = sorted(set(row) - set(names))
@@ -213,8 +263,6 @@ def write_archive(path, rows, variables):
             raise SearchError(f"{path}: row {number} lacks {missing[0]}")
         if extra:
             raise SearchError(f"{path}: row {number} has {extra[0]}, which is no column")
-    scores = [Scores(row["delay_ns"], row["energy_fj"], row["area_um2"], row["margin_mv"], row["feasible"],
-                     row["reason"]) for row in rows]
     marked = set(front(scores))
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)

@@ -13,7 +13,7 @@ from ovel import library, lsup, sizing  # noqa: E402
 
 @pytest.fixture(scope="session")
 def lsup_cell():
-    layout, cell = lsup.build(sizing.load(library.sizing_path("ovel_lsup_1")))
+    layout, cell = lsup.build(sizing.load(library.drawn_sizing("ovel_lsup_1")))
     return layout, cell
 
 

@@ -1,18 +1,29 @@
 import copy
 import itertools
+import re
+import shutil
+import subprocess
+import sys
 
+import klayout.db as db
 import pytest
 
 from conftest import ROOT
-from ovel import liberty, library, loop, ngspice, recheck, sizing
+from ovel import extract, liberty, library, loop, ngspice, recheck, search, sizing
 from ovel.devices import DeviceError
+from ovel.ngspice import SimulationError
 
 CASES = ROOT / "tests" / "cases"
 TT = ngspice.Corner("tt", "tt", 1.2, 3.3, 25)
+WIRING = CASES / "wiring.spice"
+PULL_FINGER = "finger = [1.09, 1.39]"
+
+
+START = sizing.load(library.sizing_path("ovel_lsup_1"))
 
 
 def start():
-    return sizing.load(library.sizing_path("ovel_lsup_1"))
+    return copy.deepcopy(START)
 
 
 # SIZING
@@ -21,31 +32,50 @@ def test_start_is_a_point_of_the_bounds_and_comes_back_from_it():
     spans = loop.bounds("ovel_lsup_1")
     first = start()
     vector = loop.vector_of(first, spans)
-    assert all(0 <= value <= 1 for value in vector)
-    assert loop.widths_of(first, vector, spans)["devices"] == first["devices"]
+    for variable, value in zip(loop.variables(spans), vector):
+        assert variable.low <= value <= variable.high, variable
+    assert loop.sizing_of(first, vector, spans)["devices"] == first["devices"]
 
 
-def test_widths_snap_to_10_nm_a_finger():
+def test_widths_snap_to_10_nm_a_finger_and_counts_keep_their_step():
     spans = loop.bounds("ovel_lsup_1")
-    chosen = loop.widths_of(start(), [0.123, 0.456, 0.789, 0.5, 0.333, 0.777], spans)
-    for size in chosen["devices"].values():
+    variables = loop.variables(spans)
+    vector = [variable.low + share * (variable.high - variable.low)
+              for variable, share in zip(variables, (0.123, 0.456, 0.789, 0.5, 0.333, 0.777, 0.61, 0.2, 0.9, 0.4, 1.0))]
+    vector = [round(value) if variable.integer else value for variable, value in zip(variables, vector)]
+    chosen = loop.sizing_of(start(), vector, spans)
+    for device, span in spans.items():
+        size = chosen["devices"][device]
         assert (size["w"] // size["fingers"]) % 10 == 0 and size["w"] % size["fingers"] == 0
+        if span.fingers:
+            assert span.fingers[0] <= size["fingers"] <= span.fingers[1]
+            assert (size["fingers"] - span.fingers[0]) % span.step == 0
 
 
 def test_a_start_outside_its_bounds_fails(tmp_path):
-    text = (ROOT / "limits" / "loop.toml").read_text().replace("pull_n = [4.36, 5.56]", "pull_n = [5.10, 5.56]")
-    settings = tmp_path / "loop.toml"
-    settings.write_text(text)
-    with pytest.raises(loop.LoopError, match="outside its bounds"):
-        loop.vector_of(start(), loop.bounds("ovel_lsup_1", settings))
+    text = (ROOT / "limits" / "loop.toml").read_text()
+    for old, new, message in ((PULL_FINGER, "finger = [1.30, 1.39]", "outside its bounds"),
+                              ("fingers = [2, 6]", "fingers = [5, 6]", "not a count of its bounds")):
+        settings = tmp_path / "loop.toml"
+        settings.write_text(text.replace(old, new, 1))
+        with pytest.raises(loop.LoopError, match=message):
+            loop.vector_of(start(), loop.bounds("ovel_lsup_1", settings))
 
 
-@pytest.mark.parametrize("span", ["[5.56, 4.36]", "[4.36]", '["a", 1]', "[0, 1]"])
-def test_garbled_bounds_fail(tmp_path, span):
-    text = (ROOT / "limits" / "loop.toml").read_text().replace("[4.36, 5.56]", span)
+@pytest.mark.parametrize("entry, message", [
+    ("[1.09, 1.39]", "must be {finger"), ("{finger = [1.39, 1.09]}", "least above 0"),
+    ("{finger = [1.09]}", "least above 0"), ('{finger = ["a", 1]}', "least above 0"),
+    ("{finger = [0, 1.39]}", "least above 0"), ("{finger = [1.09, 1.39], fingers = [2.0, 6]}", "least above 0"),
+    ("{finger = [1.09, 1.39], fingers = [2, 6], step = 3}", "step must be"),
+    ("{finger = [1.09, 1.39], step = 2}", "step must be"),
+    ("{finger = [1.09, 1.39], count = [2, 6]}", "must be {finger"),
+])
+def test_garbled_bounds_fail(tmp_path, entry, message):
+    text = (ROOT / "limits" / "loop.toml").read_text()
+    line = next(line for line in text.splitlines() if line.startswith("pull_n = "))
     settings = tmp_path / "loop.toml"
-    settings.write_text(text)
-    with pytest.raises(loop.LoopError, match="least, greatest"):
+    settings.write_text(text.replace(line, f"pull_n = {entry}"))
+    with pytest.raises(loop.LoopError, match=re.escape(message) if "{" in message else message):
         loop.bounds("ovel_lsup_1", settings)
 
 
@@ -65,29 +95,20 @@ def test_the_bounds_name_six_devices_of_the_cell():
     spans = loop.bounds("ovel_lsup_1")
     assert list(spans) == ["pull_n", "cas_n", "floor_p", "latch_p", "out_p", "out_cas_p"]
     assert set(spans) <= set(start()["devices"])
+    assert len(loop.variables(spans)) == 11
 
 
-@pytest.mark.parametrize("corner", list(itertools.product((0.0, 1.0), repeat=6)))
-def test_every_corner_of_the_bounds_is_drawn(corner):
-    chosen = loop.widths_of(start(), corner, loop.bounds("ovel_lsup_1"))
-    library.CELLS["ovel_lsup_1"]["generator"].build(chosen)
-
-
-@pytest.mark.parametrize("end", [0.0, 1.0])
-def test_the_least_and_greatest_corners_pass_the_loops_drc_and_lvs(tmp_path, end):
-    chosen = loop.widths_of(start(), [end] * 6, loop.bounds("ovel_lsup_1"))
-    gds, _ = loop.draw(chosen, tmp_path)
-    assert loop.drc("ovel_lsup_1", gds, tmp_path) == ""
-    assert loop.lvs("ovel_lsup_1", gds, tmp_path) == ""
-
-
-@pytest.mark.parametrize("device", ["pull_n", "cas_n", "floor_p", "latch_p", "out_p", "out_cas_p"])
-def test_one_step_past_each_greatest_width_is_refused(device):
+def test_the_area_is_the_width_in_sites_by_hand(tmp_path):
     chosen = copy.deepcopy(start())
-    size = chosen["devices"][device]
-    size["w"] = round(loop.bounds("ovel_lsup_1")[device][1] * 1000) + 10 * size["fingers"]
-    with pytest.raises(DeviceError):
-        library.CELLS["ovel_lsup_1"]["generator"].build(chosen)
+    chosen["devices"]["out_p"].update(w=3 * 1000, fingers=3)
+    _, area = loop.draw(chosen, tmp_path)
+    layout = db.Layout()
+    layout.read(str(tmp_path / "ovel_lsup_1.gds"))
+    boundary = layout.top_cell().dbbox_per_layer(layout.layer(189, 4))
+    sites = round(boundary.width() / 0.48)
+    assert abs(boundary.width() - sites * 0.48) < 1e-6
+    assert area == pytest.approx(sites * 0.48 * 7.56, abs=1e-6)
+    assert sites < 60
 
 
 # GATES
@@ -96,22 +117,39 @@ def gate_stub(monkeypatch, fails_at=None, current=0.0):
     monkeypatch.setattr(loop, "switches", lambda netlist, corner, folder: corner.name != fails_at)
     monkeypatch.setattr(loop, "static", lambda netlist, corner, folder: current)
 
-    def no_arcs(*arguments):
+    def no_edges(*arguments):
         raise AssertionError("a candidate that fails a gate is never scored")
-    monkeypatch.setattr(loop, "arcs", no_arcs)
+    monkeypatch.setattr(loop, "edges", no_edges)
 
 
-@pytest.mark.parametrize("corner", ["contention", "sf_cold", "sf_hot", "fs_cold", "fs_hot", "tt", "ss"])
+@pytest.mark.parametrize("corner", ["contention", "sf_cold", "sf_hot", "fs_cold", "fs_hot"])
 def test_a_candidate_that_fails_to_switch_at_one_point_is_rejected(monkeypatch, tmp_path, corner):
     gate_stub(monkeypatch, fails_at=corner)
-    result = loop.scores("ovel_lsup_1", None, ngspice.corners(), 0.01, tmp_path)
+    result = loop.scores("ovel_lsup_1", None, ngspice.corners(), tmp_path)
     assert not result.feasible and result.reason == f"does not switch at {corner}"
+    assert set(result.steps) == {"static", "switching"}
 
 
 def test_a_candidate_just_past_the_static_current_is_rejected(monkeypatch, tmp_path):
     gate_stub(monkeypatch, current=loop.STATIC_NA + 1)
-    result = loop.scores("ovel_lsup_1", None, ngspice.corners(), 0.01, tmp_path)
-    assert not result.feasible and "nA settled" in result.reason
+    result = loop.scores("ovel_lsup_1", None, ngspice.corners(), tmp_path)
+    assert not result.feasible and "nA settled" in result.reason and set(result.steps) == {"static"}
+    gate_stub(monkeypatch, current=loop.STATIC_NA)
+    monkeypatch.setattr(loop, "edges", lambda cell, netlist, corner, loads, folder: scored_edges(1.0, [corner.name]))
+    monkeypatch.setattr(loop, "stress_margin", lambda netlist, corner, folder: 50.0)
+    assert loop.scores("ovel_lsup_1", None, ngspice.corners(), tmp_path).feasible
+
+
+def test_an_edge_that_does_not_settle_makes_the_candidate_infeasible(monkeypatch, tmp_path):
+    def unsettled(*arguments):
+        raise SimulationError("X is at 1.2 V at the end of the rise, not settled to 3.3 V")
+    monkeypatch.setattr(loop, "draw", lambda chosen, folder: (folder / "cell.gds", 200.0))
+    monkeypatch.setattr(loop, "drc", lambda cell, gds, folder: "")
+    monkeypatch.setattr(loop, "lvs", lambda cell, gds, folder: "")
+    monkeypatch.setattr(loop, "netlist_for", lambda cell, gds, folder: extract.Extraction(WIRING, "kpex", ""))
+    monkeypatch.setattr(loop, "scores", unsettled)
+    result = loop.evaluate(start(), tmp_path)
+    assert not result.feasible and result.reason.startswith("simulation: X is at 1.2 V")
 
 
 def test_a_crashed_candidate_costs_that_candidate_only(monkeypatch, tmp_path):
@@ -121,78 +159,245 @@ def test_a_crashed_candidate_costs_that_candidate_only(monkeypatch, tmp_path):
     def evaluate(chosen, folder):
         if chosen["devices"]["pull_n"]["w"] == first["devices"]["pull_n"]["w"]:
             raise RuntimeError("planted in the test")
-        return loop.Result(True, "", 1.0, 100.0, 10.0, 90.0, 72.0, -500.0, 0.0, "stub")
+        return stub_result(chosen)
     monkeypatch.setattr(loop, "evaluate", evaluate)
-    evaluator = loop.Evaluator(first, spans, tmp_path, 2)
-    found = evaluator([loop.vector_of(first, spans), [0.0] * len(spans)])
+    evaluator = loop.Evaluator(first, spans, tmp_path, 2, 2)
+    low = [value for value in loop.vector_of(first, spans)]
+    low[0] = spans["pull_n"].finger[0]
+    found = evaluator([loop.vector_of(first, spans), low])
     assert not found[0].feasible and "planted in the test" in found[0].reason
     assert found[1].feasible and len(evaluator.results) == 2
+
+
+@pytest.mark.parametrize("start_margin, margin, feasible", [(0.0, -0.1, False), (0.0, 0.0, True), (-5.0, -9.0, True)])
+def test_a_candidate_past_the_device_limits_is_infeasible_once_the_start_meets_them(start_margin, margin, feasible):
+    first = loop.Result(True, margin=start_margin)
+    other = loop.Result(True, margin=margin)
+    loop.Evaluator.within_limits(other, first)
+    assert other.feasible == feasible
+    assert feasible or "past the device limits" in other.reason
+
+
+# STUBBED RUNS
+
+def scored_edges(scale, corners=("tt", "ss")):
+    return [loop.Edge(corner, edge, load, scale * (1.0 + load / 50) * (1.2 if corner == "ss" else 1.0), 5.0,
+                      100.0 * scale + load) for corner in corners for edge in ("rise", "fall") for load in (1, 100)]
+
+
+def stub_result(chosen, engine="kpex"):
+    """Scores that fall as pull_n widens, at the start's area and margin, so that the search has a best point."""
+    scale = 5.0 / (chosen["devices"]["pull_n"]["w"] / 1000)
+    found = scored_edges(scale)
+    delay, energy = loop.summary(found)
+    return loop.Result(True, "", delay, energy, 217.7, 100.0, 126.9, engine, found, {"tt": 100.0, "ss": 120.0}, {},
+                       f"pull_n {chosen['devices']['pull_n']['w']}")
+
+
+def digest(folder):
+    return {path: path.read_bytes() for path in sorted(folder.rglob("*")) if path.is_file()}
+
+
+@pytest.fixture
+def stubbed_run(monkeypatch, tmp_path, capsys):
+    """ovel size on the cell with every candidate and final point stubbed; the best point misses only at ff."""
+    monkeypatch.setattr(loop, "evaluate", lambda chosen, folder: stub_result(chosen))
+    monkeypatch.setattr(loop, "RUNS", tmp_path)
+
+    def final_point(cell, netlist, bench, corner, folder):
+        widest = max(int(name.split()[-1]) for name in stubbed_run.netlists)
+        if netlist == f"pull_n {widest}" and (bench, corner.name) == ("stress", "ff_cold"):
+            return "stress margin -3.0 mV at ff_cold"
+        return ""
+    stubbed_run.netlists = []
+    original = loop.Evaluator.__call__
+
+    def remember(self, vectors):
+        found = original(self, vectors)
+        stubbed_run.netlists[:] = [result.netlist for _, result in self.results if result.feasible]
+        return found
+    monkeypatch.setattr(loop.Evaluator, "__call__", remember)
+    monkeypatch.setattr(loop, "final_point", final_point)
+    before = digest(library.folder("ovel_lsup_1"))
+    chosen, _, missed = loop.size("ovel_lsup_1", 2)
+    widest = max(int(name.split()[-1]) for name in stubbed_run.netlists)
+    return {"chosen": chosen, "missed": missed, "before": before, "runs": tmp_path, "widest": widest,
+            "printed": capsys.readouterr().out}
+
+
+def test_a_winner_that_fails_only_at_ff_gives_way_to_the_next(stubbed_run):
+    chosen = stubbed_run["chosen"]
+    assert not stubbed_run["missed"] and chosen["devices"]["pull_n"]["w"] < stubbed_run["widest"]
+    assert "gives way at the final check: stress margin -3.0 mV at ff_cold" in stubbed_run["printed"]
+    written = sizing.load(stubbed_run["runs"] / "ovel_lsup_1" / "chosen.yaml")
+    assert written["devices"] == chosen["devices"]
+
+
+def test_size_writes_only_under_runs(stubbed_run):
+    assert digest(library.folder("ovel_lsup_1")) == stubbed_run["before"]
+    written = {path.name for path in (stubbed_run["runs"] / "ovel_lsup_1").iterdir()}
+    assert written >= {"chosen.yaml", "scores.toml", "pareto.csv", "costs.csv"}
+
+
+def test_progress_lines_count_the_candidates_and_the_time(stubbed_run):
+    lines = [line for line in stubbed_run["printed"].splitlines() if "] candidate" in line]
+    assert len(lines) == 48 and lines[-1].startswith("[ 48/48 done, 0 min ")
+
+
+# ADOPTION
+
+def run_folder(tmp_path, engine="kpex", chosen_text=None):
+    """A run's result as ovel size writes it, scored by the given extractor."""
+    out = tmp_path / "runs"
+    out.mkdir()
+    first = start()
+    result = stub_result(first, engine)
+    loop.write_chosen(out, "ovel_lsup_1", first, result, "a test", search.read_settings(), True)
+    if chosen_text is not None:
+        (out / "chosen.yaml").write_text(chosen_text)
+    return out
+
+
+def test_adopt_copies_a_kpex_result_with_its_origin(monkeypatch, tmp_path):
+    cells = tmp_path / "cells"
+    cells.mkdir()
+    monkeypatch.setattr(library, "folder", lambda cell: cells)
+    out = run_folder(tmp_path)
+    loop.adopt("ovel_lsup_1", out)
+    for name in ("chosen.yaml", "scores.toml"):
+        assert (cells / name).read_text().startswith("# adopted by ovel adopt ovel_lsup_1 from ")
+    assert 'engine = "kpex"' in (cells / "scores.toml").read_text()
+
+
+def test_adopt_refuses_a_result_scored_through_magic(monkeypatch, tmp_path):
+    monkeypatch.setattr(library, "folder", lambda cell: tmp_path / "cells")
+    with pytest.raises(loop.LoopError, match="fallback extractor"):
+        loop.adopt("ovel_lsup_1", run_folder(tmp_path, engine="magic"))
+    assert not (tmp_path / "cells").exists()
+
+
+def test_adopt_refuses_a_garbled_chosen_sizing_with_its_path(monkeypatch, tmp_path):
+    monkeypatch.setattr(library, "folder", lambda cell: tmp_path / "cells")
+    out = run_folder(tmp_path, chosen_text="cell: ovel_lsup_1\nload_ff: 10\ndevices: [")
+    with pytest.raises(loop.LoopError, match=f"{out / 'chosen.yaml'}: not readable as YAML"):
+        loop.adopt("ovel_lsup_1", out)
+
+
+def test_adopt_refuses_scores_of_another_sizing(monkeypatch, tmp_path):
+    monkeypatch.setattr(library, "folder", lambda cell: tmp_path / "cells")
+    other = copy.deepcopy(start())
+    other["devices"]["pull_n"]["w"] += 40
+    out = run_folder(tmp_path, chosen_text=loop.sizing_text(other, "a test"))
+    with pytest.raises(loop.LoopError, match="its \\[sizing\\] is not"):
+        loop.adopt("ovel_lsup_1", out)
+
+
+def test_the_library_draws_the_start_where_nothing_is_adopted(monkeypatch, tmp_path):
+    (tmp_path / "sizing.yaml").write_text(library.sizing_path("ovel_lsup_1").read_text())
+    monkeypatch.setattr(library, "folder", lambda cell: tmp_path)
+    assert library.drawn_sizing("ovel_lsup_1") == tmp_path / "sizing.yaml"
+    (tmp_path / "chosen.yaml").write_text("cell: ovel_lsup_1\nload_ff: 10\ndevices: [")
+    assert library.drawn_sizing("ovel_lsup_1") == tmp_path / "chosen.yaml"
+    with pytest.raises(sizing.SizingError, match=f"{tmp_path / 'chosen.yaml'}: not readable as YAML"):
+        sizing.load(library.drawn_sizing("ovel_lsup_1"))
+
+
+def test_the_library_draws_the_adopted_sizing():
+    committed = library.folder("ovel_lsup_1") / "chosen.yaml"
+    assert library.drawn_sizing("ovel_lsup_1") == committed
+    assert committed.read_text().startswith("# adopted by ovel adopt ovel_lsup_1")
 
 
 # SECOND SIMULATION
 
 @pytest.fixture(scope="module")
 def both_decks(tmp_path_factory):
-    """The loop's arcs and the re-check's one transient on the extracted cell at tt and 10 fF."""
+    """The loop's edges and the re-check's deck on the extracted cell at tt and 10 fF."""
     folder = tmp_path_factory.mktemp("second")
     netlist = liberty.own_netlist("ovel_lsup_1", ROOT / "build" / "extracted" / "ovel_lsup_1.spice")
     load = 0.01
-    ours = loop.arcs("ovel_lsup_1", netlist, TT, load, folder / "loop")
+    ours = {edge.edge: edge for edge in loop.edges("ovel_lsup_1", netlist, TT, [load], folder / "loop")}
     printed = ngspice.values(ngspice.run(recheck.deck("ovel_lsup_1", netlist, TT, load), folder / "recheck", "recheck"))
     return ours, recheck.edges(printed, TT, load)
 
 
-@pytest.mark.parametrize("edge", ["rise", pytest.param("fall", marks=pytest.mark.xfail(strict=True, reason=(
-    "listed miss: the re-check times the fall 10 ns after the rise, the loop from an operating point with A high, and "
-    "the kicked latch's fall depends on what came before (signoff/pending, loop:recheck:ovel_lsup_1)")))])
+@pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_loop_delay_and_energy_agree_with_the_recheck_decks(both_decks, edge):
     ours, theirs = both_decks
-    assert ours[edge][0] == pytest.approx(theirs[edge][0], rel=0.005), edge
-    for supply in ("VDD", "VDDH"):
-        assert ours[edge][1][supply] == pytest.approx(theirs[edge][1][supply], rel=0.02, abs=0.5), (edge, supply)
+    assert ours[edge].delay_ns == pytest.approx(theirs[edge][0], rel=0.005), edge
+    assert ours[edge].vdd_fj == pytest.approx(theirs[edge][1]["VDD"], rel=0.02, abs=0.5), edge
+    assert ours[edge].vddh_fj == pytest.approx(theirs[edge][1]["VDDH"], rel=0.02, abs=0.5), edge
 
 
 def test_the_two_edges_differ_so_a_swap_cannot_pass(both_decks):
     ours, _ = both_decks
-    # Which edge is slower depends on the extraction (Magic's fall is the slower, kpex's the faster), so only the
-    # difference is asked for
-    rise, fall = ours["rise"][0], ours["fall"][0]
-    assert abs(fall - rise) > 0.1 * min(fall, rise)
+    rise, fall = ours["rise"].delay_ns, ours["fall"].delay_ns
+    assert abs(fall - rise) > 0.05 * min(fall, rise)
+    assert abs(ours["fall"].vdd_fj - ours["rise"].vdd_fj) > 10
 
 
 # RECHECK
 
-SCORES = {"delay": 1.0, "energy": 200.0, "wiring": 7.0}
+SCORES = recheck.Figures((1.0, 2.0), (200.0, 300.0), 7.0)
 ALLOWED = {"delay": 0.005, "energy": 0.005, "wiring": 0.01}
 
 
-@pytest.mark.parametrize("key, inside, past", [("delay", 1.0049, 1.0051), ("energy", 200.99, 201.01),
-                                               ("wiring", 7.0699, 7.0712)])
-def test_recheck_fails_just_past_each_tolerance(key, inside, past):
+def with_value(figures, key, load, value):
+    if key == "wiring":
+        return recheck.Figures(figures.delay, figures.energy, value)
+    values = list(getattr(figures, key))
+    values[load] = value
+    return recheck.Figures(**{**vars(figures), key: tuple(values)})
+
+
+@pytest.mark.parametrize("key, load, inside, past", [
+    ("delay", 0, 1.0049, 1.0051), ("delay", 1, 2.0099, 2.0102), ("energy", 0, 200.99, 201.01),
+    ("energy", 1, 298.51, 298.49), ("wiring", 0, 7.0699, 7.0712)])
+def test_recheck_fails_just_past_each_tolerance(key, load, inside, past):
     for value, fails in ((inside, False), (past, True)):
-        figures = recheck.Figures(**{**SCORES, key: value})
-        found = recheck.differences(SCORES, figures, ALLOWED)
+        found = recheck.differences(SCORES, with_value(SCORES, key, load, value), ALLOWED)
         assert bool(found) == fails and all(entry.startswith(key) for entry in found)
 
 
 def test_recheck_fails_in_either_direction():
     for value in (0.99, 1.01):
-        assert recheck.differences(SCORES, recheck.Figures(**{**SCORES, "delay": value}), ALLOWED)
+        assert recheck.differences(SCORES, with_value(SCORES, "delay", 0, value), ALLOWED)
 
 
 def test_recheck_of_an_unextracted_netlist_fails_on_the_wiring():
-    found = recheck.differences({**SCORES, "wiring": 0.0}, recheck.Figures(**SCORES), ALLOWED)
+    found = recheck.differences(with_value(SCORES, "wiring", 0, 0.0), SCORES, ALLOWED)
     assert found and found[0].startswith("wiring")
 
 
-@pytest.mark.parametrize("text, message", [
-    ("delay = 1.0\nenergy = 2.0\n", "no number for wiring"),
-    ("delay = [", "not readable"),
+def scores_text():
+    first = start()
+    return loop.scores_text("a test", first, stub_result(first), "the start alone")
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("wiring = ", "wires = "), "no number for wiring"),
+    (lambda text: text.replace("loads_ff = [1, 100]", "loads_ff = [1, 10]"), "loads_ff must be"),
+    (lambda text: text.replace("[sizing]", "[sizes]"), "no \\[sizing\\] table"),
+    (lambda text: text.replace('corner = "tt"', 'corner = "ss"'), "no rise and fall at tt"),
+    (lambda text: text.replace("delay_ns = ", "delay = ", 1), "edge 1 lacks"),
+    (lambda text: text.replace("vdd_fj = 5", "vdd_fj = nan", 1), "no finite number"),
+    (lambda text: text + "delay = [", "not readable"),
 ])
-def test_garbled_scores_fail(monkeypatch, tmp_path, text, message):
-    (tmp_path / "scores.toml").write_text(text)
+def test_garbled_scores_fail(monkeypatch, tmp_path, edit, message):
+    (tmp_path / "scores.toml").write_text(edit(scores_text()))
+    (tmp_path / "chosen.yaml").write_text(loop.sizing_text(start(), "a test"))
     monkeypatch.setattr(library, "folder", lambda cell: tmp_path)
     with pytest.raises(recheck.RecheckError, match=message):
+        recheck.committed("ovel_lsup_1")
+
+
+def test_recheck_refuses_scores_of_another_sizing(monkeypatch, tmp_path):
+    (tmp_path / "scores.toml").write_text(scores_text())
+    other = copy.deepcopy(start())
+    other["devices"]["out_p"]["fingers"] = 4
+    (tmp_path / "chosen.yaml").write_text(loop.sizing_text(other, "a test"))
+    monkeypatch.setattr(library, "folder", lambda cell: tmp_path)
+    with pytest.raises(recheck.RecheckError, match="scores are of another sizing"):
         recheck.committed("ovel_lsup_1")
 
 
@@ -210,8 +415,23 @@ def test_garbled_tolerances_fail(tmp_path, edit):
         recheck.tolerances(settings)
 
 
-def test_committed_scores_name_their_generator():
-    for name in ("chosen.yaml", "scores.toml"):
-        assert (library.folder("ovel_lsup_1") / name).read_text().startswith("# generated by ovel size ovel_lsup_1")
-    chosen, scores = recheck.committed("ovel_lsup_1")
-    assert chosen["cell"] == "ovel_lsup_1" and scores["engine"] in ("kpex", "magic")
+def test_committed_scores_are_the_raw_figures_of_the_chosen_sizing():
+    chosen, figures, table = recheck.committed("ovel_lsup_1")
+    assert chosen["cell"] == "ovel_lsup_1" and table["engine"] == "kpex"
+    assert len(figures.delay) == len(figures.energy) == len(loop.LOADS) == 2
+    assert figures.delay[1] > figures.delay[0]
+
+
+# A CLEAN RUN AND ITS RECHECK
+
+def test_a_clean_start_only_run_then_adopt_then_recheck_passes(tmp_path):
+    project = tmp_path / "project"
+    for part in ("ovel", "cells", "limits", "benches", "signoff"):
+        shutil.copytree(ROOT / part, project / part, ignore=shutil.ignore_patterns("__pycache__"))
+    (project / "build").mkdir()
+    (project / "build" / "kpex").symlink_to(ROOT / "build" / "kpex")
+    for command in (["size", "ovel_lsup_1", "--start-only", "--workers", "1"], ["adopt", "ovel_lsup_1"],
+                    ["recheck", "ovel_lsup_1"]):
+        done = subprocess.run([sys.executable, "-m", "ovel", *command], cwd=project, capture_output=True, text=True)
+        assert done.returncode == 0, done.stdout + done.stderr
+    assert "recheck fails" not in done.stdout

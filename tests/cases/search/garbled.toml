@@ -1,4 +1,4 @@
 [search]
 seed = 1
-popsize = 2
+population = 16
 generations = 

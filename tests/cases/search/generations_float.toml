@@ -1,6 +1,6 @@
 [search]
 seed = 1
-popsize = 2
-generations = 3.0
+population = 16
+generations = 2.0
 max_evaluations = 48
 weights = [[1.0, 1.0, 1.0]]

@@ -1,5 +1,5 @@
 [search]
-popsize = 2
-generations = 3
+population = 16
+generations = 2
 max_evaluations = 48
 weights = [[1.0, 1.0, 1.0]]

@@ -1,7 +1,7 @@
 [search]
 seed = 1
-popsize = 2
-generations = 3
+population = 16
+generations = 2
 max_evaluations = 48
 weights = [[1.0, 1.0, 1.0]]
 polish = true

@@ -1,6 +1,6 @@
 [search]
 seed = 1
-popsize = 2
-generations = 3
+population = 16
+generations = 2
 max_evaluations = 48
 weights = [[0.0, 0, 0.0]]

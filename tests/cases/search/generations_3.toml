@@ -1,6 +1,6 @@
 [search]
 seed = 1
-popsize = true
+population = 16
 generations = 3
 max_evaluations = 48
 weights = [[1.0, 1.0, 1.0]]

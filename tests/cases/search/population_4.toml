@@ -1,6 +1,6 @@
 [search]
 seed = 1
-popsize = 2
-generations = 4
+population = 4
+generations = 11
 max_evaluations = 48
 weights = [[1.0, 1.0, 1.0]]
