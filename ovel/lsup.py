@@ -1,3 +1,5 @@
+import math
+
 import klayout.db as db
 
 from ovel import frame, kit
@@ -58,6 +60,12 @@ def fingers(sizing, name):
 
 def box(x1, y1, x2, y2):
     return db.Box(x1, y1, x2, y2)
+
+
+def spacing(one, two):
+    """Euclidean distance between two boxes, 0 where they touch or overlap."""
+    return math.hypot(max(0, one.left - two.right, two.left - one.right),
+                      max(0, one.bottom - two.top, two.bottom - one.top))
 
 
 class Floorplan:
@@ -125,13 +133,14 @@ class Floorplan:
 
     def column_via(self, metal, y):
         self.reach(metal, y)
-        self.pad(metal.center().x, y)
+        pad = self.pad(metal.center().x, y)
         via1(self.drawing, metal.center().x, y, m1_along="y", m2_along="x")
+        return pad
 
     def pad(self, x, y):
         """A square of Metal1 with the least area of M1.d, so that a Via1 on a short column stands alone."""
         half = kit.up(-(-int(kit.area_rule("M1_d") ** 0.5) // 2)) + 5
-        self.box("Metal1.drawing", x - half, y - half, x + half, y + half)
+        return self.box("Metal1.drawing", x - half, y - half, x + half, y + half)
 
     def bus(self, y, xs):
         """A Metal2 track at height y through the Via1 pads at xs."""
@@ -220,7 +229,7 @@ def pull_downs(plan, piece):
                                         ("out_n", "VSS", "AB", "XN")],
                        cascode.box.right + STRIP_GAP, THIN_N_Y)
     if len(pulls) != 1:
-        plan.refuse("pull_n and out_n must share their VSS columns in one strip")
+        plan.refuse("pull_n must have an even number of fingers, so that it shares its VSS columns with out_n")
     pulls = pulls[0]
     top = pulls.box.top
     out_top = pulls.y + fingers(plan.sizing, "out_n")[0][0]
@@ -234,6 +243,10 @@ def pull_downs(plan, piece):
     # AB OVER THE STRIP
     ab_spans = plan.gate_spans("AB", pulls)
     bar = top + rule("Gat_d")
+    notch = TRACK_AB - rule("Cnt_a") // 2 - rule("Cnt_d") - (bar + rule("Gat_a") + 50)
+    if 0 < notch < rule("Gat_b"):
+        plan.refuse(f"pull_n.w or out_n.w per finger leaves a {notch} nm Gat.b notch between the AB bar and the "
+                    "AB contact's poly pad")
     plan.box("GatPoly.drawing", ab_spans[0][0], bar, ab_spans[-1][1], bar + rule("Gat_a") + 50)
     for left, right in ab_spans:
         plan.box("GatPoly.drawing", left, pulls.y, right, bar + 10)
@@ -281,6 +294,8 @@ def cascodes(plan, start):
 def upper_rows(plan, left):
     """The output PMOS and its cascode, the first floor and latch, the VDDH tie, the second latch and floor."""
     rule = kit.rule
+    if plan.sizing["devices"]["latch_p"]["fingers"] != 1:
+        plan.refuse("latch_p must have one finger, because the crossing under the VDDH bar serves one gate a side")
     well_left = left + rule("NW_c1")
     output = plan.chain("sg13_hv_pmos", [("out_cas_p", "X", "VDD", "XP"), ("out_p", "XP", "P1", "VDDH")],
                         well_left, UPPER_Y)
@@ -291,6 +306,8 @@ def upper_rows(plan, left):
                        output.box.right + rule("Act_b"), UPPER_Y)
     if len(first) != 1 or plan.metal("VDDH", first[0])[-1] is not first[0].metal[-1]:
         plan.refuse("floor_p must have an even number of fingers, so that the latch shares its P column")
+    if plan.sizing["devices"]["floor_p"]["fingers"] != 2:
+        plan.refuse("floor_p must have two fingers, because only the first D column of a floor is wired to its kick")
     first = first[0]
     tie = box(first.box.right + rule("Act_b"), TIE_Y[0], first.box.right + rule("Act_b") + 300, TIE_Y[1])
     bar_track = -(-(tie.left + 150) // frame.TRACK_X)
@@ -324,9 +341,9 @@ def output_wiring(plan, output, pin_left):
     plan.box("Metal1.drawing", x_columns[0].left, X_TOP, x_columns[-1].right, X_TOP + 200)
     plan.box("Metal1.drawing", pin_left, X_UP - 80, x_columns[0].right, X_UP + 80)
     xp = plan.metal("XP", output)
-    for metal in xp:
-        plan.column_via(metal, TRACK_XP)
-    plan.bus(TRACK_XP, [metal.center().x for metal in xp])
+    pads = [plan.column_via(metal, TRACK_XP) for metal in xp]
+    if plan.bus(TRACK_XP, [metal.center().x for metal in xp]).area() < kit.area_rule("Mn_d"):
+        plan.refuse("out_cas_p and out_p leave one XP column, whose Metal2 track is under the M2.d area")
 
     # OUTPUT PMOS GATES
     spans = plan.gate_spans("P1", output)
@@ -341,7 +358,9 @@ def output_wiring(plan, output, pin_left):
     if contact_y - 80 > TRACK_P + 145 - rule("M1_a"):
         plan.refuse("out_p.w per finger leaves no room for its gate contact below the P track")
     poly_contact(plan.drawing, x, contact_y)
-    plan.box("Metal1.drawing", x - 130, contact_y - 80, x + 130, TRACK_P + 145)
+    contact = plan.box("Metal1.drawing", x - 130, contact_y - 80, x + 130, TRACK_P + 145)
+    if min(spacing(contact, pad) for pad in pads) < rule("M1_b"):
+        plan.refuse("out_p.w per finger brings its gate contact within M1.b of the Via1 pads on the XP track")
     via1(plan.drawing, x, TRACK_P, m1_along="y", m2_along="x")
     plan.pad(x, TRACK_P)
     return x
@@ -373,6 +392,16 @@ def clamp(plan, x, source, drain):
     if strip.box.top + kit.rule("M1_b") + 145 > TRACK_P:
         plan.refuse("clamp_n.w is too wide for the P track above the clamps")
     return strip
+
+
+def clamp_oxide(plan, strip, row, names):
+    """Refuse a PMOS row whose ThickGateOx, merged with the clamp's beside it, leaves a neck under TGO.f."""
+    rule = kit.rule
+    near, far = sorted((thick_box(strip), thick_box(row)), key=lambda oxide: oxide.left)
+    neck = thick_box(row).top - thick_box(strip).bottom
+    if far.left - near.right < rule("TGO_e") and 0 < neck < rule("TGO_f"):
+        plan.refuse(f"the tallest finger of {names} ends the row's ThickGateOx {neck} nm above the clamp's, "
+                    "which merge into a neck under TGO.f")
 
 
 def supplies(plan, bar, rows, clamps):
@@ -525,6 +554,8 @@ def build(sizing):
     plan.p_vias["P1"] = [output_wiring(plan, output, jumper[0])]
     latch_wiring(plan, first_p, second_p)
     clamp_two = clamp(plan, well.right + rule("NW_d1"), "VDDH", "P2")
+    clamp_oxide(plan, clamp_one, output, "out_cas_p and out_p")
+    clamp_oxide(plan, clamp_two, second_p, "floor_p and latch_p")
     supplies(plan, bar, (output, first_p, second_p), (clamp_one, clamp_two))
 
     # X JUMPER AND PIN

@@ -14,7 +14,8 @@ def listed_miss(reason):
     return pytest.mark.xfail(strict=True, raises=AssertionError, reason=f"listed miss: {reason}")
 
 
-VARIANTS = ["ovel_lsup_1_small", "ovel_lsup_1_long", "ovel_lsup_1_tall_contacts"]
+VARIANTS = ["ovel_lsup_1_small", "ovel_lsup_1_long", "ovel_lsup_1_tall_contacts", "ovel_lsup_1_fingers_few",
+            "ovel_lsup_1_fingers_many"]
 
 
 @pytest.mark.parametrize("case", VARIANTS)
@@ -55,6 +56,39 @@ def test_other_sizings_pass_the_kits_drc_and_lvs(tmp_path, case):
 def test_sizing_the_generator_cannot_draw_is_refused_with_the_file_named(case, reason):
     with pytest.raises(DeviceError, match=f"{case}.yaml: .*{reason}"):
         lsup.build(sizing.load(CASES / f"{case}.yaml"))
+
+
+def start_with(changes):
+    """The start sizing with some devices at (fingers, width per finger in nm)."""
+    chosen = sizing.load(library.sizing_path("ovel_lsup_1"))
+    for name, (count, width) in changes.items():
+        chosen["devices"][name].update(fingers=count, w=count * width)
+    return chosen
+
+
+@pytest.mark.parametrize("device, count, least, others, reason", [
+    ("pull_n", 4, 1090, {}, "Gat.b notch between the AB bar and the AB contact's poly pad"),
+    ("out_p", 5, 490, {}, "gate contact within M1.b of the Via1 pads on the XP track"),
+    ("floor_p", 2, 770, {}, "floor_p and latch_p ends the row's ThickGateOx .* under TGO.f"),
+    ("out_cas_p", 3, 770, {"out_p": (5, 760)}, "out_cas_p and out_p ends the row's ThickGateOx .* under TGO.f"),
+])
+def test_one_step_under_each_least_width_is_refused(device, count, least, others, reason):
+    lsup.build(start_with({**others, device: (count, least)}))
+    with pytest.raises(DeviceError, match=f"sizing.yaml: .*{reason}"):
+        lsup.build(start_with({**others, device: (count, least - 10)}))
+
+
+@pytest.mark.parametrize("device, drawn, refused, others, reason", [
+    ("pull_n", 2, 3, {}, "pull_n must have an even number of fingers"),
+    ("floor_p", 2, 4, {}, "floor_p must have two fingers"),
+    ("latch_p", 1, 2, {}, "latch_p must have one finger"),
+    ("out_p", 2, 1, {"out_cas_p": (1, 2000)}, "out_cas_p and out_p leave one XP column"),
+])
+def test_one_finger_past_each_drawn_count_is_refused(device, drawn, refused, others, reason):
+    width = lsup.fingers(start_with({}), device)[0][0]
+    lsup.build(start_with({**others, device: (drawn, width)}))
+    with pytest.raises(DeviceError, match=f"sizing.yaml: {reason}"):
+        lsup.build(start_with({**others, device: (refused, width)}))
 
 
 def test_cdl_turns_only_kit_devices_into_m_elements():
