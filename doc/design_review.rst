@@ -1,7 +1,7 @@
 Design review
 =============
 
-Every finding of the plan's design review is listed here with its failing case, severity, the fix and the test or run that covers it. A part that is not built yet names the issue that builds it, and its row stays on ``signoff/pending`` until then. The second review of the plan added four cases (R1 to R4), entered below in our own words. The changes made for them were reviewed once more, by one reader given only the requirements and the changed plan, and that reader's findings are RV1 to RV5. The routed block was reviewed by one reader given only the block issue, the plan, and the block and frame notes as first written, and that reader's findings are B1 to B8. The stage chosen by the stress study was reviewed by one reader given the study's requirements, the plan and the change, and its findings are S1 to S5. The planted faults come next, and the findings R19-1 to R19-5 of the review of the redraw of ``ovel_lsup_1`` on that stage are listed last.
+Every finding of the plan's design review is listed here with its failing case, severity, the fix and the test or run that covers it. A part that is not built yet names the issue that builds it, and its row stays on ``signoff/pending`` until then. The second review of the plan added four cases (R1 to R4), entered below in our own words. The changes made for them were reviewed once more, by one reader given only the requirements and the changed plan, and that reader's findings are RV1 to RV5. The routed block was reviewed by one reader given only the block issue, the plan, and the block and frame notes as first written, and that reader's findings are B1 to B8. The stage chosen by the stress study was reviewed by one reader given the study's requirements, the plan and the change, and its findings are S1 to S5. The planted faults come next, then the findings R19-1 to R19-5 of the review of the redraw of ``ovel_lsup_1`` on that stage, and last the findings L1 to L5 of the review of the loop whose answer becomes the library's cell.
 
 Findings of the first review
 ----------------------------
@@ -201,9 +201,9 @@ The plan names a fault for each part that a check must be shown to catch. Each i
      - Caught by
      - Tests
    * - ``unextracted_loop``
-     - ``tests/faults/unextracted_loop.patch`` points the sizing loop at the schematic, and the build runs the patched loop on the start alone.
-     - ``ovel recheck`` (a ``command`` fault), on delay, energy and wiring.
-     - See DR8.
+     - ``tests/faults/unextracted_loop.patch`` hands the sizing loop the schematic in place of the extracted netlist, still named as kpex's, and the build runs the patched loop on the start alone and adopts it.
+     - ``ovel recheck`` (a ``command`` fault), which must say ``recheck fails on delay at 1 fF``. Energy at both loads and the wiring total fail as well.
+     - See DR8 and L1.
    * - ``swapped_inputs_lvs`` and ``swapped_inputs_logic``
      - ``tests/faults/swapped_inputs.patch`` gives the first pull-down AB and the second A in the ``ovel_lsup_1`` generator of the kicked latch. The A bar under the thin strip runs thin under the first pull-down and meets only the second one's gates, and the first pull-down's piece of the cut AB bar gets a contact of its own under the AB Metal2 track. The patched layout breaks Gat.a, Gat.b and Gat.d, and the kit's LVS matches it exactly to the schematic with the two gate nets exchanged.
      - ``lvs`` of ``ovel_lsup_1`` (m1 and m2 wired differently) and ``logic`` of ``ovel_lsup_1`` (X at 2.4 V after A = 0 where the model says 1), two entries with the build ``python3 -m ovel build``.
@@ -290,3 +290,43 @@ The redraw of ``ovel_lsup_1`` on the chosen stage changes the frame (kick capaci
      - Detailed placement runs again after the check and could move or flip a shifter.
      - ``block/shifters.tcl`` places every shifter FIRM (FIXED in DEF), which the later placement steps leave alone, and signoff's routed DRC and LVS read ``6_final``.
      - ``signoff run signoff/ovel.toml``, routed.
+
+Review of the loop's answer as the library's cell
+-------------------------------------------------
+
+The change that makes the loop search finger counts, score the load range and hand its chosen sizing to the library was reviewed, with the requirements and the plan, by one reader who had no part in it. Its findings are L1 to L5, entered here in our own words.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - L1
+     - high
+     - With a committed chosen sizing, the fault that feeds the loop the schematic could be caught for the wrong reason: a re-check of the chosen point against the start's scores fails whatever netlist the loop used, and ratios to the start are 1.0 on both sides, which leaves only the wiring total.
+     - ``scores.toml`` carries a ``[sizing]`` table of exactly the sizing it scored and the raw delay and energy of each corner, edge, load and supply. ``ovel recheck`` refuses a ``chosen.yaml`` that differs from that table and compares the worst delay and the mean energy at each load. The fault's build runs the patched loop on the start alone and adopts it, and its ``says`` is ``recheck fails on delay at 1 fF``. On the start the patched scores are 6.5 % under the re-check in delay at 1 fF and 6.9 % in energy, against 0.5 % allowed.
+     - The ``unextracted_loop`` entry of ``signoff/ovel.toml``. ``tests/test_loop.py`` runs the clean start alone, adopts it and re-checks it in a copy of the project, which must pass.
+   * - L2
+     - high
+     - The loop judged stress at tt (VDDH 3.3 V) and ss (3.0 V) only, while signoff holds the cell at ss with 3.3 V and at ff, and the lowest-VDD rows had no counterpart in the loop, so a result could be adopted that turns CI red.
+     - Before a result is written, the best point runs ``loop.FINAL``: stress at tt with VDDH 3.0 V, ss with 3.3 V, ff at -40 C and sf at -40 C and 125 C, the lowest VDD at tt and ss and at tt, sf, fs and ff cold and hot, and the static current at every corner, supply and temperature of the static rows. A point that misses one gives way to the next of the ranking, and the reason is printed.
+     - ``tests/test_loop.py``, a stubbed run whose best point misses only at ff cold and is not written.
+   * - L3
+     - medium
+     - Finger counts double the variables, and scipy's popsize times the variable count would need 96 evaluations at 12 variables, which the settings refuse.
+     - ``limits/loop.toml`` sets the population (16) rather than popsize, and the first population is the start and 15 points of a seeded Latin hypercube, so a run is 16 x 3 = 48 evaluations at any count of up to 15 variables. A count the population cannot span is refused with a message. ``ovel_lsup_1`` has 11 variables.
+     - ``tests/test_search.py`` counts 48 evaluations at 6, 12 and 13 variables and refuses 16.
+   * - L4
+     - medium
+     - A ``make size`` that wrote into ``cells/`` would let a user's run, or one scored through Magic, change the library's sizing and fail ``[[rebuilt]]``.
+     - ``ovel size`` writes only under ``runs/CELL/`` and prints how its result differs from the committed sizing and scores. ``ovel adopt CELL`` (``make adopt``) copies ``chosen.yaml`` and ``scores.toml`` into ``cells/CELL/`` with their origin, and ``make adopt`` renews the views. A result not scored by kpex is refused. The library draws ``chosen.yaml`` where one is committed and the start otherwise.
+     - ``tests/test_loop.py``: a stubbed run leaves every file of ``cells/`` as it was, adopt refuses a Magic-scored result, a garbled ``chosen.yaml`` fails with its path, and the library draws the start where nothing is adopted.
+   * - L5
+     - none
+     - The reader priced a re-check at about 50 s, so that re-checks of several cells weigh on CI's 2-core budget.
+     - No change to the plan. On the kicked latch at two loads the re-check now costs 48 s on an idle machine, close to the reader's price (10.7 s on the cross-coupled stage at one load). ``make test`` runs it on every cell with a ``chosen.yaml``, and its cost is in ``doc/ci_time.md``.
+     - ``doc/ci_time.md``.

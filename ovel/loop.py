@@ -39,16 +39,16 @@ CONTENTION = Corner("contention", "ss", 1.08, 3.3, 125)
 SKEW = tuple(Corner(f"{process}_{name}", process, 1.08, 3.3, temp)
              for process in ("sf", "fs") for name, temp in (("cold", -40), ("hot", 125)))
 
-# POINTS OF THE FINAL CHECK, where signoff holds a row for the cell beyond the search's own: stress at both VDDH at
-# tt and ss, at ff cold and at sf cold and hot; the lowest VDD at tt and ss and at each skew corner cold and hot;
-# the static current at every corner, supply and temperature of the static rows.
+# POINTS OF THE FINAL CHECK, where signoff holds a row for the cell beyond the search's own: the lowest VDD at tt
+# and ss and at each skew corner cold and hot, stress at both VDDH at tt and ss, at ff cold and at sf cold and hot,
+# and the static current at every corner, supply and temperature of the static rows. The longest runs go first.
 FINAL = (
-    *(("stress", Corner(name, process, vdd, vddh, temp)) for name, process, vdd, vddh, temp in (
-        ("tt_3v0", "tt", 1.2, 3.0, 25), ("ss_3v3", "ss", 1.08, 3.3, 125), ("ff_cold", "ff", 1.32, 3.3, -40),
-        ("sf_cold", "sf", 1.08, 3.3, -40), ("sf_hot", "sf", 1.08, 3.3, 125))),
     ("lowest_vdd", Corner("tt", "tt", 1.2, 3.3, 25)), ("lowest_vdd", Corner("ss", "ss", 1.08, 3.3, 125)),
     *(("lowest_vdd", Corner(f"{process}_{temp:g}c", process, 1.2, 3.3, temp))
       for process in ("tt", "sf", "fs", "ff") for temp in (-40, 125)),
+    *(("stress", Corner(name, process, vdd, vddh, temp)) for name, process, vdd, vddh, temp in (
+        ("tt_3v0", "tt", 1.2, 3.0, 25), ("ss_3v3", "ss", 1.08, 3.3, 125), ("ff_cold", "ff", 1.32, 3.3, -40),
+        ("sf_cold", "sf", 1.08, 3.3, -40), ("sf_hot", "sf", 1.08, 3.3, 125))),
     ("static", Corner("tt", "tt", 1.2, 3.3, 25)), ("static", Corner("ss_3v0", "ss", 1.08, 3.0, 125)),
     ("static", Corner("ss_3v3", "ss", 1.08, 3.3, 125)),
     *(("static", Corner(f"{process}_{vdd:g}v_{temp:g}c", process, vdd, 3.3, temp))
@@ -241,8 +241,16 @@ def static(netlist, corner, folder):
 
 
 def lowest_vdd(netlist, corner, folder):
-    """The lowest VDD at which X still reaches both rails, or None if it does not switch at the bench's first."""
-    printed = run_bench(LOWEST_BENCH, netlist, corner, folder).get("lowest_vdd_v")
+    """The lowest VDD down to LOWEST_VDD at which X still reaches both rails, or None if it does not switch at the
+    bench's first. The bench's sweep stops at LOWEST_VDD, because below it the answer no longer decides the row."""
+    deck = ngspice.bench_deck(LOWEST_BENCH, netlist, corner, corner.vddh)
+    sweep = re.search(r"^while count < (\d+)$", deck, re.M)
+    first = re.search(r"^\s*let supply = ([\d.]+) - ([\d.]+) \* count$", deck, re.M)
+    if not sweep or not first:
+        raise SimulationError(f"{LOWEST_BENCH}: no sweep of the form 'while count < N' over 'let supply = V - S * count'")
+    steps = round((float(first[1]) - LOWEST_VDD) / float(first[2])) + 1
+    deck = deck.replace(sweep[0], f"while count < {min(steps, int(sweep[1]))}")
+    printed = ngspice.values(ngspice.run(deck, folder, LOWEST_BENCH.stem)).get("lowest_vdd_v")
     return printed[0] if printed else None
 
 

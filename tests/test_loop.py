@@ -17,6 +17,7 @@ CASES = ROOT / "tests" / "cases"
 TT = ngspice.Corner("tt", "tt", 1.2, 3.3, 25)
 WIRING = CASES / "wiring.spice"
 PULL_FINGER = "finger = [1.09, 1.39]"
+EXTRACTED = ROOT / "build" / "extracted" / "ovel_lsup_1.spice"
 
 
 START = sizing.load(library.sizing_path("ovel_lsup_1"))
@@ -55,7 +56,7 @@ def test_widths_snap_to_10_nm_a_finger_and_counts_keep_their_step():
 def test_a_start_outside_its_bounds_fails(tmp_path):
     text = (ROOT / "limits" / "loop.toml").read_text()
     for old, new, message in ((PULL_FINGER, "finger = [1.30, 1.39]", "outside its bounds"),
-                              ("fingers = [2, 6]", "fingers = [5, 6]", "not a count of its bounds")):
+                              ("fingers = [2, 8], step = 2", "fingers = [3, 7], step = 2", "not a count of its bounds")):
         settings = tmp_path / "loop.toml"
         settings.write_text(text.replace(old, new, 1))
         with pytest.raises(loop.LoopError, match=message):
@@ -65,10 +66,10 @@ def test_a_start_outside_its_bounds_fails(tmp_path):
 @pytest.mark.parametrize("entry, message", [
     ("[1.09, 1.39]", "must be {finger"), ("{finger = [1.39, 1.09]}", "least above 0"),
     ("{finger = [1.09]}", "least above 0"), ('{finger = ["a", 1]}', "least above 0"),
-    ("{finger = [0, 1.39]}", "least above 0"), ("{finger = [1.09, 1.39], fingers = [2.0, 6]}", "least above 0"),
-    ("{finger = [1.09, 1.39], fingers = [2, 6], step = 3}", "step must be"),
+    ("{finger = [0, 1.39]}", "least above 0"), ("{finger = [1.09, 1.39], fingers = [2.0, 8]}", "least above 0"),
+    ("{finger = [1.09, 1.39], fingers = [2, 8], step = 4}", "step must be"),
     ("{finger = [1.09, 1.39], step = 2}", "step must be"),
-    ("{finger = [1.09, 1.39], count = [2, 6]}", "must be {finger"),
+    ("{finger = [1.09, 1.39], count = [2, 8]}", "must be {finger"),
 ])
 def test_garbled_bounds_fail(tmp_path, entry, message):
     text = (ROOT / "limits" / "loop.toml").read_text()
@@ -95,7 +96,58 @@ def test_the_bounds_name_six_devices_of_the_cell():
     spans = loop.bounds("ovel_lsup_1")
     assert list(spans) == ["pull_n", "cas_n", "floor_p", "latch_p", "out_p", "out_cas_p"]
     assert set(spans) <= set(start()["devices"])
-    assert len(loop.variables(spans)) == 11
+    assert len(loop.variables(spans)) == 10
+
+
+# The least counts, but two fingers of out_p: one of out_p beside one of out_cas_p leaves XP a single column, which
+# the generator refuses
+LEAST_COUNTS = (0, 0, 0, 0, 1 / 7, 0)
+
+
+def corner_sizing(widths, counts):
+    """The sizing at a corner of the box: each device's width a finger and finger count at its least (0) or
+    greatest (1)."""
+    spans = loop.bounds("ovel_lsup_1")
+    vector = []
+    for (device, span), width, count in zip(spans.items(), widths, counts):
+        vector.append(span.finger[width])
+        if span.fingers:
+            vector.append(round(count * span.index(span.fingers[1])))
+    return loop.sizing_of(start(), vector, spans)
+
+
+@pytest.mark.parametrize("widths", list(itertools.product((0, 1), repeat=6)))
+def test_every_corner_of_the_widths_is_drawn(widths):
+    library.CELLS["ovel_lsup_1"]["generator"].build(corner_sizing(widths, LEAST_COUNTS if sum(widths) % 2 else (1,) * 6))
+
+
+@pytest.mark.parametrize("device", ["pull_n", "cas_n", "out_p", "out_cas_p"])
+@pytest.mark.parametrize("count", [0, 1])
+@pytest.mark.parametrize("width", [0, 1])
+def test_each_end_of_a_finger_count_is_drawn(device, count, width):
+    spans = loop.bounds("ovel_lsup_1")
+    chosen = start()
+    size = chosen["devices"][device]
+    size["fingers"] = spans[device].fingers[count]
+    size["w"] = round(spans[device].finger[width] * 1000) * size["fingers"]
+    library.CELLS["ovel_lsup_1"]["generator"].build(chosen)
+
+
+@pytest.mark.parametrize("end", [0, 1])
+def test_the_least_and_greatest_corners_pass_the_loops_drc_and_lvs(tmp_path, end):
+    chosen = corner_sizing((end,) * 6, (1,) * 6 if end else LEAST_COUNTS)
+    gds, _ = loop.draw(chosen, tmp_path)
+    assert loop.drc("ovel_lsup_1", gds, tmp_path) == ""
+    assert loop.lvs("ovel_lsup_1", gds, tmp_path) == ""
+
+
+@pytest.mark.parametrize("device", ["pull_n", "cas_n", "floor_p", "latch_p", "out_p", "out_cas_p"])
+def test_one_step_past_each_greatest_width_is_refused(device):
+    chosen = start()
+    size = chosen["devices"][device]
+    size["w"] = (round(loop.bounds("ovel_lsup_1")[device].finger[1] * 1000) + 10) * size["fingers"]
+    with pytest.raises(DeviceError):
+        library.CELLS["ovel_lsup_1"]["generator"].build(chosen)
 
 
 def test_the_area_is_the_width_in_sites_by_hand(tmp_path):
@@ -176,6 +228,39 @@ def test_a_candidate_past_the_device_limits_is_infeasible_once_the_start_meets_t
     loop.Evaluator.within_limits(other, first)
     assert other.feasible == feasible
     assert feasible or "past the device limits" in other.reason
+
+
+# FINAL CHECK
+
+@pytest.mark.parametrize("bench, figure, misses", [
+    ("stress", 0.0, False), ("stress", -0.1, True), ("stress", None, True),
+    ("lowest_vdd", 1.08, False), ("lowest_vdd", 1.10, True), ("lowest_vdd", None, True),
+    ("static", 100.0, False), ("static", 100.1, True)])
+def test_a_final_point_misses_just_past_its_limit(monkeypatch, tmp_path, bench, figure, misses):
+    monkeypatch.setattr(loop, {"stress": "stress_margin", "lowest_vdd": "lowest_vdd", "static": "static"}[bench],
+                        lambda netlist, corner, folder: figure)
+    said = loop.final_point("ovel_lsup_1", WIRING, bench, TT, tmp_path)
+    assert bool(said) == misses and (not misses or "tt" in said)
+
+
+def test_the_lowest_vdd_sweep_stops_at_the_limit(monkeypatch, tmp_path):
+    decks = []
+
+    def run(deck, folder, name):
+        decks.append(deck)
+        return "lowest_vdd_v = 1.08\n"
+    monkeypatch.setattr(ngspice, "run", run)
+    netlist = liberty.own_netlist("ovel_lsup_1", EXTRACTED)
+    assert loop.lowest_vdd(netlist, TT, tmp_path) == 1.08
+    assert "while count < 7\n" in decks[0] and "count < 46" not in decks[0]
+
+
+def test_a_lowest_vdd_bench_without_its_sweep_fails(monkeypatch, tmp_path):
+    bench = tmp_path / "lowest_vdd.sp"
+    bench.write_text(loop.LOWEST_BENCH.read_text().replace("while count < 46", "repeat 46"))
+    monkeypatch.setattr(loop, "LOWEST_BENCH", bench)
+    with pytest.raises(SimulationError, match="no sweep"):
+        loop.lowest_vdd(liberty.own_netlist("ovel_lsup_1", EXTRACTED), TT, tmp_path)
 
 
 # STUBBED RUNS
@@ -314,7 +399,7 @@ def test_the_library_draws_the_adopted_sizing():
 def both_decks(tmp_path_factory):
     """The loop's edges and the re-check's deck on the extracted cell at tt and 10 fF."""
     folder = tmp_path_factory.mktemp("second")
-    netlist = liberty.own_netlist("ovel_lsup_1", ROOT / "build" / "extracted" / "ovel_lsup_1.spice")
+    netlist = liberty.own_netlist("ovel_lsup_1", EXTRACTED)
     load = 0.01
     ours = {edge.edge: edge for edge in loop.edges("ovel_lsup_1", netlist, TT, [load], folder / "loop")}
     printed = ngspice.values(ngspice.run(recheck.deck("ovel_lsup_1", netlist, TT, load), folder / "recheck", "recheck"))
