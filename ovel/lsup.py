@@ -253,6 +253,14 @@ def pull_downs(plan, piece):
     out_spans = ab_spans[-len(fingers(plan.sizing, "out_n")[0]):]
     contact = out_spans[len(out_spans) // 2]
     contact_x = (contact[0] + contact[1]) // 2
+    half = rule("Cnt_a") // 2
+    cut = db.Region(box(contact_x - half, TRACK_AB - half, contact_x + half, TRACK_AB + half))
+    pad = cut.sized(rule("Cnt_d"))
+    # With one out_n finger the contact sits beside pull_n's last finger, which may be the taller
+    if not (pulls.activ & pad).is_empty() or not pulls.activ.separation_check(pad, rule("Gat_d")).is_empty() or \
+            not pulls.activ.separation_check(cut, rule("Cnt_e")).is_empty():
+        plan.refuse("pull_n.w per finger brings its Activ within Gat.d or Cnt.e of the AB contact on out_n's "
+                    "one finger")
     plan.box("GatPoly.drawing", contact[0], bar, contact[1], TRACK_AB)
     poly_contact(plan.drawing, contact_x, TRACK_AB)
     via1(plan.drawing, contact_x, TRACK_AB, m1_along="x", m2_along="x")
@@ -404,6 +412,27 @@ def clamp_oxide(plan, strip, row, names):
                     "which merge into a neck under TGO.f")
 
 
+def stacked_oxide(plan, lower, upper):
+    """Refuse thick NMOS whose ThickGateOx, merged with the PMOS rows' above it, leaves a neck or notch."""
+    rule = kit.rule
+    merge = kit.up(rule("TGO_e") // 2)
+
+    def pieces(strips):
+        region = db.Region()
+        for strip in strips:
+            region.insert(thick_box(strip))
+        return [polygon.bbox() for polygon in region.sized(merge).sized(-merge).each()]
+
+    # Strips that merge on their own are taken whole, so that a join under a row is not mistaken for an end
+    for low in pieces([strip for _, strip in lower]):
+        for high in pieces(upper):
+            overlap = min(low.right, high.right) - max(low.left, high.left)
+            if spacing(low, high) <= 2 * merge and overlap < rule("TGO_f"):
+                names = " and ".join(dict.fromkeys(name for name, strip in lower if low.contains(thick_box(strip).p1)))
+                plan.refuse(f"{names} end their ThickGateOx {high.bottom - low.top} nm under a thick PMOS row's, "
+                            f"which merge over {max(0, overlap)} nm into a neck under TGO.f or a notch under TGO.e")
+
+
 def supplies(plan, bar, rows, clamps):
     """VDDH from the bar to the PMOS sources and the clamps, every thick VDD gate to the VDD rail."""
     rule = kit.rule
@@ -508,6 +537,9 @@ def capacitor(plan, x, width, length, toward):
 
 def kick_wiring(plan, caps):
     """D stacks from each bottom plate to both D columns, P stacks from each island to the P track."""
+    size, end = kit.rule("Vn_a"), kit.rule("Vn_c1")
+    long = kit.up(-(-kit.area_rule("Mn_d") // (size + 2 * end)))    # the Metal2 pad of via_stack
+    tracks = []
     for (plate, island_x), d_net, p_net in zip(caps, ("D1", "D2"), ("P1", "P2")):
         lower = [metal for metal in plan.metal(d_net) if metal.top < ROW]
         upper = [metal for metal in plan.metal(d_net) if metal.bottom > ROW]
@@ -515,7 +547,8 @@ def kick_wiring(plan, caps):
             plan.column_via(metal, TRACK_D)
         x_low = min(max(lower[0].center().x, plate.left + 250), plate.right - 250)
         via_stack(plan.drawing, x_low, STACK_LOW, 2, 5)
-        plan.bus(TRACK_D, [metal.center().x for metal in lower] + [x_low])
+        stack = box(x_low - long // 2, STACK_LOW - size // 2 - end, x_low + long // 2, STACK_LOW + size // 2 + end)
+        tracks.append(plan.bus(TRACK_D, [metal.center().x for metal in lower] + [x_low]) + stack)
         x_up = upper[0].center().x
         if not plate.left <= x_up <= plate.right:
             plan.refuse(f"the {d_net} column of the floor is not under its kick plate")
@@ -527,6 +560,8 @@ def kick_wiring(plan, caps):
             plan.column_via(metal, TRACK_P)
         plan.box("Metal2.drawing", island_x - 100, TRACK_P, island_x + 100, STACK_UP)
         plan.bus(TRACK_P, [metal.center().x for metal in p_columns] + [island_x] + plan.p_vias.get(p_net, []))
+    if spacing(*tracks) < kit.rule("Mn_b"):
+        plan.refuse("the NMOS cascodes sit so far right that the D1 and D2 tracks to the kick plates meet on Metal2")
 
 
 def build(sizing):
@@ -556,6 +591,8 @@ def build(sizing):
     clamp_two = clamp(plan, well.right + rule("NW_d1"), "VDDH", "P2")
     clamp_oxide(plan, clamp_one, output, "out_cas_p and out_p")
     clamp_oxide(plan, clamp_two, second_p, "floor_p and latch_p")
+    stacked_oxide(plan, [("out_cas_n", output_n), ("cas_n", first_n), ("cas_n", second_n)],
+                  [output, first_p, second_p])
     supplies(plan, bar, (output, first_p, second_p), (clamp_one, clamp_two))
 
     # X JUMPER AND PIN

@@ -15,7 +15,7 @@ def listed_miss(reason):
 
 
 VARIANTS = ["ovel_lsup_1_small", "ovel_lsup_1_long", "ovel_lsup_1_tall_contacts", "ovel_lsup_1_fingers_few",
-            "ovel_lsup_1_fingers_many"]
+            "ovel_lsup_1_fingers_many", "ovel_lsup_1_output_wide"]
 
 
 @pytest.mark.parametrize("case", VARIANTS)
@@ -83,12 +83,28 @@ def test_one_step_under_each_least_width_is_refused(device, count, least, others
     ("floor_p", 2, 4, {}, "floor_p must have two fingers"),
     ("latch_p", 1, 2, {}, "latch_p must have one finger"),
     ("out_p", 2, 1, {"out_cas_p": (1, 2000)}, "out_cas_p and out_p leave one XP column"),
+    ("out_n", 5, 6, {"pull_n": (8, 1250)}, "cas_n end their ThickGateOx 560 nm under a thick PMOS row's"),
+    ("out_cas_n", 5, 6, {"pull_n": (8, 1250), "cas_n": (5, 2000)}, "the NMOS cascodes sit so far right that the D1 "
+                                                                     "and D2 tracks"),
 ])
 def test_one_finger_past_each_drawn_count_is_refused(device, drawn, refused, others, reason):
     width = lsup.fingers(start_with({}), device)[0][0]
     lsup.build(start_with({**others, device: (drawn, width)}))
     with pytest.raises(DeviceError, match=f"sizing.yaml: {reason}"):
         lsup.build(start_with({**others, device: (refused, width)}))
+
+
+@pytest.mark.parametrize("device, count, greatest, others, reason", [
+    ("out_n", 3, 1200, {}, "pull_n.w or out_n.w per finger is too tall for the AB contact row"),
+    ("out_cas_n", 4, 2330, {}, "out_cas_n.w per finger brings its XN columns within M1.b of the X bar"),
+    ("out_cas_n", 2, 2090, {}, "out_cas_n end their ThickGateOx 860 nm under a thick PMOS row's, .* under TGO.f"),
+    ("pull_n", 4, 1270, {"out_n": (1, 300)}, "pull_n.w per finger brings its Activ within Gat.d or Cnt.e of the AB "
+                                             "contact"),
+])
+def test_one_step_over_each_greatest_width_of_the_output_pull_down_is_refused(device, count, greatest, others, reason):
+    lsup.build(start_with({**others, device: (count, greatest)}))
+    with pytest.raises(DeviceError, match=f"sizing.yaml: {reason}"):
+        lsup.build(start_with({**others, device: (count, greatest + 10)}))
 
 
 def test_cdl_turns_only_kit_devices_into_m_elements():
