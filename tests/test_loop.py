@@ -18,6 +18,7 @@ TT = ngspice.Corner("tt", "tt", 1.2, 3.3, 25)
 WIRING = CASES / "wiring.spice"
 PULL_FINGER = "finger = [1.09, 1.39]"
 EXTRACTED = ROOT / "build" / "extracted" / "ovel_lsup_1.spice"
+SEARCHED = ["pull_n", "cas_n", "floor_p", "latch_p", "out_p", "out_cas_p", "out_n", "out_cas_n"]
 
 
 START = sizing.load(library.sizing_path("ovel_lsup_1"))
@@ -42,7 +43,8 @@ def test_widths_snap_to_10_nm_a_finger_and_counts_keep_their_step():
     spans = loop.bounds("ovel_lsup_1")
     variables = loop.variables(spans)
     vector = [variable.low + share * (variable.high - variable.low)
-              for variable, share in zip(variables, (0.123, 0.456, 0.789, 0.5, 0.333, 0.777, 0.61, 0.2, 0.9, 0.4, 1.0))]
+              for variable, share in zip(variables, (0.123, 0.456, 0.789, 0.5, 0.333, 0.777, 0.61, 0.2, 0.9, 0.4, 1.0, 0.05,
+                                                                   0.66, 0.3))]
     vector = [round(value) if variable.integer else value for variable, value in zip(variables, vector)]
     chosen = loop.sizing_of(start(), vector, spans)
     for device, span in spans.items():
@@ -92,16 +94,18 @@ def test_a_garbled_sizing_fails(tmp_path):
         sizing.load(path)
 
 
-def test_the_bounds_name_six_devices_of_the_cell():
+def test_the_bounds_name_eight_devices_of_the_cell():
     spans = loop.bounds("ovel_lsup_1")
-    assert list(spans) == ["pull_n", "cas_n", "floor_p", "latch_p", "out_p", "out_cas_p"]
+    assert list(spans) == SEARCHED
     assert set(spans) <= set(start()["devices"])
-    assert len(loop.variables(spans)) == 10
+    assert len(loop.variables(spans)) == 14
 
 
-# The least counts, but two fingers of out_p: one of out_p beside one of out_cas_p leaves XP a single column, which
-# the generator refuses
-LEAST_COUNTS = (0, 0, 0, 0, 1 / 7, 0)
+# The least counts, but two fingers of out_p and of out_n: one of out_p beside one of out_cas_p leaves XP a single
+# column, and one out_n finger beside wide pull-downs crowds the AB contact, both refused by the generator. The
+# greatest counts, but five fingers of out_n: more beside eight pull-down fingers are refused.
+LEAST_COUNTS = (0, 0, 0, 0, 1 / 7, 0, 1 / 7, 0)
+GREATEST_COUNTS = (1, 1, 1, 1, 1, 1, 4 / 7, 1)
 
 
 def corner_sizing(widths, counts):
@@ -116,12 +120,13 @@ def corner_sizing(widths, counts):
     return loop.sizing_of(start(), vector, spans)
 
 
-@pytest.mark.parametrize("widths", list(itertools.product((0, 1), repeat=6)))
+@pytest.mark.parametrize("widths", list(itertools.product((0, 1), repeat=8)))
 def test_every_corner_of_the_widths_is_drawn(widths):
-    library.CELLS["ovel_lsup_1"]["generator"].build(corner_sizing(widths, LEAST_COUNTS if sum(widths) % 2 else (1,) * 6))
+    library.CELLS["ovel_lsup_1"]["generator"].build(corner_sizing(widths, LEAST_COUNTS if sum(widths) % 2 else
+                                                                  GREATEST_COUNTS))
 
 
-@pytest.mark.parametrize("device", ["pull_n", "cas_n", "out_p", "out_cas_p"])
+@pytest.mark.parametrize("device", ["pull_n", "cas_n", "out_p", "out_cas_p", "out_n", "out_cas_n"])
 @pytest.mark.parametrize("count", [0, 1])
 @pytest.mark.parametrize("width", [0, 1])
 def test_each_end_of_a_finger_count_is_drawn(device, count, width):
@@ -135,16 +140,19 @@ def test_each_end_of_a_finger_count_is_drawn(device, count, width):
 
 @pytest.mark.parametrize("end", [0, 1])
 def test_the_least_and_greatest_corners_pass_the_loops_drc_and_lvs(tmp_path, end):
-    chosen = corner_sizing((end,) * 6, (1,) * 6 if end else LEAST_COUNTS)
+    chosen = corner_sizing((end,) * 8, GREATEST_COUNTS if end else LEAST_COUNTS)
     gds, _ = loop.draw(chosen, tmp_path)
     assert loop.drc("ovel_lsup_1", gds, tmp_path) == ""
     assert loop.lvs("ovel_lsup_1", gds, tmp_path) == ""
 
 
-@pytest.mark.parametrize("device", ["pull_n", "cas_n", "floor_p", "latch_p", "out_p", "out_cas_p"])
+@pytest.mark.parametrize("device", SEARCHED)
 def test_one_step_past_each_greatest_width_is_refused(device):
     chosen = start()
     size = chosen["devices"][device]
+    if device == "out_cas_n":
+        # 2.09 um is the greatest at two fingers, where the oxide necks into the PMOS row's past it
+        size["fingers"] = 2
     size["w"] = (round(loop.bounds("ovel_lsup_1")[device].finger[1] * 1000) + 10) * size["fingers"]
     with pytest.raises(DeviceError):
         library.CELLS["ovel_lsup_1"]["generator"].build(chosen)
