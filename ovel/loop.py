@@ -605,10 +605,10 @@ def size(cell, workers, start_only=False, settings_path=SETTINGS, out=None, fina
 
 
 def reasons(infeasible):
-    """The reasons of the infeasible candidates, counted by their words before the first number."""
+    """The reasons of the infeasible candidates, counted with their figures and the candidate's path left out."""
     counts = {}
     for reason in infeasible:
-        key = re.split(r"\s-?\d", reason, maxsplit=1)[0]
+        key = re.sub(r"(?<![\w.])-?\d+(\.\d+)?(?![\w.])", "#", re.sub(r"\S*sizing\.yaml: ", "", reason))
         counts[key] = counts.get(key, 0) + 1
     return sorted(counts.items(), key=lambda item: (-item[1], item[0]))
 

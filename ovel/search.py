@@ -11,7 +11,7 @@ from ovel import library
 
 SETTINGS = library.ROOT / "limits" / "loop.toml"
 OTHER_TABLES = {"recheck", "bounds"}    # read by the loop, not here
-KEYS = ("seed", "population", "generations", "max_evaluations", "weights")
+KEYS = ("seed", "population", "generations", "max_evaluations", "reach", "weights")
 SMALLEST_POPULATION = 5                 # scipy never takes fewer members
 PENALTY = 1e3                           # objective of an infeasible candidate
 CEILING = 999.0                         # a feasible candidate stays below the penalty, however poor
@@ -27,6 +27,7 @@ class Settings:
     population: int
     generations: int
     max_evaluations: int
+    reach: float                         # of each variable's range to either side of the start, in the first population
     weights: tuple                       # weight vectors of (delay, energy, area)
 
 
@@ -71,6 +72,10 @@ def read_settings(path=SETTINGS):
         if isinstance(value, bool) or not isinstance(value, int) or value < least:
             raise SearchError(f"{path}: [search] {key} = {value!r}, not a whole number of at least {least}")
         counts[key] = value
+    reach = entry["reach"]
+    if isinstance(reach, bool) or not isinstance(reach, (int, float)) or not 0 < reach <= 1:
+        raise SearchError(f"{path}: [search] reach = {reach!r}, not a share of a range above 0 and at most 1")
+    counts["reach"] = float(reach)
     vectors = entry["weights"]
     if not isinstance(vectors, list) or not vectors:
         raise SearchError(f"{path}: [search] weights must be a list of weight vectors")
@@ -166,17 +171,23 @@ def check_point(variables, point):
 
 
 def first_population(variables, start, settings):
-    """The start, then a Latin hypercube over the bounds, integer variables spread evenly over their values."""
+    """The start, then a Latin hypercube over the start's neighbourhood: each variable within its reach to either
+    side, an integer variable within at least one step, both cut at the bounds."""
     rest = qmc.LatinHypercube(d=len(variables), rng=settings.seed).random(settings.population - 1)
     rows = [start]
     for sample in rest:
         row = []
-        for variable, share in zip(variables, sample):
+        for variable, value, share in zip(variables, start, sample):
+            span = variable.high - variable.low
             if variable.integer:
-                count = int(variable.high - variable.low) + 1
-                row.append(float(variable.low + min(int(share * count), count - 1)))
+                steps = max(1, int(settings.reach * span))
+                low, high = max(variable.low, value - steps), min(variable.high, value + steps)
+                count = int(high - low) + 1
+                row.append(float(low + min(int(share * count), count - 1)))
             else:
-                row.append(variable.low + share * (variable.high - variable.low))
+                low, high = max(variable.low, value - settings.reach * span), min(variable.high,
+                                                                                   value + settings.reach * span)
+                row.append(low + share * (high - low))
         rows.append(tuple(row))
     return np.array(rows)
 

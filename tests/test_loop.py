@@ -238,6 +238,15 @@ def test_a_candidate_past_the_device_limits_is_infeasible_once_the_start_meets_t
     assert feasible or "past the device limits" in other.reason
 
 
+def test_infeasible_reasons_are_counted_without_their_figures_and_paths():
+    found = loop.reasons(["layout: runs/ovel_lsup_1/candidates/002/sizing.yaml: out_p.w is too tall",
+                          "simulation: ovel_lsup_1 at ss, 100 fF: X is at 0.16 V", "draws 101 nA settled at tt",
+                          "simulation: ovel_lsup_1 at ss, 100 fF: X is at 1.6 V",
+                          "layout: runs/ovel_lsup_1/candidates/013/sizing.yaml: out_p.w is too tall"])
+    assert found == [("layout: out_p.w is too tall", 2), ("simulation: ovel_lsup_1 at ss, # fF: X is at # V", 2),
+                     ("draws # nA settled at tt", 1)]
+
+
 # FINAL CHECK
 
 @pytest.mark.parametrize("bench, figure, misses", [

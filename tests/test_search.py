@@ -31,7 +31,7 @@ def scores(delay=1.0, energy=10.0, area=50.0, margin=20.0, feasible=True, large=
 
 
 class Stub:
-    """A cheap objective that keeps every batch it is handed. Candidates with x[5] above 0.8 fail."""
+    """A cheap objective that keeps every batch it is handed. Candidates with x[5] above 0.7 fail."""
 
     def __init__(self, flat=False):
         self.batches = []
@@ -42,7 +42,7 @@ class Stub:
         if self.flat:
             return [BASE for _ in vectors]
         return [scores(1 + sum((x - 0.3) ** 2 for x in vector), 10 + vector[0], 50 + vector[1], 20 - vector[2],
-                       vector[5] <= 0.8) for vector in vectors]
+                       vector[5] <= 0.7) for vector in vectors]
 
 
 # SETTINGS
@@ -61,6 +61,17 @@ def test_the_default_run_is_48_evaluations_at_any_searchable_count(count, intege
     assert [len(batch) for batch in stub.batches] == [16, 16, 16] and len(points) == 48
     for vector, _ in points:
         assert all(value == round(value) and 0 <= value <= 3 for value in vector[count - integers:])
+
+
+def test_the_first_population_lies_within_reach_of_the_start():
+    variables = [Variable("wide", 0.0, 10.0), Variable("edge", 0.0, 1.0), Variable("count", 0.0, 7.0, True),
+                 Variable("pair", 0.0, 1.0, True)]
+    start = (5.0, 0.95, 0.0, 1.0)
+    rows = search.first_population(variables, start, search.read_settings())
+    assert tuple(rows[0]) == start and len(rows) == 16
+    assert all(2.5 <= row[0] <= 7.5 for row in rows) and min(row[0] for row in rows) < 3.5
+    assert all(0.7 <= row[1] <= 1.0 for row in rows)
+    assert {row[2] for row in rows} == {0.0, 1.0} and {row[3] for row in rows} == {0.0, 1.0}
 
 
 def test_a_variable_count_that_48_evaluations_cannot_search_is_refused():
@@ -106,7 +117,7 @@ def test_the_loop_tables_are_left_to_the_loop():
 
 @pytest.mark.parametrize("name", [
     "garbled", "absent", "missing_seed", "unknown_key", "unknown_table", "no_search", "population_text",
-    "population_bool", "population_4", "generations_float", "seed_negative", "weights_empty", "weights_flat",
+    "population_bool", "population_4", "generations_float", "reach_zero", "reach_past_one", "missing_reach", "seed_negative", "weights_empty", "weights_flat",
     "weights_short", "weights_negative", "weights_zero", "weights_text",
 ])
 def test_garbled_or_missing_settings_fail(name):

@@ -2,4 +2,5 @@
 population = 16
 generations = 2
 max_evaluations = 48
+reach = 0.25
 weights = [[1.0, 1.0, 1.0]]

@@ -3,4 +3,5 @@ seed = 1
 population = 17
 generations = 2
 max_evaluations = 48
+reach = 0.25
 weights = [[1.0, 1.0, 1.0]]

@@ -1,0 +1,7 @@
+[search]
+seed = 1
+population = 16
+generations = 2
+max_evaluations = 48
+weights = [[1.0, 1.0, 1.0]]
+
