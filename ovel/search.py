@@ -15,6 +15,8 @@ KEYS = ("seed", "population", "generations", "max_evaluations", "reach", "weight
 SMALLEST_POPULATION = 5                 # scipy never takes fewer members
 PENALTY = 1e3                           # objective of an infeasible candidate
 CEILING = 999.0                         # a feasible candidate stays below the penalty, however poor
+STEER = 10.0                            # objective added per unit of excess over the start
+MARGIN_SCALE = 100.0                    # mV, the least start margin that a margin's shortfall is taken relative to
 
 
 class SearchError(RuntimeError):
@@ -151,10 +153,21 @@ def weighted(scores, start, weights):
     return sum(weight * term for weight, term in zip(weights, terms)) / sum(weights)
 
 
+def excess(scores, start):
+    """How far a point is worse than the start: the relative excess of each delay, energy and the area over the
+    start's, and the margin's shortfall relative to the start's margin, summed; 0 for a point no worse in any."""
+    criteria(scores)
+    over = sum(max(0.0, value / base - 1) for value, base in zip((*scores.delay, *scores.energy, scores.area),
+                                                                  (*start.delay, *start.energy, start.area)))
+    return over + max(0.0, start.margin - scores.margin) / max(abs(start.margin), MARGIN_SCALE)
+
+
 def objective(scores, start, weights):
+    """The weighted sum, steered towards the points the run may end on, which are no worse than the start in any
+    criterion."""
     if not scores.feasible:
         return PENALTY
-    return min(weighted(scores, start, weights), CEILING)
+    return min(weighted(scores, start, weights) + STEER * excess(scores, start), CEILING)
 
 
 # SEARCH

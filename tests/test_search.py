@@ -177,6 +177,30 @@ def test_a_candidate_missing_one_loads_figure_fails(delay, energy):
         search.dominates(short, BASE)
 
 
+# STEERING
+
+@pytest.mark.parametrize("worse, amount", [(scores(delay=1.1), 0.1 + 0.1), (scores(energy=9.0, area=55.0), 0.1),
+                                           (scores(margin=15.0), 0.05), (scores(delay=0.9, margin=21.0), 0.0)])
+def test_the_excess_sums_each_criterion_past_the_start(worse, amount):
+    assert search.excess(worse, BASE) == pytest.approx(amount)
+
+
+def test_a_small_margin_shortfall_is_taken_against_the_margin_scale():
+    start = scores(margin=20.0)
+    assert search.excess(scores(margin=19.0), start) == pytest.approx(1 / search.MARGIN_SCALE)
+    big = scores(margin=400.0)
+    assert search.excess(scores(margin=396.0), big) == pytest.approx(0.01)
+
+
+def test_a_point_worse_in_one_criterion_scores_above_one_that_dominates_in_either_order():
+    dominating = scores(delay=0.95, energy=9.9)
+    trading = scores(delay=0.8, energy=9.0, margin=19.0)
+    assert search.weighted(trading, BASE, WEIGHTS) < search.weighted(dominating, BASE, WEIGHTS)
+    pair = [search.objective(point, BASE, WEIGHTS) for point in (dominating, trading)]
+    assert pair[0] < pair[1]
+    assert search.objective(scores(feasible=False), BASE, WEIGHTS) == search.PENALTY
+
+
 # ARCHIVE
 
 @pytest.mark.parametrize("better", [scores(delay=0.9), scores(energy=9.0), scores(area=49.0), scores(margin=21.0)])
