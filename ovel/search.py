@@ -11,7 +11,7 @@ from ovel import library
 
 SETTINGS = library.ROOT / "limits" / "loop.toml"
 OTHER_TABLES = {"recheck", "bounds"}    # read by the loop, not here
-KEYS = ("seed", "population", "generations", "max_evaluations", "reach", "weights")
+KEYS = ("seed", "population", "generations", "max_evaluations", "reach", "recombination", "weights")
 SMALLEST_POPULATION = 5                 # scipy never takes fewer members
 PENALTY = 1e3                           # objective of an infeasible candidate
 CEILING = 999.0                         # a feasible candidate stays below the penalty, however poor
@@ -30,6 +30,7 @@ class Settings:
     generations: int
     max_evaluations: int
     reach: float                         # of each variable's range to either side of the start, in the first population
+    recombination: float                 # scipy's crossover probability, the share of variables a trial takes over
     weights: tuple                       # weight vectors of (delay, energy, area)
 
 
@@ -78,6 +79,10 @@ def read_settings(path=SETTINGS):
     if isinstance(reach, bool) or not isinstance(reach, (int, float)) or not 0 < reach <= 1:
         raise SearchError(f"{path}: [search] reach = {reach!r}, not a share of a range above 0 and at most 1")
     counts["reach"] = float(reach)
+    recombination = entry["recombination"]
+    if isinstance(recombination, bool) or not isinstance(recombination, (int, float)) or not 0 <= recombination <= 1:
+        raise SearchError(f"{path}: [search] recombination = {recombination!r}, not a probability from 0 to 1")
+    counts["recombination"] = float(recombination)
     vectors = entry["weights"]
     if not isinstance(vectors, list) or not vectors:
         raise SearchError(f"{path}: [search] weights must be a list of weight vectors")
@@ -243,6 +248,7 @@ def search(evaluate_many, settings, variables, start, weights):
     # and that run is short of the budget, never over it.
     differential_evolution(unbatched, [(variable.low, variable.high) for variable in variables], rng=settings.seed,
                            maxiter=settings.generations, polish=False, tol=0, atol=0,
+                           recombination=settings.recombination,
                            init=first_population(variables, start, settings), updating="deferred",
                            workers=evaluate_batch, integrality=[variable.integer for variable in variables])
     return points, points[0][1]

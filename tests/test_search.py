@@ -31,7 +31,7 @@ def scores(delay=1.0, energy=10.0, area=50.0, margin=20.0, feasible=True, large=
 
 
 class Stub:
-    """A cheap objective that keeps every batch it is handed. Candidates with x[5] above 0.7 fail."""
+    """A cheap objective that keeps every batch it is handed. Candidates with x[5] above 0.55 fail."""
 
     def __init__(self, flat=False):
         self.batches = []
@@ -42,7 +42,7 @@ class Stub:
         if self.flat:
             return [BASE for _ in vectors]
         return [scores(1 + sum((x - 0.3) ** 2 for x in vector), 10 + vector[0], 50 + vector[1], 20 - vector[2],
-                       vector[5] <= 0.7) for vector in vectors]
+                       vector[5] <= 0.55) for vector in vectors]
 
 
 # SETTINGS
@@ -69,8 +69,8 @@ def test_the_first_population_lies_within_reach_of_the_start():
     start = (5.0, 0.95, 0.0, 1.0)
     rows = search.first_population(variables, start, search.read_settings())
     assert tuple(rows[0]) == start and len(rows) == 16
-    assert all(2.5 <= row[0] <= 7.5 for row in rows) and min(row[0] for row in rows) < 3.5
-    assert all(0.7 <= row[1] <= 1.0 for row in rows)
+    assert all(4.0 <= row[0] <= 6.0 for row in rows) and min(row[0] for row in rows) < 4.2
+    assert all(0.85 <= row[1] <= 1.0 for row in rows)
     assert {row[2] for row in rows} == {0.0, 1.0} and {row[3] for row in rows} == {0.0, 1.0}
 
 
@@ -117,7 +117,7 @@ def test_the_loop_tables_are_left_to_the_loop():
 
 @pytest.mark.parametrize("name", [
     "garbled", "absent", "missing_seed", "unknown_key", "unknown_table", "no_search", "population_text",
-    "population_bool", "population_4", "generations_float", "reach_zero", "reach_past_one", "missing_reach", "seed_negative", "weights_empty", "weights_flat",
+    "population_bool", "population_4", "generations_float", "reach_zero", "reach_past_one", "missing_reach", "recombination_past_one", "seed_negative", "weights_empty", "weights_flat",
     "weights_short", "weights_negative", "weights_zero", "weights_text",
 ])
 def test_garbled_or_missing_settings_fail(name):

@@ -3,5 +3,5 @@ seed = 1
 population = 16
 generations = 2
 max_evaluations = 48
+recombination = 0.3
 weights = [[1.0, 1.0, 1.0]]
-

@@ -3,5 +3,6 @@ seed = 1
 population = 17
 generations = 2
 max_evaluations = 48
-reach = 0.25
+reach = 0.1
+recombination = 0.3
 weights = [[1.0, 1.0, 1.0]]

@@ -4,4 +4,5 @@ population = 16
 generations = 2
 max_evaluations = 48
 reach = 1.01
+recombination = 0.3
 weights = [[1.0, 1.0, 1.0]]

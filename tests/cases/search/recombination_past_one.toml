@@ -1,0 +1,8 @@
+[search]
+seed = 1
+population = 16
+generations = 2
+max_evaluations = 48
+reach = 0.1
+recombination = 1.5
+weights = [[1.0, 1.0, 1.0]]
