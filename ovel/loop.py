@@ -636,6 +636,7 @@ def write_chosen(out, cell, chosen, result, origin, settings, start_only):
     (out / "chosen.yaml").write_text(sizing_text(chosen, note))
     run = ("the start alone" if start_only else
            f"seed {settings.seed}, population {settings.population}, {settings.generations} generations, "
+           f"reach {settings.reach:g}, recombination {settings.recombination:g}, "
            f"weights {[list(vector) for vector in settings.weights]}")
     (out / "scores.toml").write_text(scores_text(note, chosen, result, run))
 

@@ -6,10 +6,12 @@ ovel is a level-shifter cell library for IHP SG13G2. A signal of the 1.2 V domai
 
 ```
 make size     # set up and size ovel_lsup_1 from its hand-sized start on the default budget of 48 candidates
-make test     # set up, rebuild every cell and the routed block, run signoff on every configuration, then pytest
+make adopt    # make the last run's result the library's ovel_lsup_1 and renew the views
+make test     # set up, rebuild every cell and the routed block, run signoff on every configuration, re-check every
+              # adopted sizing, then pytest
 ```
 
-`make size CELL=...` runs `ovel size` on any cell of `ovel/library.py` that has bounds in `limits/loop.toml`. Each candidate is drawn, checked with the kit's DRC and LVS, extracted with klayout-pex (Magic where kpex fails), gated on switching and static current and scored on delay, energy, area and stress margin at tt and ss. The run ends on the best candidate that is no worse than the start in all four, writes it with its scores to `cells/CELL/chosen.yaml` and `scores.toml`, and every candidate to `runs/CELL/pareto.csv`. `make recheck` (`ovel recheck`) measures the committed result again with its own extraction and decks. `doc/loop.md` describes both. Since the redraw on the kicked latch, the committed scores of `ovel_lsup_1` are those of its hand-sized start (`ovel size --start-only`), and the library draws that start. A search on the new cell has not been run.
+`make size CELL=...` runs `ovel size` on any cell of `ovel/library.py` that has bounds in `limits/loop.toml`. It searches the width a finger and the finger count of the cell's devices. Each candidate is drawn, checked with the kit's LVS and DRC, extracted with klayout-pex (Magic where kpex fails), gated on static current and switching, and scored on delay and energy at the smallest and largest Liberty loads, area and stress margin at tt and ss. The best candidate that is no worse than the start in all of these then runs every other point at which signoff holds a row for the cell. The run writes its result and every candidate under `runs/CELL/` and prints how the result differs from the library's sizing. `make adopt` (`ovel adopt`) copies a kpex-scored result into `cells/CELL/chosen.yaml` and `scores.toml`, which the library then draws, and `make recheck` (`ovel recheck`) measures every adopted sizing again with its own extraction and decks. `doc/loop.md` describes all three.
 
 Other targets: `make cells` writes `build/gds`, `build/cells` (the schematics filled in from the sizing files) and `build/lef`; `make extract` writes the netlists that signoff simulates to `build/extracted`; `make lib` characterises those netlists into `build/lib/ovel_tt.lib` and `build/lib/ovel_ss.lib` and writes the Verilog models to `build/verilog`; `make kit` copies the kit's `sg13g2_LevelUp` out of the IO library's GDS into `build/kit` and extracts it; `make datasheet` writes `build/datasheets`; `make block` places and routes every row cell beside kit cells in `build/block` (`doc/block.md`); `make views` renews the committed LEF, Liberty, Verilog, datasheets and block top from the build. signoff holds every committed view equal to the rebuilt one.
 

@@ -6,20 +6,20 @@
 
 ## One candidate
 
-The gates run cheapest first, and a candidate is dropped at the first it fails, with that reason. The seconds are the mean over the candidates of the first default run that reached each step, with eight candidates running at once on eight cores (`runs/ovel_lsup_1/costs.csv` of that run).
+The gates run cheapest first, and a candidate is dropped at the first it fails, with that reason. The seconds are the mean over the candidates of the adopted default run that reached each step, with eight candidates running at once on eight cores (`runs/ovel_lsup_1/costs.csv`).
 
 | Step | Tool | s | A candidate is infeasible when |
 |---|---|---|---|
 | layout and schematic | the cell's generator, the hand-written schematic filled in | 0.03 | the generator refuses the sizing |
-| LVS | the kit's `run_lvs.py --run_mode=deep` | 6.7 | the netlists do not match |
-| DRC | the kit's `run_drc.py`, main rules (`--no_density`, one part) | 21.8 | any violation |
-| extraction | klayout-pex 0.6.12, `kpex --pdk ihp-sg13g2 --2.5D`, Magic if kpex fails | 28.5 | both extractors fail |
-| static current | `benches/static.sp` at tt and ss | 6.2 | more than 100 nA from either supply in either state |
-| switching | `benches/contention.sp` at the contention point (ss, 1.08 V, VDDH 3.3 V, 125 C) and at sf and fs, 1.08 V and VDDH 3.3 V, -40 C and 125 C | 17.5 | X misses a rail |
-| edges | the loop's edge deck at tt and ss, 1 fF and 100 fF | 16.9 | X has not settled within 1 % of its rail when the next edge comes, or a measure fails |
-| stress | `benches/stress.sp` and `ovel stress` at tt and ss | 15.0 | X does not switch in it |
+| LVS | the kit's `run_lvs.py --run_mode=deep` | 6.9 | the netlists do not match |
+| DRC | the kit's `run_drc.py`, main rules (`--no_density`, one part) | 25.7 | any violation |
+| extraction | klayout-pex 0.6.12, `kpex --pdk ihp-sg13g2 --2.5D`, Magic if kpex fails | 32.1 | both extractors fail |
+| static current | `benches/static.sp` at tt and ss | 6.4 | more than 100 nA from either supply in either state |
+| switching | `benches/contention.sp` at the contention point (ss, 1.08 V, VDDH 3.3 V, 125 C) and at sf and fs, 1.08 V and VDDH 3.3 V, -40 C and 125 C | 17.6 | X misses a rail |
+| edges | the loop's edge deck at tt and ss, 1 fF and 100 fF | 16.2 | X has not settled within 1 % of its rail when the next edge comes, or a measure fails |
+| stress | `benches/stress.sp` and `ovel stress` at tt and ss | 13.1 | X does not switch in it |
 
-A feasible candidate costs about 117 s of one core, against the 30 s the plan budgets. The DRC, LVS and kpex take about half of it. At tt and ss the edge deck checks that X settles at both rails, so the contention bench runs only at the other five points.
+A feasible candidate costs about 118 s of one core, against the 30 s the plan budgets. The DRC, LVS and kpex take about half of it. At tt and ss the edge deck checks that X settles at both rails, so the contention bench runs only at the other five points.
 
 kpex writes capacitance only, and its devices lack `pre_layout=0`, so `ovel/extract.py` adds it. Left at 1, the models would add their own overlap and fringe capacitance on top of the extracted wiring. Nets that kpex names `\$3` are renamed `net3`, because ngspice's control language takes `$` for a variable. The progress line of each candidate counts the candidates done against the run's total, gives the time so far and names the extractor that served.
 
@@ -46,7 +46,9 @@ so that a point cannot win at one load by losing at the other. Once the start me
 
 ## Search
 
-The search is scipy's `differential_evolution` (strategy best1bin, `polish=False`, `tol=0`) with the settings of `limits/loop.toml`: seed 1, a population of 16 and 2 generations, which is 16 x 3 = 48 evaluations per weight vector whatever the number of variables. The first population is set directly: the start, then 15 points of a seeded Latin hypercube within a quarter of each variable's range to either side of the start, or one finger-count step for a count, cut at the bounds. A population must have more members than there are variables, so a count of 16 or more is refused with a message. Finger counts are integer variables (scipy's `integrality`), and pull_n and out_cas_p count in steps of two, because their rows share columns only at even and odd counts. Each generation goes to a process pool at once, one candidate per worker (`--workers`, default the cores the process may use). An exception in a candidate costs that candidate only.
+The search is scipy's `differential_evolution` (strategy best1bin, `polish=False`, `tol=0`) with the settings of `limits/loop.toml`: seed 1, a population of 16 and 2 generations, which is 16 x 3 = 48 evaluations per weight vector whatever the number of variables. The first population is set directly: the start, then 15 points of a seeded Latin hypercube within a tenth of each variable's range to either side of the start, or one step for a finger count, cut at the bounds. The crossover probability is 0.3, so that a trial moves few variables of its target. A population must have more members than there are variables, so a count of 16 or more is refused with a message. Finger counts are integer variables (scipy's `integrality`), and pull_n and out_cas_p count in steps of two, because their rows share columns only at even and odd counts. Each generation goes to a process pool at once, one candidate per worker (`--workers`, default the cores the process may use). An exception in a candidate costs that candidate only.
+
+The search minimises the weighted sum plus 10 times the candidate's excess over the start: the relative excess of each delay and energy and of the area over the start's, and the margin's shortfall relative to the start's margin (or to 100 mV where that is smaller), summed. The excess is 0 for a point that may end the run, so the search is drawn towards such points rather than towards a point that wins the weighted sum by losing at one load or in margin.
 
 Widths snap to 10 nm a finger, so that the generator's centred shapes stay on the 5 nm grid. On `ovel_lsup_1` the search moves eight devices, 14 variables, and input_n, input_p, pre_p, kick and clamp_n stay at the start.
 
@@ -76,6 +78,40 @@ Before a result is written, the best point runs every point at which signoff hol
 | `benches/static.sp`, 100 nA at most | tt, ss at VDDH 3.0 V and 3.3 V, and tt, sf, fs and ff at 1.08 V and 1.32 V, -40 C and 125 C |
 
 The lowest-VDD sweep stops at 1.08 V, because below that the answer no longer decides the row. A point that misses gives way to the next of the ranking, with the reason printed. If none passes, or none beats the start, the run ends on the start and prints `MISS cell score start result`. On the start the 34 points took 61 s on six workers.
+
+## Result on ovel_lsup_1
+
+The default run that the library adopted is the fourth below, made with the settings above at 11d4b5c, in the work tree on 8 cores with 8 workers. Runs 1, 2 and 3 were made at cab8608, eaeb008 and 9b29fb1. It ended on candidate 13, which passed all 34 points of the final check at the first attempt, and `ovel adopt ovel_lsup_1` made it the library's cell.
+
+| Run | Settings | Feasible | Wall time | Ended on |
+|---|---|---|---|---|
+| 1 | first population over the whole box | 25 of 48 (14 layout refusals or X not settled at 100 fF in 10 ns, 3 not switching) | 11 min 4 s | the start: nothing dominated it |
+| 2 | first population within a quarter of each range | 46 of 48 | 13 min 24 s | the start: candidate 47 was ahead in delay and energy at both loads and 4.5 mV short in margin |
+| 3 | as 2, objective steered by the excess over the start | 43 of 48 | 12 min 28 s | the start: candidate 37 was ahead in delay and energy and one site wider |
+| 4 | within a tenth of each range, crossover 0.3 | 46 of 48 (2 refused, cas_n oxide necking into the PMOS row's) | 13 min 18 s | candidate 13 |
+
+The wall times are what `/usr/bin/time` printed for `python3 -m ovel size ovel_lsup_1`, on an otherwise idle machine.
+
+| | Start | Chosen (candidate 13) |
+|---|---|---|
+| pull_n, cas_n (um in fingers) | 5.00 in 4, 12.00 in 5 | 4.92 in 4, 11.75 in 5 |
+| floor_p, latch_p | 4.00 in 2, 0.50 in 1 | 3.80 in 2, 0.50 in 1 |
+| out_p, out_cas_p | 5.00 in 5, 6.00 in 3 | 3.76 in 4, 5.76 in 3 |
+| out_n, out_cas_n | 3.00 in 3, 8.00 in 4 | 3.68 in 4, 7.72 in 4 |
+| delay at 1 fF, rise / fall at tt (ps) | 360.7 / 330.5 | 376.7 / 270.9 |
+| delay at 1 fF, rise / fall at ss (ps) | 596.5 / 929.3 | 619.8 / 756.1 |
+| delay at 100 fF, rise / fall at tt (ps) | 1151.2 / 1065.8 | 1289.6 / 1010.4 |
+| delay at 100 fF, rise / fall at ss (ps) | 1824.2 / 2154.4 | 2044.2 / 2059.8 |
+| energy at tt and 1 fF, VDD rise / fall (fJ) | -0.1 / 107.9 | -0.1 / 107.4 |
+| energy at tt and 1 fF, VDDH rise / fall (fJ) | 376.1 / 520.9 | 357.4 / 468.0 |
+| energy at tt and 100 fF, VDD rise / fall (fJ) | -0.1 / 107.3 | -0.2 / 106.8 |
+| energy at tt and 100 fF, VDDH rise / fall (fJ) | 377.1 / 417.7 | 358.4 / 382.2 |
+| scored delay at 1 / 100 fF (ps) | 929.3 / 2154.4 | 756.1 / 2059.8 |
+| scored energy at 1 / 100 fF (fJ) | 502.4 / 451.0 | 466.3 / 423.6 |
+| area (um2) | 217.73 (60 sites) | 210.47 (58 sites) |
+| stress margin at tt / ss (mV) | 388.5 / 498.4 | 391.2 / 501.0 |
+
+The chosen point trades some rise for a faster ss fall, which limited the start at both loads. Its output PMOS is a quarter narrower in one finger less, so the cell is two sites narrower and the P node carries less gate, and the thin output NMOS gained a finger. Both runs scored on kpex's netlist of the candidate. The figures of the library's views come from the netlist that `signoff extract` writes, so they differ from these by the extraction.
 
 ## Re-check
 

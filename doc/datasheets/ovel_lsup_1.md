@@ -26,7 +26,7 @@ tt is 25 C, ss is 125 C. VSS is shared by both domains.
 
 ## Area
 
-The placement boundary is 28.80 by 7.56 um (217.7 um2), on the double-height site. `sg13g2_LevelUp` has no boundary. Its Activ, GatPoly and Metal1 span 3.51 by 18.80 um (66.0 um2), against 28.80 by 8.00 um (230.4 um2) here. Both were read from the GDS by `python3 -m ovel datasheet`.
+The placement boundary is 27.84 by 7.56 um (210.5 um2), on the double-height site. `sg13g2_LevelUp` has no boundary. Its Activ, GatPoly and Metal1 span 3.51 by 18.80 um (66.0 um2), against 27.84 by 8.00 um (222.7 um2) here. Both were read from the GDS by `python3 -m ovel datasheet`.
 
 ## Delay, slew and energy
 
@@ -34,16 +34,16 @@ Both cells were simulated on their extracted netlists (`signoff extract`) by the
 
 | Corner | Load | Cell | Rise delay (ps) | Fall delay (ps) | Rise slew (ps) | Fall slew (ps) | VDD energy, rise / fall (fJ) | VDDH energy, rise / fall (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 2 fF | `ovel_lsup_1` | 397 | 415 | 112 | 394 | 2.6 / 117.2 | 388.0 / 640.7 |
+| tt | 2 fF | `ovel_lsup_1` | 419 | 254 | 126 | 138 | 2.5 / 117.3 | 371.2 / 262.6 |
 | tt | 2 fF | `sg13g2_LevelUp` | 523 | 596 | 91 | 85 | -3.8 / 24.8 | 360.7 / 325.0 |
-| tt | 10 fF | `ovel_lsup_1` | 465 | 542 | 191 | 498 | 2.3 / 116.4 | 389.4 / 627.4 |
+| tt | 10 fF | `ovel_lsup_1` | 497 | 323 | 217 | 213 | 2.3 / 117.0 | 372.3 / 260.4 |
 | tt | 10 fF | `sg13g2_LevelUp` | 561 | 633 | 116 | 114 | -3.8 / 24.8 | 338.2 / 307.2 |
-| ss | 2 fF | `ovel_lsup_1` | 654 | 530 | 176 | 330 | 12.1 / 98.3 | 276.6 / 196.1 |
+| ss | 2 fF | `ovel_lsup_1` | 686 | 478 | 198 | 292 | 11.0 / 97.5 | 267.4 / 180.6 |
 | ss | 2 fF | `sg13g2_LevelUp` | 1312 | 1239 | 173 | 131 | -2.8 / 19.3 | 384.5 / 279.7 |
-| ss | 10 fF | `ovel_lsup_1` | 759 | 669 | 297 | 464 | 9.0 / 95.5 | 289.7 / 204.5 |
+| ss | 10 fF | `ovel_lsup_1` | 808 | 616 | 340 | 433 | 8.3 / 94.8 | 279.0 / 189.7 |
 | ss | 10 fF | `sg13g2_LevelUp` | 1377 | 1297 | 216 | 176 | -2.8 / 19.3 | 364.1 / 266.5 |
 
-The slowest corner is ss, where the longer edge takes 759 ps at 10 fF. A negative VDD energy is charge that the rising edge of A pushes into VDD through the gate-to-source capacitance of the input PMOS. The falling edge takes it back.
+The slowest corner is ss, where the longer edge takes 808 ps at 10 fF. A negative VDD energy is charge that the rising edge of A pushes into VDD through the gate-to-source capacitance of the input PMOS. The falling edge takes it back.
 
 ## Leakage
 
@@ -51,9 +51,9 @@ Leakage is the DC power drawn from each supply with A settled, from `python3 -m 
 
 | Corner | Cell | A low, VDD / VDDH (pW) | A high, VDD / VDDH (pW) | Input capacitance at 2 fF (fF) |
 |---|---|---|---|---|
-| tt | `ovel_lsup_1` | 529.4 / 0.9 | 302.9 / 177.4 | 16.4 |
+| tt | `ovel_lsup_1` | 544.1 / 0.8 | 299.8 / 209.4 | 16.2 |
 | tt | `sg13g2_LevelUp` | 190.0 / 2.3 | 184.9 / 12.7 | 19.3 |
-| ss | `ovel_lsup_1` | 1420.1 / 489.1 | 2273.6 / 1340.2 | 15.7 |
+| ss | `ovel_lsup_1` | 1401.1 / 430.4 | 2251.7 / 1556.5 | 15.6 |
 | ss | `sg13g2_LevelUp` | 765.7 / 274.1 | 1901.9 / 132.6 | 18.6 |
 
 ## Device stress
@@ -62,9 +62,9 @@ Leakage is the DC power drawn from each supply with A settled, from `python3 -m 
 
 | Corner | VDDH (V) | Cell | Worst pair | Nets | Largest (V) | Limit (V) | Overshoot (mV) | Highest VDDH meeting the limits (V) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 3.3 | `ovel_lsup_1` | xsmall.x14 g-d | ab to m2 | 1.259 | 1.65 | none | 3.30 |
+| tt | 3.3 | `ovel_lsup_1` | xsmall.x10 g-s | ab to m2 | 1.256 | 1.65 | none | 3.30 |
 | tt | 3.3 | `sg13g2_LevelUp` | xlarge.x1 g-b | lvld to iovdd | 3.822 | 3.3 | 522 | 2.77 |
-| ss | 3.0 | `ovel_lsup_1` | xlarge.x22 g-b | ab to vdd | 1.150 | 1.65 | none | 3.30 |
+| ss | 3.0 | `ovel_lsup_1` | xlarge.x21 g-b | ab to vdd | 1.147 | 1.65 | none | 3.30 |
 | ss | 3.0 | `sg13g2_LevelUp` | xlarge.x1 g-b | lvld to iovdd | 3.447 | 3.3 | 147 | 2.85 |
 
 `sg13g2_LevelUp` has devices outside the stated conditions of their rows, where the specification states no limit at all, so it fails the check at every VDDH. The voltages above are judged as if the row applied.
