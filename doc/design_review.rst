@@ -274,7 +274,7 @@ The redraw of ``ovel_lsup_1`` on the chosen stage changes the frame (kick capaci
      - medium
      - The leakage averaged at the end of a 1 us hold, as the change first took it, is mostly the kick capacitor settling, and every characterisation point starts from the same unsettled operating point after its reset, with the failed gmin and source stepping repeated each time.
      - Signoff's arcs check also found that leakage 80 % over its own operating point with A low. Leakage is now taken from an operating point that Newton reaches at reltol 1e-4, and a run that needed the pseudo-transient fallback is refused. The reset before each delay point stays, because it makes a point independent of the points before it, which the datasheet's 1 % agreement with Liberty needed, but each point still starts from the fallback's unsettled state (R19-1). The characterisation time is in ``doc/ci_time.md``.
-     - ``tests/test_views.py`` compares both supplies' leakage in both states with a metered second deck. The two fall arcs that signoff finds off the tables stand on ``signoff/pending`` as ``ovel:arcs:*`` rows.
+     - ``tests/test_views.py`` compares both supplies' leakage in both states with a metered second deck. On the sizing adopted from the loop, whose fall is faster, signoff's arcs check passes both tt fall arcs (``signoff run signoff/ovel.toml`` at 5561ad4), and their rows left ``signoff/pending``.
    * - R19-3
      - medium
      - The TopMetal1 window of 2.74 um from the bar assumed a stripe centred on the bar, but a placement on the site grid leaves it up to half a site off, and the plan's stripes 18.9 um to either side did not match the grid, which put a VDDH stripe 6.3 um from a VSS stripe.
