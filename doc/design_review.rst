@@ -206,7 +206,7 @@ The plan names a fault for each part that a check must be shown to catch. Each i
      - See DR8 and L1.
    * - ``swapped_inputs_lvs`` and ``swapped_inputs_logic``
      - ``tests/faults/swapped_inputs.patch`` gives the first pull-down AB and the second A in the ``ovel_lsup_1`` generator of the kicked latch. The A bar under the thin strip runs thin under the first pull-down and meets only the second one's gates, and the first pull-down's piece of the cut AB bar gets a contact of its own under the AB Metal2 track. The patched layout breaks Gat.a, Gat.b and Gat.d, and the kit's LVS matches it exactly to the schematic with the two gate nets exchanged.
-     - ``lvs`` of ``ovel_lsup_1`` (m1 and m2 wired differently) and ``logic`` of ``ovel_lsup_1`` (X at 2.4 V after A = 0 where the model says 1), two entries with the build ``python3 -m ovel build``.
+     - ``lvs`` of ``ovel_lsup_1`` (m1 and m2 wired differently) and ``logic`` of ``ovel_lsup_1``, two entries with the build ``python3 -m ovel build``. On the redrawn start logic missed the fault, because X floated while A was high; on the sizing adopted from the loop it catches it again (``signoff run signoff/ovel.toml`` in a clean clone of f1b3552).
      - ``tests/test_faults.py`` builds a clean and a patched copy, extracts both with kpex and names each thin pull-down finger's drain and gate by its place in the circuit from X back: clean, four fingers on M1 are gated by A and four on M2 by AB, patched the reverse, with A, AB, XN and the P, D and M nets of both sides distinct and every finger and both kick capacitors present. The kit's LVS must match the patched layout to the swapped schematic.
 
 Review of the stress study's stage

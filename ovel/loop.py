@@ -523,8 +523,8 @@ class Evaluator:
                     f"margin {result.margin:.0f} mV, extracted by {result.engine}")
         else:
             said = f"infeasible: {result.reason}"
-        elapsed = time.monotonic() - self.began
-        print(f"[{done:3d}/{self.total} done, {elapsed // 60:.0f} min {elapsed % 60:02.0f} s] candidate {index:3d}: "
+        elapsed = int(time.monotonic() - self.began)
+        print(f"[{done:3d}/{self.total} done, {elapsed // 60} min {elapsed % 60:02d} s] candidate {index:3d}: "
               f"{said}", flush=True)
 
 

@@ -4,6 +4,8 @@ CI's limit is 60 minutes. Every step that adds work to CI records its measured t
 
 | Run | 8 cores | 2 cores (`taskset -c 0,1`) | Measured with |
 |---|---|---|---|
+| `python3 -m ovel recheck ovel_lsup_1`, one chosen cell at two loads (`make recheck` in `make test`) | 48.0 s | | the loop's adopted cell |
+| `make size` in a fresh clone (setup, 48 candidates, the final check; not part of CI) | 13 min 18 s (the search alone, work tree) | 55 min 0 s | the loop's adopted cell |
 | `bash .ci/run` whole, with `ovel_lsup_1` redrawn (a larger cell, characterisation points after a reset, the block's clearance check, the variants and faults re-made) | 1440.4 s | not measured | the redraw |
 | the faults check inside `signoff run signoff/ovel.toml` (the loop fault errs on its clean copy) | 38 s | | the redraw |
 | pytest inside `.ci/run` (475 passed, 4 listed misses) | 623.8 s | | the redraw |
@@ -31,7 +33,7 @@ CI's limit is 60 minutes. Every step that adds work to CI records its measured t
 
 The library holds one cell, `ovel_lsup_1`, with its Liberty at tt and ss, its Verilog model and datasheet, and the routed block `ovel_block` with four copies of it. `signoff run signoff/ovel.toml` covers drc, lvs, pex (with wire resistance), lef, original, abutment, logic, liberty, arcs, rebuilt, routed and the spec rows (contention, static current, device stress and the lowest-VDD stretch row). `signoff/ovel_fast.toml` runs the drawn checks again and the stress rows at ff. The block's flow spends most of its time starting OpenROAD, Yosys and KLayout for each of its 19 steps, so two cores take no longer than eight. The routed check runs the kit's DRC and LVS on the block's GDS and is the longest check of `signoff/ovel.toml` (37 s to 42 s on 8 cores).
 
-The rows of the redraw were measured in a fresh clone with an empty HOME at d3bffe6. An earlier clone at 32b41be took 1367.1 s and failed six tests that d3bffe6 mended. The 2-core run was not made in the time left. The characterisation recomputes the operating point for every point after its reset, and the datasheet runs the same arcs, so those two steps and the larger cell's DRC, extraction and routed check make most of the growth.
+The re-check row is `/usr/bin/time` of one run on an idle machine at cf45f14, on the start evaluated alone; the 2-core `make size` shared the machine with a CI run pinned to the other six cores. The rows of the redraw were measured in a fresh clone with an empty HOME at d3bffe6. An earlier clone at 32b41be took 1367.1 s and failed six tests that d3bffe6 mended. The 2-core run was not made in the time left. The characterisation recomputes the operating point for every point after its reset, and the datasheet runs the same arcs, so those two steps and the larger cell's DRC, extraction and routed check make most of the growth.
 
 The rows of the stress study were measured in fresh clones with an empty HOME: the 8-core run at 682bfaf and the 2-core run at 249062a, which differ only in one sentence of a note. The faults and pytest rows are what those runs printed. The swapped-input faults are planted beside the loop fault, so the faults check grew by no more than the scatter between runs, while pytest grew by the study's tests, which run every stage's benches at tt. The whole run before the study was made at f74d531 while other simulations shared the machine, and has no 2-core row.
 

@@ -90,7 +90,7 @@ The default run that the library adopted is the fourth below, made with the sett
 | 3 | as 2, objective steered by the excess over the start | 43 of 48 | 12 min 28 s | the start: candidate 37 was ahead in delay and energy and one site wider |
 | 4 | within a tenth of each range, crossover 0.3 | 46 of 48 (2 refused, cas_n oxide necking into the PMOS row's) | 13 min 18 s | candidate 13 |
 
-The wall times are what `/usr/bin/time` printed for `python3 -m ovel size ovel_lsup_1`, on an otherwise idle machine.
+The wall times are what `/usr/bin/time` printed for `python3 -m ovel size ovel_lsup_1`, on an otherwise idle machine. `make size` in a fresh clone of 5561ad4 under `taskset -c 0,1` (two workers, setup included) ended on the same candidate 13 with the same 46 feasible candidates in 55 min 0 s, while the machine's other six cores ran CI. The budget is (1 + ceil(P / workers) x (G + 1)) rounds of a candidate: 7 rounds of 118 s is 13.8 min on 8 cores and 25 rounds 49 min on 2, against the plan's 4 and 12 min (`plan:loop:budget` on `signoff/pending`).
 
 | | Start | Chosen (candidate 13) |
 |---|---|---|
