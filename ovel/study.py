@@ -188,8 +188,12 @@ def pair_text(finding):
 def edges(path, corner, folder):
     """Delay (ps) and energy per supply (fJ) of both output edges at a 100 ps input edge into LOAD."""
     netlist = liberty.own_netlist(CELL, path)
-    return {edge: (delay * 1000, energy) for edge, (delay, energy) in
-            loop.arcs(CELL, netlist, corner, LOAD, Path(folder) / "arcs").items()}
+    found = {}
+    for arc in liberty.arcs_of(CELL):
+        point = liberty.run_arc(arc, netlist, corner, [(loop.SLEW, LOAD)], {}, Path(folder) / "arcs" / arc.name)
+        delay, energy = point[(loop.SLEW, LOAD)].delay, point[(loop.SLEW, LOAD)].energy
+        found[arc.edge] = (delay * 1000, {pin: value * 1000 for pin, value in energy.items()})
+    return found
 
 
 def figure(printed, name, path):
@@ -240,7 +244,7 @@ def pitch_area(text, path):
 
 def drawn_band():
     """um2 of contacted-pitch area the drawn ovel_lsup_1 holds per um of width beyond the frame's fixed width."""
-    size = sizing.load(library.sizing_path(CELL))
+    size = sizing.load(library.drawn_sizing(CELL))
     text = schematic.fill(library.template_path(CELL), size)
     transistors, _, _ = pitch_area(text, library.template_path(CELL))
     found = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", LEF.read_text(), re.M)

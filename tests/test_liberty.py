@@ -224,10 +224,7 @@ def characterised(edge, folder):
 
 @pytest.mark.parametrize("edge, before, after", [
     ("rise", 0, VDD),
-    pytest.param("fall", VDD, 0, marks=pytest.mark.xfail(strict=True, reason=(
-        "listed miss: the fall starts from the pulled P node's operating point, which has none settled; the "
-        "characteriser's pseudo-transient fallback leaves it low and the fall draws 627 fJ from VDDH, the metered "
-        "deck's own operating point 283 fJ (signoff/pending, study:history:kicked_latch)"))),
+    ("fall", VDD, 0),
 ])
 def test_energy_matches_a_second_simulation(tmp_path, edge, before, after):
     point = characterised(edge, tmp_path / "arc")
@@ -268,7 +265,7 @@ HAND_PJ = ((LOAD_FF + sum(NODE_FF.values())) * VDDH ** 2 + CROWBAR_FC * VDDH) / 
 @pytest.mark.xfail(strict=True, reason=(
     "listed miss: the hand estimate was worked out for the cross-coupled stage (nodes n1 and n2) and has not been "
     "redone for the kicked latch, whose VDDH energy rests on the pulled P node's unsettled level; the energy is "
-    "compared with a second simulation on the rise edge"))
+    "compared with a second simulation on both edges"))
 def test_energy_matches_a_hand_estimate(tmp_path):
     rise = characterised("rise", tmp_path / "rise")
     fall = characterised("fall", tmp_path / "fall")

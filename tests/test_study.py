@@ -83,15 +83,18 @@ def test_plates_count_only_past_the_devices(tmp_path):
 
 
 def test_drawn_band_by_hand(tmp_path):
-    # ovel_lsup_1's start, W x (L + 0.38) per device: the inverter, two pull-downs, two precharge PMOS, two NMOS
-    # cascodes, two floors, two clamps, two latch PMOS, the output PMOS and its cascode, the output cascode and NMOS
+    # ovel_lsup_1 as adopted from the loop, W x (L + 0.38) per device: the inverter, two pull-downs, two precharge
+    # PMOS, two NMOS cascodes, two floors, two clamps, two latch PMOS, the output PMOS and its cascode, the output
+    # cascode and NMOS; 58 sites wide
     thin, thick_n, thick_p = 0.51, 0.98, 0.88
-    transistors = (0.74 * thin + 2.48 * thin + 2 * 5.0 * thin + 2 * 0.5 * thin + 2 * 12.0 * thick_n + 2 * 4.0 * thick_p
-                   + 2 * 0.3 * thick_n + 2 * 0.5 * thick_p + 5.0 * thick_p + 6.0 * thick_p + 8.0 * thick_n + 3.0 * thin)
-    assert study.drawn_band() == pytest.approx(transistors / (28.8 - 4.9))
+    transistors = (0.74 * thin + 2.48 * thin + 2 * 4.92 * thin + 2 * 0.5 * thin + 2 * 11.75 * thick_n
+                   + 2 * 3.8 * thick_p + 2 * 0.3 * thick_n + 2 * 0.5 * thick_p + 3.76 * thick_p + 5.76 * thick_p
+                   + 7.72 * thick_n + 3.68 * thin)
+    assert study.drawn_band() == pytest.approx(transistors / (27.84 - 4.9))
     drawn = tmp_path / "ovel_lsup_1.spice"
-    drawn.write_text(schematic.fill(library.template_path("ovel_lsup_1"), sizing.load(library.sizing_path("ovel_lsup_1"))))
-    assert study.area_estimate(drawn, study.drawn_band()) == pytest.approx(28.8 * 7.56)
+    drawn.write_text(schematic.fill(library.template_path("ovel_lsup_1"),
+                                    sizing.load(library.drawn_sizing("ovel_lsup_1"))))
+    assert study.area_estimate(drawn, study.drawn_band()) == pytest.approx(27.84 * 7.56)
 
 
 @pytest.mark.parametrize("old, new, said", [("w=1u l=0.6u", "w=wide l=0.6u", "no size"),
