@@ -294,7 +294,7 @@ The redraw of ``ovel_lsup_1`` on the chosen stage changes the frame (kick capaci
 Review of the loop's answer as the library's cell
 -------------------------------------------------
 
-The change that makes the loop search finger counts, score the load range and hand its chosen sizing to the library was reviewed, with the requirements and the plan, by one reader who had no part in it. Its findings are L1 to L5, entered here in our own words.
+The plan's third review covers the change that makes the loop search finger counts, score the load range and hand its chosen sizing to the library. That review was made on the plan, with the requirements, before this project built the change, and no review of the built change was run here. Its findings are L1 to L5, entered here in our own words with what was built for each.
 
 .. list-table::
    :header-rows: 1
@@ -313,7 +313,7 @@ The change that makes the loop search finger counts, score the load range and ha
    * - L2
      - high
      - The loop judged stress at tt (VDDH 3.3 V) and ss (3.0 V) only, while signoff holds the cell at ss with 3.3 V and at ff, and the lowest-VDD rows had no counterpart in the loop, so a result could be adopted that turns CI red.
-     - Before a result is written, the best point runs ``loop.FINAL``: stress at tt with VDDH 3.0 V, ss with 3.3 V, ff at -40 C and sf at -40 C and 125 C, the lowest VDD at tt and ss and at tt, sf, fs and ff cold and hot, and the static current at every corner, supply and temperature of the static rows. A point that misses one gives way to the next of the ranking, and the reason is printed.
+     - Before a result is written, the best point runs ``loop.FINAL``: stress at tt with VDDH 3.0 V, ss with 3.3 V, ff at -40 C and sf at -40 C and 125 C, the lowest VDD at tt and ss and at tt, sf, fs and ff cold and hot, and the static current at every corner, supply and temperature of the static rows that the search's tt and ss runs leave out. A point that misses one gives way to the next of the ranking, and the reason is printed.
      - ``tests/test_loop.py``, a stubbed run whose best point misses only at ff cold and is not written.
    * - L3
      - medium

@@ -4,7 +4,6 @@ import os
 import re
 import subprocess
 import time
-import tomllib
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from concurrent.futures.process import BrokenProcessPool
 from dataclasses import dataclass, field
@@ -41,7 +40,8 @@ SKEW = tuple(Corner(f"{process}_{name}", process, 1.08, 3.3, temp)
 
 # POINTS OF THE FINAL CHECK, where signoff holds a row for the cell beyond the search's own: the lowest VDD at tt
 # and ss and at each skew corner cold and hot, stress at both VDDH at tt and ss, at ff cold and at sf cold and hot,
-# and the static current at every corner, supply and temperature of the static rows. The longest runs go first.
+# and the static current at every corner, supply and temperature of the static rows that the search's own tt and
+# ss runs leave out. The longest runs go first.
 FINAL = (
     ("lowest_vdd", Corner("tt", "tt", 1.2, 3.3, 25)), ("lowest_vdd", Corner("ss", "ss", 1.08, 3.3, 125)),
     *(("lowest_vdd", Corner(f"{process}_{temp:g}c", process, 1.2, 3.3, temp))
@@ -49,7 +49,6 @@ FINAL = (
     *(("stress", Corner(name, process, vdd, vddh, temp)) for name, process, vdd, vddh, temp in (
         ("tt_3v0", "tt", 1.2, 3.0, 25), ("ss_3v3", "ss", 1.08, 3.3, 125), ("ff_cold", "ff", 1.32, 3.3, -40),
         ("sf_cold", "sf", 1.08, 3.3, -40), ("sf_hot", "sf", 1.08, 3.3, 125))),
-    ("static", Corner("tt", "tt", 1.2, 3.3, 25)), ("static", Corner("ss_3v0", "ss", 1.08, 3.0, 125)),
     ("static", Corner("ss_3v3", "ss", 1.08, 3.3, 125)),
     *(("static", Corner(f"{process}_{vdd:g}v_{temp:g}c", process, vdd, 3.3, temp))
       for process in ("tt", "sf", "fs", "ff") for vdd in (1.08, 1.32) for temp in (-40, 125)),
@@ -657,12 +656,9 @@ def scores_text(note, chosen, result, run):
 def read_scores(path):
     """A scores file as (its sizing table, its edges, the rest), every field checked."""
     path = Path(path)
-    try:
-        table = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise LoopError(f"{path}: no scores; ovel size writes them") from None
-    except tomllib.TOMLDecodeError as problem:
-        raise LoopError(f"{path}: not readable as TOML ({problem})") from None
+    if not path.exists():
+        raise LoopError(f"{path}: no scores; ovel size writes them")
+    table = library.read_config(path, LoopError)
     for key in ("engine", "run"):
         if not isinstance(table.get(key), str):
             raise LoopError(f"{path}: no text for {key}")

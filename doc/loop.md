@@ -75,13 +75,13 @@ Before a result is written, the best point runs every point at which signoff hol
 |---|---|
 | `benches/lowest_vdd.sp`, which must switch down to 1.08 V | tt and ss at VDDH 3.3 V, and tt, sf, fs and ff at -40 C and 125 C |
 | `benches/stress.sp`, a margin of 0 mV or more | tt at VDDH 3.0 V, ss at 3.3 V, ff at -40 C, sf at -40 C and 125 C |
-| `benches/static.sp`, 100 nA at most | tt, ss at VDDH 3.0 V and 3.3 V, and tt, sf, fs and ff at 1.08 V and 1.32 V, -40 C and 125 C |
+| `benches/static.sp`, 100 nA at most | ss at VDDH 3.3 V, and tt, sf, fs and ff at 1.08 V and 1.32 V, -40 C and 125 C (tt and ss at their own VDDH ran in the search) |
 
-The lowest-VDD sweep stops at 1.08 V, because below that the answer no longer decides the row. A point that misses gives way to the next of the ranking, with the reason printed. If none passes, or none beats the start, the run ends on the start and prints `MISS cell score start result`. On the start the 34 points took 61 s on six workers.
+The lowest-VDD sweep stops at 1.08 V, because below that the answer no longer decides the row. A point that misses gives way to the next of the ranking, with the reason printed. If none passes, or none beats the start, the run ends on the start and prints `MISS cell score start result`. On the start the 34 points the check then held took 61 s on six workers; the two static points that repeated the search's own have since been dropped, which leaves 32.
 
 ## Result on ovel_lsup_1
 
-The default run that the library adopted is the fourth below, made with the settings above at 11d4b5c, in the work tree on 8 cores with 8 workers. Runs 1, 2 and 3 were made at cab8608, eaeb008 and 9b29fb1. It ended on candidate 13, which passed all 34 points of the final check at the first attempt, and `ovel adopt ovel_lsup_1` made it the library's cell.
+The default run that the library adopted is the fourth below, made with the settings above at 11d4b5c, in the work tree on 8 cores with 8 workers. Runs 1, 2 and 3 were made at cab8608, eaeb008 and 9b29fb1. It ended on candidate 13, which passed all 34 points the final check then held at the first attempt, and `ovel adopt ovel_lsup_1` made it the library's cell.
 
 | Run | Settings | Feasible | Wall time | Ended on |
 |---|---|---|---|---|
