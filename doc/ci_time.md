@@ -4,6 +4,7 @@ CI's limit is 60 minutes. Every step that adds work to CI records its measured t
 
 | Run | 8 cores | 2 cores (`taskset -c 0,1`) | Measured with |
 |---|---|---|---|
+| `bash .ci/run` whole, with `ovel_lsup_1` adopted from the loop (the re-check in `make test`, the loop's start-only run, adopt and re-check in pytest, the fault built by the patched loop and adopted) | 1857.3 s | not measured | the loop's adopted cell |
 | `python3 -m ovel recheck ovel_lsup_1`, one chosen cell at two loads (`make recheck` in `make test`) | 48.0 s | | the loop's adopted cell |
 | `make size` in a fresh clone (setup, 48 candidates, the final check; not part of CI) | 13 min 18 s (the search alone, work tree) | 55 min 0 s | the loop's adopted cell |
 | `bash .ci/run` whole, with `ovel_lsup_1` redrawn (a larger cell, characterisation points after a reset, the block's clearance check, the variants and faults re-made) | 1440.4 s | not measured | the redraw |
