@@ -12,8 +12,9 @@ CELLS = {
         "about": ("Thin-oxide pull-downs on A and its inverse pull the latch's D nodes down through thick-oxide NMOS "
                   "cascodes, whose gates sit on VDD. Thick-oxide PMOS floors, also gated by VDD, keep the latch's P "
                   "nodes above VDD, and a MIM capacitor from each D node kicks its P node down, so the PMOS latch on "
-                  "VDDH flips without any thick-oxide gate seeing the full swing. The output stacks a PMOS on P1 over a "
-                  "cascode and a thin NMOS under one."),
+                  "VDDH flips without any thick-oxide gate seeing the full swing. A thick-oxide PMOS in an NWell tied "
+                  "to each P node, gated by its D node, then holds the pulled P node on VDD, so every node rests. The "
+                  "output stacks a PMOS on P1 over a cascode and a thin NMOS under one."),
         "ports": {"A": ("INPUT", "SIGNAL"), "X": ("OUTPUT", "SIGNAL"), "VDD": ("INOUT", "POWER"),
                   "VDDH": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND")},
         "inputs": {"A": "VDD"},                  # related power pin of each input

@@ -60,6 +60,7 @@ STAGES = (
     Stage("stacked_latch", "stacked latch with NMOS cascodes and PMOS floor devices at VDD"),
     Stage("kicked_latch", "stacked latch whose P nodes follow their D nodes through MIM, with P clamps"),
     Stage("boosted_latch", "stacked latch with boosted cascode gates and kicked floor gates"),
+    Stage("rested_latch", "kicked latch whose P nodes rest on VDD through a PMOS switch gated by D"),
 )
 
 

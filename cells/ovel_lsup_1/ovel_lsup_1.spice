@@ -1,6 +1,7 @@
-* ovel_lsup_1: up-shifter, X = A, A in the VDD domain, X in the VDDH domain. The stage kicked_latch of the stress
+* ovel_lsup_1: up-shifter, X = A, A in the VDD domain, X in the VDDH domain. The stage rested_latch of the stress
 * study: a PMOS latch on the P nodes, whose floors (gate VDD) keep P above VDD, kicked down through MIM from the D
-* nodes, which thick-oxide cascodes (gate VDD) pull down; no thick-oxide gate sees the full 3.3 V swing.
+* nodes, which thick-oxide cascodes (gate VDD) pull down. A rest switch on each side, a thick PMOS in an NWell of its
+* own tied to P and gated by D, holds the pulled P node on VDD; no thick-oxide gate sees the full 3.3 V swing.
 .subckt ovel_lsup_1 A X VDD VDDH VSS
 .param input_n_w=0.74u input_n_l=0.13u input_n_fingers=1
 + input_p_w=2.48u input_p_l=0.13u input_p_fingers=2
@@ -9,7 +10,7 @@
 + cas_n_w=12.0u cas_n_l=0.60u cas_n_fingers=5
 + floor_p_w=4.0u floor_p_l=0.50u floor_p_fingers=2
 + kick_w=5.5u kick_l=5.5u kick_fingers=1
-+ clamp_n_w=0.3u clamp_n_l=0.60u clamp_n_fingers=1
++ rest_p_w=1.0u rest_p_l=0.50u rest_p_fingers=1
 + latch_p_w=0.5u latch_p_l=0.50u latch_p_fingers=1
 + out_p_w=5.0u out_p_l=0.50u out_p_fingers=5
 + out_cas_p_w=6.0u out_cas_p_l=0.50u out_cas_p_fingers=3
@@ -36,9 +37,9 @@ xfloor2 D2 VDD P2 VDDH sg13_hv_pmos w=floor_p_w l=floor_p_l ng=floor_p_fingers
 xkick1 P1 D1 cap_cmim w=kick_w l=kick_l
 xkick2 P2 D2 cap_cmim w=kick_w l=kick_l
 
-* CLAMPS from VDDH, which hold P up while its side is high
-xclamp1 VDDH VDD P1 VSS sg13_hv_nmos w=clamp_n_w l=clamp_n_l ng=clamp_n_fingers
-xclamp2 VDDH VDD P2 VSS sg13_hv_nmos w=clamp_n_w l=clamp_n_l ng=clamp_n_fingers
+* REST SWITCHES, each in an NWell tied to its P node: on while D is low, so the pulled P node rests on VDD
+xrest1 VDD D1 P1 P1 sg13_hv_pmos w=rest_p_w l=rest_p_l ng=rest_p_fingers
+xrest2 VDD D2 P2 P2 sg13_hv_pmos w=rest_p_w l=rest_p_l ng=rest_p_fingers
 
 * LATCH
 xlatch1 P1 P2 VDDH VDDH sg13_hv_pmos w=latch_p_w l=latch_p_l ng=latch_p_fingers
