@@ -184,6 +184,24 @@ def well_tie(drawing, left, bottom, right, top):
     return drawing.box("Metal1.drawing", column, first - end, column + size, last + end)
 
 
+def tie_row(drawing, left, bottom, right, top):
+    """An N+ tie inside an NWell with its contacts in a row along x and Metal1 over them; returns the Metal1 box."""
+    enclosure, size, space = kit.rule("Cnt_c"), kit.rule("Cnt_a"), kit.rule("Cnt_b")
+    drawing.box("Activ.drawing", left, bottom, right, top)
+    count = contact_count(right - left - 2 * enclosure)
+    if count < 1 or top - bottom < size + 2 * enclosure:
+        raise DeviceError(f"no room for a tie contact in ({left}, {bottom}; {right}, {top})")
+    used = count * size + (count - 1) * space
+    start = left + (right - left - used) // 2
+    start -= start % 5
+    y = bottom + (top - bottom - size) // 2
+    for number in range(count):
+        x = start + number * (size + space)
+        drawing.box("Cont.drawing", x, y, x + size, y + size)
+    end = kit.rule("M1_c1")
+    return drawing.box("Metal1.drawing", start - end, y, start + used + end, y + size)
+
+
 def poly_contact(drawing, x, y):
     """A contact on GatPoly centred at (x, y), with its poly and Metal1 pads; returns the Metal1 box."""
     half = kit.rule("Cnt_a") // 2

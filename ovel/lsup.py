@@ -3,13 +3,13 @@ import math
 import klayout.db as db
 
 from ovel import frame, kit
-from ovel.devices import (DeviceError, draw_strip, implant_box, poly_contact, thick_box, via1, via_stack, well_box,
-                          well_tie)
+from ovel.devices import (DeviceError, check_size, draw_strip, implant_box, poly_contact, thick_box, tie_row, via1,
+                          via_stack, well_box, well_tie)
 from ovel.frame import HEIGHT, ROW
 from ovel.sizing import expect
 
 NAME = "ovel_lsup_1"
-DEVICES = ("input_n", "input_p", "pull_n", "pre_p", "cas_n", "floor_p", "kick", "clamp_n", "latch_p", "out_p",
+DEVICES = ("input_n", "input_p", "pull_n", "pre_p", "cas_n", "floor_p", "kick", "rest_p", "latch_p", "out_p",
            "out_cas_p", "out_cas_n", "out_n")
 
 # FLOORPLAN (nm)
@@ -32,19 +32,23 @@ TRACK_AB = 1990
 TRACK_M1 = 2400
 TRACK_M2 = 2900
 STRIP_GAP = 600               # thin to thick Activ, TGO.a and TGO.b
-# Upper half, VDD rail to VSS rail: the X pin and the first clamp, the VDDH well with the output PMOS, the first
-# floor and latch, the VDDH tie under its bar, the second latch and floor, then the second clamp.
+# Upper half, VDD rail to VSS rail: the X pin, the first rest switch in an NWell island of its own, the VDDH well with
+# the output PMOS, the first floor and latch, the VDDH tie under its bar, the second latch and floor, then the second
+# rest switch in its island. Each island keeps NW.b1 from the VDD pieces, the VDDH well and the other island.
 UPPER_Y = 4410                # thick PMOS, NW.d1 from the VDDH well to the NMOS cascodes below
-CLAMP_Y = 5000
+REST_Y = 4715                 # rest switch Activ, its ThickGateOx more than TGO.e above a cascode's at the height that
+                              # NW.d1 allows, so that the two never merge
+REST_GATE = 4490              # D gate contacts, Cnt.e under the rest switch, and their via stacks to Metal4: the Metal3
+                              # pad below the VDDH Metal3 stripe of the row
 PIN_X = (4450, 4750)          # holds the Metal1 track at y = 4.62 um
-X_UP = 4600                   # jumper contact and X on Metal1 to the output PMOS cascode
+X_UP = 4600                   # jumper contact, and X on Metal1 up from the pin to the bar over the first rest switch
 TRACK_VDDH = 4540             # Metal2 tracks of the upper half
 TRACK_XP = 4950
 TRACK_P = 6020
 LATCH_CONTACT = (5130, 5510)  # first and second latch gate contacts, their Metal1 crossing under the bar
 TIE_Y = (5800, 6410)
 STACK_UP = 6690               # via stacks to the kick plates, above the VDDH Metal3 stripe of the row
-X_TOP = 6590                  # X on Metal1 over the output PMOS cascode
+X_TOP = 6590                  # X on Metal1 over the output PMOS cascode and the first rest switch, to the pin
 # Kick capacitors, over the cell on Metal5 and TopMetal1. TopMetal1 keeps TM1.b from a 2.2 um power stripe over the
 # VDDH bar and from the stripes 25.2 um to either side of it, as the routed block places them, with half a site more
 # because a placement on the site grid leaves the bar up to that far from the stripe's centre.
@@ -91,6 +95,10 @@ class Floorplan:
         strips, nets, gates, widths, length = [], [], [], [], None
         for name, source, gate, drain in parts:
             finger_widths, finger_length = fingers(self.sizing, name)
+            try:
+                check_size(model, finger_widths[0], finger_length)
+            except DeviceError as error:
+                self.refuse(f"{name}: {error}")
             if length not in (None, finger_length):
                 self.refuse(f"{name}.l must equal the other lengths of its row, {length / 1000:g} um")
             length = finger_length
@@ -339,15 +347,16 @@ def upper_rows(plan, left):
 
 
 def output_wiring(plan, output, pin_left):
-    """X from the jumper and pin to the cascode's drains, XP between the rows, the output PMOS gates to P1."""
+    """X from the pin over the first rest switch to the cascode's drains, XP between the rows, the output PMOS gates
+    to P1."""
     rule = kit.rule
     x_columns = plan.metal("X", output)
     if max(metal.top for metal in output.metal if metal not in x_columns) + rule("M1_b") > X_TOP:
         plan.refuse("out_cas_p.w per finger brings its XP columns within M1.b of the X bar above them")
     for metal in x_columns:
         plan.rail(metal, X_TOP + 200)
-    plan.box("Metal1.drawing", x_columns[0].left, X_TOP, x_columns[-1].right, X_TOP + 200)
-    plan.box("Metal1.drawing", pin_left, X_UP - 80, x_columns[0].right, X_UP + 80)
+    plan.box("Metal1.drawing", pin_left, X_TOP, x_columns[-1].right, X_TOP + 200)
+    plan.box("Metal1.drawing", pin_left, X_UP, pin_left + 200, X_TOP + 200)
     xp = plan.metal("XP", output)
     pads = [plan.column_via(metal, TRACK_XP) for metal in xp]
     if plan.bus(TRACK_XP, [metal.center().x for metal in xp]).area() < kit.area_rule("Mn_d"):
@@ -394,22 +403,40 @@ def latch_wiring(plan, first, second):
     plan.rail(p1, LATCH_CONTACT[1])
 
 
-def clamp(plan, x, source, drain):
-    """A clamp from VDDH to a P node, gate on the VDD rail."""
-    strip = plan.chain("sg13_hv_nmos", [("clamp_n", source, "VDD", drain)], x, CLAMP_Y)[0]
-    if strip.box.top + kit.rule("M1_b") + 145 > TRACK_P:
-        plan.refuse("clamp_n.w is too wide for the P track above the clamps")
-    return strip
-
-
-def clamp_oxide(plan, strip, row, names):
-    """Refuse a PMOS row whose ThickGateOx, merged with the clamp's beside it, leaves a neck under TGO.f."""
+def rest_switch(plan, left, p_net, d_net):
+    """A rest switch from VDD to a P node, gate on its D node, in an NWell island from `left` that an N+ row above the
+    switch ties to P; the drains reach the VDD rail below, the gates a contact under the Activ."""
     rule = kit.rule
-    near, far = sorted((thick_box(strip), thick_box(row)), key=lambda oxide: oxide.left)
-    neck = thick_box(row).top - thick_box(strip).bottom
-    if far.left - near.right < rule("TGO_e") and 0 < neck < rule("TGO_f"):
-        plan.refuse(f"the tallest finger of {names} ends the row's ThickGateOx {neck} nm above the clamp's, "
-                    "which merge into a neck under TGO.f")
+    strip = plan.chain("sg13_hv_pmos", [("rest_p", p_net, d_net, "VDD")], left + rule("NW_c1"), REST_Y)[0]
+    bottom = strip.box.top + rule("pSD_i1") + rule("pSD_d1")
+    tie = box(strip.box.left, bottom, strip.box.right, bottom + rule("Cnt_a") + 2 * rule("Cnt_c"))
+    island = box(left, REST_Y - rule("NW_c1"), strip.box.right + rule("NW_c1"), tie.top + rule("NW_e1"))
+    tie_metal = tie_row(plan.drawing, tie.left, tie.bottom, tie.right, tie.top)
+    if tie_metal.top + rule("M1_b") > X_TOP or island.top > HEIGHT - frame.RAIL_TAP - rule("NW_f"):
+        plan.refuse("rest_p.w per finger brings the N+ tie above the rest switch within M1.b of the X bar over the "
+                    "first one")
+    plan.drawing.region("NWell.drawing", db.Region(island))
+    plan.implant.insert(implant_box(strip))
+    plan.oxide.insert(tie.enlarged(rule("TGO_a"), rule("TGO_a")))
+    # Each P column, its Via1 pad on the P track and the tie row in one piece of Metal1, without a notch between them
+    for metal in plan.metal(p_net, strip):
+        pad = plan.pad(metal.center().x, TRACK_P)
+        plan.box("Metal1.drawing", pad.left, min(pad.top, tie_metal.bottom), pad.right, max(pad.top, tie_metal.top))
+        plan.rail(metal, pad.bottom)
+    for metal in plan.metal("VDD", strip):
+        plan.rail(metal, ROW)
+
+    # D ON A POLY BAR UNDER THE ACTIV, UP TO METAL4
+    spans = strip.gates
+    half = rule("Cnt_a") // 2 + rule("Cnt_d")
+    plan.box("GatPoly.drawing", spans[0][0], REST_GATE - half, spans[-1][1], REST_GATE + half)
+    middle = spans[len(spans) // 2]
+    x = (middle[0] + middle[1]) // 2
+    poly_contact(plan.drawing, x, REST_GATE)
+    plan.pad(x, REST_GATE)
+    via1(plan.drawing, x, REST_GATE, m1_along="y", m2_along="x")
+    via_stack(plan.drawing, x, REST_GATE, 2, 4)
+    return strip, island, x
 
 
 def stacked_oxide(plan, lower, upper):
@@ -433,19 +460,12 @@ def stacked_oxide(plan, lower, upper):
                             f"which merge over {max(0, overlap)} nm into a neck under TGO.f or a notch under TGO.e")
 
 
-def supplies(plan, bar, rows, clamps):
-    """VDDH from the bar to the PMOS sources and the clamps, every thick VDD gate to the VDD rail."""
+def supplies(plan, bar, rows):
+    """VDDH from the bar to the PMOS sources, every thick VDD gate to the VDD rail."""
     rule = kit.rule
     sources = [metal for strip in rows for metal in plan.metal("VDDH", strip)]
     for metal in sources:
         plan.column_via(metal, TRACK_VDDH)
-    for strip in clamps:
-        metal = plan.metal("VDDH", strip)[0]
-        x, y = metal.center().x, metal.center().y
-        via1(plan.drawing, x, y, m1_along="y", m2_along="y")
-        plan.pad(x, y)
-        plan.box("Metal2.drawing", x - 100, TRACK_VDDH, x + 100, y + 145)
-        sources.append(metal)
     centre = bar.center().x
     plan.bus(TRACK_VDDH, [metal.center().x for metal in sources if metal.right < bar.left] + [centre])
     plan.bus(TRACK_VDDH, [metal.center().x for metal in sources if metal.left > bar.right] + [centre])
@@ -535,12 +555,13 @@ def capacitor(plan, x, width, length, toward):
     return plate, island_x
 
 
-def kick_wiring(plan, caps):
-    """D stacks from each bottom plate to both D columns, P stacks from each island to the P track."""
+def kick_wiring(plan, caps, rests):
+    """D stacks from each bottom plate to both D columns and, over Metal4, to the rest switch's gate; P stacks from each
+    island to the P track."""
     size, end = kit.rule("Vn_a"), kit.rule("Vn_c1")
     long = kit.up(-(-kit.area_rule("Mn_d") // (size + 2 * end)))    # the Metal2 pad of via_stack
-    tracks = []
-    for (plate, island_x), d_net, p_net in zip(caps, ("D1", "D2"), ("P1", "P2")):
+    tracks, short = [], []     # short: the D columns stop left of the plate's stack
+    for (plate, island_x), d_net, p_net, gate_x in zip(caps, ("D1", "D2"), ("P1", "P2"), rests):
         lower = [metal for metal in plan.metal(d_net) if metal.top < ROW]
         upper = [metal for metal in plan.metal(d_net) if metal.bottom > ROW]
         for metal in lower:
@@ -549,19 +570,26 @@ def kick_wiring(plan, caps):
         via_stack(plan.drawing, x_low, STACK_LOW, 2, 5)
         stack = box(x_low - long // 2, STACK_LOW - size // 2 - end, x_low + long // 2, STACK_LOW + size // 2 + end)
         tracks.append(plan.bus(TRACK_D, [metal.center().x for metal in lower] + [x_low]) + stack)
+        short.append(lower[0].center().x < x_low)
         x_up = upper[0].center().x
         if not plate.left <= x_up <= plate.right:
             plan.refuse(f"the {d_net} column of the floor is not under its kick plate")
         plan.column_via(upper[0], STACK_UP)
         via_stack(plan.drawing, x_up, STACK_UP, 2, 5)
         via_stack(plan.drawing, island_x, STACK_UP, 2, 5)
+        # The plate's Metal5 border, outside the MIM, or the plate over the gate
+        x_rest = min(max(gate_x, plate.left + long // 2), plate.right - long // 2)
+        plan.box("Metal4.drawing", min(gate_x, x_rest) - long // 2, REST_GATE - size // 2 - end,
+                 max(gate_x, x_rest) + long // 2, REST_GATE + size // 2 + end)
+        via_stack(plan.drawing, x_rest, REST_GATE, 4, 5)
         p_columns = [metal for metal in plan.metal(p_net) if metal.bottom > ROW]
         for metal in p_columns:
             plan.column_via(metal, TRACK_P)
         plan.box("Metal2.drawing", island_x - 100, TRACK_P, island_x + 100, STACK_UP)
         plan.bus(TRACK_P, [metal.center().x for metal in p_columns] + [island_x] + plan.p_vias.get(p_net, []))
     if spacing(*tracks) < kit.rule("Mn_b"):
-        plan.refuse("the NMOS cascodes sit so far right that the D1 and D2 tracks to the kick plates meet on Metal2")
+        side = "left" if short[0] else "right"
+        plan.refuse(f"the NMOS cascodes sit so far {side} that the D1 and D2 tracks to the kick plates meet on Metal2")
 
 
 def build(sizing):
@@ -583,17 +611,15 @@ def build(sizing):
         plan.bus(track, [metal.center().x for metal in plan.metal(net)])
 
     # UPPER HALF
-    clamp_one = clamp(plan, piece.right + rule("NW_d1"), "P1", "VDDH")
-    output, first_p, second_p, bar, well = upper_rows(plan, clamp_one.box.right + rule("NW_d1"))
+    rest_one, island_one, gate_one = rest_switch(plan, piece.right + rule("NW_b1"), "P1", "D1")
+    output, first_p, second_p, bar, well = upper_rows(plan, island_one.right + rule("NW_b1"))
     jumper = (piece.right + JUMPER[0], piece.right + JUMPER[1])
     plan.p_vias["P1"] = [output_wiring(plan, output, jumper[0])]
     latch_wiring(plan, first_p, second_p)
-    clamp_two = clamp(plan, well.right + rule("NW_d1"), "VDDH", "P2")
-    clamp_oxide(plan, clamp_one, output, "out_cas_p and out_p")
-    clamp_oxide(plan, clamp_two, second_p, "floor_p and latch_p")
+    rest_two, island_two, gate_two = rest_switch(plan, well.right + rule("NW_b1"), "P2", "D2")
     stacked_oxide(plan, [("out_cas_n", output_n), ("cas_n", first_n), ("cas_n", second_n)],
-                  [output, first_p, second_p])
-    supplies(plan, bar, (output, first_p, second_p), (clamp_one, clamp_two))
+                  [output, first_p, second_p, rest_one, rest_two])
+    supplies(plan, bar, (output, first_p, second_p))
 
     # X JUMPER AND PIN
     plan.box("GatPoly.drawing", jumper[0], (X_LOW[0] + X_LOW[1]) // 2 - 150, jumper[1], X_UP + 150)
@@ -607,11 +633,10 @@ def build(sizing):
 
     # KICKS AND WIDTH
     (one, two), kick_width, kick_length, kick_right = kick_places(plan, bar)
-    least = max(second_n.box.right + rule("NW_d1"), clamp_two.box.right + rule("NW_d1"),
-                well.right + rule("NW_b1")) + frame.piece_width()
+    least = max(second_n.box.right + rule("NW_d1"), island_two.right + rule("NW_b1")) + frame.piece_width()
     width = frame.cell_width(max(least, kick_right))
     caps = [capacitor(plan, one, kick_width, kick_length, -1), capacitor(plan, two, kick_width, kick_length, 1)]
-    kick_wiring(plan, caps)
+    kick_wiring(plan, caps, (gate_one, gate_two))
 
     # IMPLANTS, OXIDE AND FRAME
     plan.drawing.region("pSD.drawing", plan.implant)

@@ -1,3 +1,5 @@
+import itertools
+
 import klayout.db as db
 import pytest
 
@@ -78,9 +80,19 @@ def test_thick_oxide_and_vddh_well_stay_inside(lsup_cell):
     assert region(layout, cell, "ThickGateOx.drawing").bbox().inside(boundary)
     wells = region(layout, cell, "NWell.drawing")
     inside = [polygon.bbox() for polygon in wells.each() if polygon.bbox().inside(boundary)]
-    assert len(inside) == 1
-    well = inside[0]
-    assert well.left >= frame.side_clearance() and boundary.right - well.right >= frame.side_clearance()
+    # The VDDH well under the bar and the two rest switches' islands, each an NWell at its own potential
+    assert len(inside) == 3
+    bar = region(layout, cell, "Metal2.pin").bbox()
+    assert sum(well.contains(bar.center()) for well in inside) == 1
+    for well in inside:
+        assert well.left >= frame.side_clearance() and boundary.right - well.right >= frame.side_clearance()
+    pieces = [polygon for polygon in wells.each() if not polygon.bbox().inside(boundary)]
+    assert len(pieces) == 2
+    for one, two in itertools.combinations(inside, 2):
+        assert db.Region(one).separation_check(db.Region(two), kit.rule("NW_b1")).is_empty()
+    for well in inside:
+        for piece in pieces:
+            assert db.Region(well).separation_check(db.Region(piece), kit.rule("NW_b1")).is_empty()
 
 
 def test_thick_oxide_clears_every_side_by_half_tgo_e(lsup_cell):

@@ -69,8 +69,9 @@ def start_with(changes):
 @pytest.mark.parametrize("device, count, least, others, reason", [
     ("pull_n", 4, 1090, {}, "Gat.b notch between the AB bar and the AB contact's poly pad"),
     ("out_p", 5, 490, {}, "gate contact within M1.b of the Via1 pads on the XP track"),
-    ("floor_p", 2, 770, {}, "floor_p and latch_p ends the row's ThickGateOx .* under TGO.f"),
-    ("out_cas_p", 3, 770, {"out_p": (5, 760)}, "out_cas_p and out_p ends the row's ThickGateOx .* under TGO.f"),
+    ("floor_p", 2, 300, {}, "floor_p: .* leaves no room for a contact"),
+    ("out_cas_p", 3, 300, {"out_p": (5, 760)}, "out_cas_p: .* leaves no room for a contact"),
+    ("rest_p", 1, 300, {}, "rest_p: .* leaves no room for a contact"),
 ])
 def test_one_step_under_each_least_width_is_refused(device, count, least, others, reason):
     lsup.build(start_with({**others, device: (count, least)}))
@@ -83,8 +84,8 @@ def test_one_step_under_each_least_width_is_refused(device, count, least, others
     ("floor_p", 2, 4, {}, "floor_p must have two fingers"),
     ("latch_p", 1, 2, {}, "latch_p must have one finger"),
     ("out_p", 2, 1, {"out_cas_p": (1, 2000)}, "out_cas_p and out_p leave one XP column"),
-    ("out_n", 5, 6, {"pull_n": (8, 1250)}, "cas_n end their ThickGateOx 560 nm under a thick PMOS row's"),
-    ("out_cas_n", 5, 6, {"pull_n": (8, 1250), "cas_n": (5, 2000)}, "the NMOS cascodes sit so far right that the D1 "
+    ("out_n", 10, 11, {"pull_n": (8, 1250)}, "cas_n end their ThickGateOx 610 nm under a thick PMOS row's"),
+    ("out_cas_n", 7, 8, {"pull_n": (8, 1250), "cas_n": (5, 2000)}, "the NMOS cascodes sit so far right that the D1 "
                                                                      "and D2 tracks"),
 ])
 def test_one_finger_past_each_drawn_count_is_refused(device, drawn, refused, others, reason):
@@ -97,7 +98,7 @@ def test_one_finger_past_each_drawn_count_is_refused(device, drawn, refused, oth
 @pytest.mark.parametrize("device, count, greatest, others, reason", [
     ("out_n", 3, 1200, {}, "pull_n.w or out_n.w per finger is too tall for the AB contact row"),
     ("out_cas_n", 4, 2330, {}, "out_cas_n.w per finger brings its XN columns within M1.b of the X bar"),
-    ("out_cas_n", 2, 2090, {}, "out_cas_n end their ThickGateOx 860 nm under a thick PMOS row's, .* under TGO.f"),
+    ("out_cas_n", 6, 2090, {}, "out_cas_n end their ThickGateOx 860 nm under a thick PMOS row's, .* under TGO.f"),
     ("pull_n", 4, 1270, {"out_n": (1, 300)}, "pull_n.w per finger brings its Activ within Gat.d or Cnt.e of the AB "
                                              "contact"),
 ])
@@ -105,6 +106,14 @@ def test_one_step_over_each_greatest_width_of_the_output_pull_down_is_refused(de
     lsup.build(start_with({**others, device: (count, greatest)}))
     with pytest.raises(DeviceError, match=f"sizing.yaml: {reason}"):
         lsup.build(start_with({**others, device: (count, greatest + 10)}))
+
+
+@pytest.mark.parametrize("count", [1, 3])
+def test_one_step_over_the_rest_switchs_greatest_width_is_refused(count):
+    lsup.build(start_with({"rest_p": (count, 1035)}))
+    with pytest.raises(DeviceError, match="sizing.yaml: rest_p.w per finger brings the N\\+ tie above the rest switch "
+                                          "within M1.b of the X bar"):
+        lsup.build(start_with({"rest_p": (count, 1040)}))
 
 
 def test_cdl_turns_only_kit_devices_into_m_elements():

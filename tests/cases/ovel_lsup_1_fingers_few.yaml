@@ -1,5 +1,5 @@
-# Fewest fingers: pull_n, cas_n, out_p and out_cas_p at the least counts drawn clean, each finger at its greatest
-# width. out_p keeps two fingers, because one beside a single out_cas_p finger leaves XP one column.
+# Fewest fingers: pull_n, cas_n, out_p, out_cas_p and rest_p at the least counts drawn clean, each finger at its
+# greatest width. out_p keeps two fingers, because one beside a single out_cas_p finger leaves XP one column.
 cell: ovel_lsup_1
 load_ff: 10
 devices:
@@ -10,7 +10,7 @@ devices:
   cas_n: {w: 2.4, l: 0.60, fingers: 1}
   floor_p: {w: 4.28, l: 0.50, fingers: 2}
   kick: {w: 5.5, l: 5.5, fingers: 1}
-  clamp_n: {w: 0.3, l: 0.60, fingers: 1}
+  rest_p: {w: 1.035, l: 0.50, fingers: 1}
   latch_p: {w: 0.5, l: 0.50, fingers: 1}
   out_p: {w: 2.58, l: 0.50, fingers: 2}
   out_cas_p: {w: 2.04, l: 0.50, fingers: 1}

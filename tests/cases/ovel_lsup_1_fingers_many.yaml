@@ -1,5 +1,6 @@
 # Most fingers: pull_n, cas_n, out_p and out_cas_p at the greatest counts drawn clean, each finger at its least
-# width. The other devices stay at the start.
+# width, and rest_p at three fingers of its least width, so that a switch of several fingers is drawn. The other
+# devices stay at the start.
 cell: ovel_lsup_1
 load_ff: 10
 devices:
@@ -10,7 +11,7 @@ devices:
   cas_n: {w: 2.4, l: 0.60, fingers: 8}
   floor_p: {w: 1.54, l: 0.50, fingers: 2}
   kick: {w: 5.5, l: 5.5, fingers: 1}
-  clamp_n: {w: 0.3, l: 0.60, fingers: 1}
+  rest_p: {w: 0.9, l: 0.50, fingers: 3}
   latch_p: {w: 0.3, l: 0.50, fingers: 1}
   out_p: {w: 3.92, l: 0.50, fingers: 8}
   out_cas_p: {w: 5.39, l: 0.50, fingers: 7}

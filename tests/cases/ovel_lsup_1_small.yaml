@@ -9,7 +9,7 @@ devices:
   cas_n: {w: 8.0, l: 0.60, fingers: 5}
   floor_p: {w: 2.4, l: 0.50, fingers: 2}
   kick: {w: 4.5, l: 4.5, fingers: 1}
-  clamp_n: {w: 0.3, l: 0.60, fingers: 1}
+  rest_p: {w: 0.5, l: 0.50, fingers: 1}
   latch_p: {w: 0.3, l: 0.50, fingers: 1}
   out_p: {w: 3.0, l: 0.50, fingers: 5}
   out_cas_p: {w: 3.6, l: 0.50, fingers: 3}

@@ -9,7 +9,7 @@ devices:
   cas_n: {w: 12.0, l: 0.60, fingers: 5}
   floor_p: {w: 4.0, l: 0.50, fingers: 2}
   kick: {w: 5.5, l: 5.5, fingers: 1}
-  clamp_n: {w: 0.3, l: 0.60, fingers: 1}
+  rest_p: {w: 1.0, l: 0.50, fingers: 1}
   latch_p: {w: 0.5, l: 0.50, fingers: 1}
   out_p: {w: 7.5, l: 0.50, fingers: 5}
   out_cas_p: {w: 6.0, l: 0.50, fingers: 3}
