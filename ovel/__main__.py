@@ -4,7 +4,7 @@ import shutil
 import sys
 from pathlib import Path
 
-from ovel import block, datasheet, kit, lef, liberty, library, loop, netlist, recheck, schematic, sizing, stress, study, verilog
+from ovel import block, datasheet, history, kit, lef, liberty, library, loop, netlist, recheck, schematic, sizing, stress, study, verilog
 from ovel.block import BlockError
 from ovel.extract import ExtractError
 from ovel.devices import DeviceError
@@ -72,6 +72,9 @@ def main(argv=None):
     sub.add_argument("folder", nargs="?", help="the run folder (default: $SIGNOFF_DIR)")
     sub.add_argument("--deck", default="run.sp")
     sub.add_argument("--limits", default=str(stress.LIMITS))
+    sub = commands.add_parser("history", help="judge a history run's delay and energy over holds and pushes")
+    sub.add_argument("folder", nargs="?", help="the run folder (default: $SIGNOFF_DIR)")
+    sub.add_argument("--deck", default="run.sp")
     sub = commands.add_parser("size", help="size a cell from its hand-sized start: draw, check, extract, simulate, search")
     sub.add_argument("cell", nargs="?", default="ovel_lsup_1")
     sub.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)), help="candidates evaluated at once")
@@ -130,6 +133,8 @@ def main(argv=None):
             (out / "stress_study.md").write_text("\n".join(lines))
             print("\n".join(lines))
             print(f"wrote {out / 'stress_study.md'}")
+        elif args.command == "history":
+            print("\n".join(history.post(args.folder, args.deck)[1]))
         elif args.command == "stress":
             report, lines = stress.post(args.folder, args.deck, stress.RAW, args.limits)
             print("\n".join(lines))

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import yaml
 
-from ovel import extract, kit, liberty, library, ngspice, schematic, search, sizing, stress
+from ovel import extract, history, kit, liberty, library, ngspice, schematic, search, sizing, stress
 from ovel.devices import DeviceError
 from ovel.frame import HEIGHT
 from ovel.ngspice import Corner, SimulationError
@@ -38,11 +38,14 @@ CONTENTION = Corner("contention", "ss", 1.08, 3.3, 125)
 SKEW = tuple(Corner(f"{process}_{name}", process, 1.08, 3.3, temp)
              for process in ("sf", "fs") for name, temp in (("cold", -40), ("hot", 125)))
 
-# POINTS OF THE FINAL CHECK, where signoff holds a row for the cell beyond the search's own: the lowest VDD at tt
-# and ss and at each skew corner cold and hot, stress at both VDDH at tt and ss, at ff cold and at sf cold and hot,
-# and the static current at every corner, supply and temperature of the static rows that the search's own tt and
-# ss runs leave out. The longest runs go first.
+# POINTS OF THE FINAL CHECK, where signoff holds a row for the cell beyond the search's own: the history rows at tt,
+# ss, sf cold and ff hot, the lowest VDD at tt and ss and at each skew corner cold and hot, stress at both VDDH at tt
+# and ss, at ff cold and at sf cold and hot, and the static current at every corner, supply and temperature of the
+# static rows that the search's own tt and ss runs leave out. The longest runs go first.
 FINAL = (
+    *(("history", corner) for corner in (
+        Corner("tt", "tt", 1.2, 3.3, 25), Corner("ss", "ss", 1.08, 3.0, 125), Corner("sf_cold", "sf", 1.08, 3.3, -40),
+        Corner("ff_hot", "ff", 1.32, 3.3, 125))),
     ("lowest_vdd", Corner("tt", "tt", 1.2, 3.3, 25)), ("lowest_vdd", Corner("ss", "ss", 1.08, 3.3, 125)),
     *(("lowest_vdd", Corner(f"{process}_{temp:g}c", process, 1.2, 3.3, temp))
       for process in ("tt", "sf", "fs", "ff") for temp in (-40, 125)),
@@ -444,6 +447,8 @@ def final_point(cell, netlist_path, bench, corner, folder):
         if margin is None:
             return f"does not switch in the stress bench at {corner.name}"
         return f"stress margin {margin:.1f} mV at {corner.name}" if margin < 0 else ""
+    if bench == "history":
+        return "; ".join(history.misses(history.run(netlist, corner, folder), corner.name))
     if bench == "lowest_vdd":
         lowest = lowest_vdd(netlist, corner, folder)
         if lowest is None or lowest > LOWEST_VDD + 1e-9:
@@ -466,7 +471,7 @@ def final_check(cell, result, folder, workers, points=FINAL):
         for job, (bench, corner) in zip(jobs, points):
             try:
                 said = job.result()
-            except (SimulationError, stress.StressError) as error:
+            except (SimulationError, stress.StressError, history.HistoryError) as error:
                 said = f"{bench} at {corner.name}: {str(error).splitlines()[0]}"
             if said:
                 misses.append(said)

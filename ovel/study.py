@@ -54,7 +54,7 @@ class Present(Stage):
 
 
 STAGES = (
-    Present("present", "the cross-coupled stage of the library's ovel_lsup_1, from its schematic"),
+    Present("present", "the library's ovel_lsup_1, from its schematic and sizing"),
     Stage("keepers", "today's stage with NMOS keepers on the latch"),
     Stage("cascoded_output", "the keeper latch behind a cascoded output stage"),
     Stage("stacked_latch", "stacked latch with NMOS cascodes and PMOS floor devices at VDD"),

@@ -103,9 +103,10 @@ def test_the_bounds_name_eight_devices_of_the_cell():
 
 # The least counts, but two fingers of out_p and of out_n: one of out_p beside one of out_cas_p leaves XP a single
 # column, and one out_n finger beside wide pull-downs crowds the AB contact, both refused by the generator. The
-# greatest counts, but five fingers of out_n: more beside eight pull-down fingers are refused.
+# greatest counts, out_n's eight included: since the rest switches' islands moved the PMOS rows right, eight out_n
+# fingers beside eight pull-down fingers no longer bring cas_n's oxide under a row's at any corner of the widths.
 LEAST_COUNTS = (0, 0, 0, 0, 1 / 7, 0, 1 / 7, 0)
-GREATEST_COUNTS = (1, 1, 1, 1, 1, 1, 4 / 7, 1)
+GREATEST_COUNTS = (1, 1, 1, 1, 1, 1, 1, 1)
 
 
 def corner_sizing(widths, counts):
@@ -151,8 +152,8 @@ def test_one_step_past_each_greatest_width_is_refused(device):
     chosen = start()
     size = chosen["devices"][device]
     if device == "out_cas_n":
-        # 2.09 um is the greatest at two fingers, where the oxide necks into the PMOS row's past it
-        size["fingers"] = 2
+        # 2.09 um is the greatest at six fingers, where the oxide necks into the output PMOS row's past it
+        size["fingers"] = 6
     size["w"] = (round(loop.bounds("ovel_lsup_1")[device].finger[1] * 1000) + 10) * size["fingers"]
     with pytest.raises(DeviceError):
         library.CELLS["ovel_lsup_1"]["generator"].build(chosen)
@@ -168,7 +169,8 @@ def test_the_area_is_the_width_in_sites_by_hand(tmp_path):
     sites = round(boundary.width() / 0.48)
     assert abs(boundary.width() - sites * 0.48) < 1e-6
     assert area == pytest.approx(sites * 0.48 * 7.56, abs=1e-6)
-    assert sites < 60
+    # The start is 65 sites, and one out_p finger fewer narrows the VDDH well that sets the width
+    assert sites < 65
 
 
 # GATES
@@ -258,6 +260,22 @@ def test_a_final_point_misses_just_past_its_limit(monkeypatch, tmp_path, bench, 
                         lambda netlist, corner, folder: figure)
     said = loop.final_point("ovel_lsup_1", WIRING, bench, TT, tmp_path)
     assert bool(said) == misses and (not misses or "tt" in said)
+
+
+@pytest.mark.parametrize("judged, faults, misses", [
+    ({"delay_spread": 1.0, "push_moved": 0.2}, [], False), ({"delay_spread": 1.001, "push_moved": 0.2}, [], True),
+    ({"delay_spread": 0.2, "push_moved": 1.001}, [], True),
+    ({"delay_spread": 0.2}, [({"energy_spread_vdd"}, "VDD current never settles")], True)])
+def test_a_history_point_misses_just_past_an_allowance_or_unmeasured(monkeypatch, tmp_path, judged, faults, misses):
+    found = loop.history.Result(judged=judged, faults=faults, worst={name: "somewhere" for name in judged})
+    monkeypatch.setattr(loop.history, "run", lambda netlist, corner, folder: found)
+    said = loop.final_point("ovel_lsup_1", WIRING, "history", TT, tmp_path)
+    assert bool(said) == misses and (not misses or "tt" in said)
+
+
+def test_the_final_check_runs_the_history_rows_at_their_four_points():
+    points = [(corner.process, corner.vdd, corner.vddh, corner.temp) for bench, corner in loop.FINAL if bench == "history"]
+    assert points == [("tt", 1.2, 3.3, 25), ("ss", 1.08, 3.0, 125), ("sf", 1.08, 3.3, -40), ("ff", 1.32, 3.3, 125)]
 
 
 def test_the_lowest_vdd_sweep_stops_at_the_limit(monkeypatch, tmp_path):

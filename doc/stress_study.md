@@ -1,6 +1,6 @@
 # Stress study for the cross-coupled up-shifter
 
-The thick-oxide gate limit is 3.3 V (SG13G2 Process Specification Rev. 1.2, sections 2.4 to 2.6), and VDDH is 3.3 V. In the present `ovel_lsup_1` every latch node swings from rail to rail and meets a thick-oxide gate, so a node held at one rail has no margin at all and any kick past the rail fails. The extracted cell reaches 3.849 V on a latch PMOS at tt (`doc/stress.md`). We compared, in schematic, six stages with the pins and function of `ovel_lsup_1` and chose `kicked_latch`, a stacked latch whose latch nodes follow their cascode nodes through MIM capacitors. It is the only stage that meets every row at every point, with every thick-oxide pair at least 432 mV inside the limit. Its review found three things to settle before it is drawn, the worst being that its falling edge depends on how long A was high. Nothing is drawn here, and the stress rows stay on `signoff/pending` until a drawn cell meets them.
+The thick-oxide gate limit is 3.3 V (SG13G2 Process Specification Rev. 1.2, sections 2.4 to 2.6), and VDDH is 3.3 V. In the cross-coupled `ovel_lsup_1` that the library first drew, every latch node swung from rail to rail and met a thick-oxide gate, so a node held at one rail had no margin at all and any kick past the rail failed. The extracted cell reached 3.849 V on a latch PMOS at tt. We compared, in schematic, six stages with the pins and function of `ovel_lsup_1` and chose `kicked_latch`, a stacked latch whose latch nodes follow their cascode nodes through MIM capacitors, the only stage that met every row at every point. Drawn, its falling edge depended on how long A was high, because the pulled side's latch node had no resting level. A seventh stage, `rested_latch`, gives that node a rest switch to VDD and is the stage the library now draws ("The rested latch", below).
 
 ## Stages
 
@@ -8,12 +8,13 @@ Each stage is a subcircuit `ovel_lsup_1` with the cell's pins in `benches/study/
 
 | Stage | What it is |
 |---|---|
-| `present` | the cross-coupled stage of the library's cell: input inverter, thick NMOS pull-downs gated by A and AB, a cross-coupled thick PMOS latch on N1 and N2, output inverter on N1 |
+| `present` | the library's own schematic, filled in from its sizing file. In the run at 004cc44 (Results, below) that was the cross-coupled stage: input inverter, thick NMOS pull-downs gated by A and AB, a cross-coupled thick PMOS latch on N1 and N2, output inverter on N1 |
 | `keepers` | the same with thick NMOS keepers on the latch nodes, each gated by the opposite node, sized for the least overshoot while it still switches everywhere |
 | `cascoded_output` | the latch of `keepers` behind a cascoded output: a PMOS gated by N1 through a PMOS cascode at VDD, and an NMOS cascode at VDD over an NMOS gated by AB |
 | `stacked_latch` | per side a thin NMOS pull-down, a thick NMOS cascode at VDD, a thick PMOS floor at VDD and a cross-coupled thick PMOS latch, with a thin PMOS that precharges the released side's cascode source to VDD, and the cascoded output of `cascoded_output` |
 | `kicked_latch` | `stacked_latch` resized, with a MIM capacitor (5.5 by 5.5 um, about 47 fF) from each latch node P to its cascode node D, and a thick NMOS clamp from VDDH to each P node gated at VDD |
 | `boosted_latch` | a stacked latch whose cascode gates are lifted above VDD by a MIM kick on their own side's edge, whose floor gates are kicked below VDD on the pulled side, with floors in NWells tied to their sources |
+| `rested_latch` | `kicked_latch` without its clamps, with a rest switch on each side: a thick PMOS of 1.0 by 0.5 um in an NWell tied to its P node, source on P, drain on VDD and gate on D |
 
 In `kicked_latch`, a rising A takes D1 to 0 V through the thin pull-down and the cascode. The floor pulls P1 down until it cuts off near VDD + |Vtp|, and the MIM then carries P1 further down with D1, so that the opposite latch PMOS and the output PMOS turn fully on. The clamp stops P1 at about VDD - Vtn, and at DC the pulled node rests between the clamp's and the floor's cut-off. The released side's P node rises through its latch PMOS and charges D through the floor, while the precharge PMOS holds its M node at VDD and so keeps the cascode off. X falls through the output NMOS cascode at once and rises through the output PMOS once P1 is low. Settled, the latch PMOS on the pulled side has VDDH on its gate and no path conducts. Every thick-oxide gate sits at VDD or on a P node, which stays between about 0.5 V and VDDH, and the nodes that swing from 0 V to VDDH (D1, D2 and X) meet only drains and MIM plates. The thin devices sit under VDD-gated cascodes, where no node rises above VDD.
 
@@ -63,7 +64,7 @@ The figures are from `python3 -m ovel study --jobs 7` at commit 004cc44, on 8 co
 - `boosted_latch` meets every row but one: at ff and 125 C it draws 143 nA from VDD with A high.
 - With VDD off, the three stacked latches keep their VDD-gated PMOS cascodes at exactly 3.300 V from gate to bulk, 0 mV inside. The other stages go over, on a pull-down or latch device whose node passes a rail as VDD falls.
 
-## The chosen stage
+## The first chosen stage
 
 We chose `kicked_latch`, the only stage that meets every row at every point. It keeps every thick-oxide pair at least 432 mV inside the limit and meets the limits up to VDDH 3.3 V at tt and ff, and it draws at most 89 nA settled. `boosted_latch` is faster on the falling edge and its fall does not depend on the input's history, but it draws 143 nA at ff and 125 C, it spends 655 fJ per transition at tt against 455 fJ, and it needs 26 transistors and four MIM capacitors, with nodes lifted above VDD, against 20 transistors and two capacitors.
 
@@ -90,6 +91,34 @@ Beside the present cell and the kit's shifter, at 10 fF and a 100 ps input edge:
 The extracted figures of `ovel_lsup_1` and `sg13g2_LevelUp` are those of the datasheet (`python3 -m ovel datasheet`) and `doc/stress.md`. Against the present stage in schematic, the chosen one costs three times the area and about twice the VDDH energy per edge (474 and 307 fJ against 230 and 230 fJ), which we take to be mostly the two 47 fF capacitors swinging with their D nodes. Its rising edge is 124 ps slower at tt and its falling edge 368 ps faster, and at ss both edges are faster. Its falling edge draws 132 fJ from VDD, which reaches the input inverter, the precharge PMOS and the gates tied to VDD; we have not split it among them.
 
 The MIM lies between Metal5 and TopMetal1, so the drawn cell will hold shapes on both. The block puts a TopMetal1 stripe over each shifter's VDDH bar, and a stripe must not cross a capacitor's top plate. The drawn cell, its loop bounds and its block placement are the redraw's work, and the stress rows stay pending until then. The review of this change is in `doc/design_review.rst`.
+
+## The rested latch
+
+A pulled P node of `kicked_latch` has no conducting path at rest. The floor stops conducting near VDD + |Vtp| and the clamp near VDD - Vtn, so after the kick the node sits anywhere between and drifts under leakage, for microseconds at ff and 125 C and for seconds at tt. A resting level needs a switch to a rail that is on while the side is pulled and off while it is released, and the only rail that keeps the latch PMOS gates inside the limit is VDD. We tried three switches in schematic before settling on one:
+
+- Thick NMOS keepers from P to VDD, cross-coupled from the other P node, in an isolated PWell at VDD. The floor pulls a P node down only to about 2.2 to 2.5 V, where the keeper on the other side still has 1 V of gate drive, so A held low left the latch in its old state with 110 to 230 uA from VDDH at every point. The kick flips it, but the DC point is not unique.
+- The same keepers with long, weak devices (0.3 by 4 and 0.3 by 8 um) and a weak latch. The latch stays in its old state with A held in the same way.
+- A thick PMOS from P to VDD, gated by D, in an NWell tied to P. While the side is pulled, D is at 0 V and the switch conducts in both directions, so it holds P on VDD whichever way P is pushed. While the side is released, D sits at VDDH through the floor and the switch is off. Its gate-to-bulk voltage is P - D, which the kick keeps small during the pull, and never VDDH against 0 V as it would be in the VDDH well.
+
+With the third switch the DC point is unique. A schematic run started in the wrong state (P1 on VDD, P2 at VDDH, D2 at 0 V) with A held low has flipped by 21.9 ns at tt, ss and the contention point and ends with P2 on VDD. The clamps are no longer needed, because the switch also stops a P node that the kick takes below VDD. The switch's width sets how fast P comes back to VDD after the kick: with 0.3 um at L 1 um, P2 was still 0.18 V below VDD 10 ns after the edge at ss, and with 1.0 um it was within 2 mV. Smaller kick capacitors slow every edge, because the rest switch then fights the latch for longer: the worse edge at tt went from 587 ps with 5.5 um capacitors to 828 ps with 3 um and 1448 ps with 1 um. These sweeps were made with hand-written decks outside the project and are not repeated by it.
+
+`python3 -m ovel study --jobs 3` at c1be04a (8 cores, shared with other runs, 114 s) gives, for the two kicked stages (`rested_latch` with the start sizes of `cells/ovel_lsup_1/sizing.yaml`, `kicked_latch` with its own study sizes, both with the wiring estimate of the extracted kicked latch):
+
+| Figure | `rested_latch` | `kicked_latch` |
+|---|---|---|
+| meets every row at every point | yes | yes |
+| least thick-oxide margin (mV) | 692 (ff) | 439 (sf_cold) |
+| largest static current (nA) | 77.3 (ff_hot, VDD, A high) | 88.9 (ff_hot, VDD, A high) |
+| delay rise / fall at tt (ps) | 602 / 410 | 640 / 461 |
+| delay rise / fall at ss (ps) | 999 / 967 | 1034 / 863 |
+| VDD energy rise / fall at tt (fJ) | -11.5 / 140.5 | 11.8 / 153.4 |
+| VDDH energy rise / fall at tt (fJ) | 515.3 / 537.1 | 500.3 / 357.3 |
+| fall from the DC point, after 10 ns high following 10 ns low, after 10 ns high from a settled low, tt (ps) | 410, 408, 408 | 462, 512, 648 |
+| spread of those falls, tt / ss (%) | 1 / 0 | 40 / 68 |
+| worst pair with VDD off (mV inside) | 0 | 0 |
+| estimated area (um2) | 247 | 213 |
+
+The rested latch's fall no longer depends on what came before it. Its fall is slower at ss, and its fall draws 180 fJ more from VDDH at tt. We take both to come from where the fall starts: the kicked latch's pulled P node sat below VDD when its fall began, while the rested latch's P node starts from VDD. We have not split the energy further. The energy is about 1.6 times that of `sg13g2_LevelUp` (338 and 307 fJ from VDDH), which we take to be mostly the D node and its 47 fF capacitor charged to VDDH on each edge. The islands cost area, each 1.8 um (NW.b1) from the VDD pieces and from the VDDH well. The history bench (`benches/history.sp`) judges the drawn cell, and its figures are in `doc/stress.md` and the datasheet.
 
 ## Tests
 
