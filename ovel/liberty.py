@@ -19,10 +19,26 @@ THRESHOLD = 0.5
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8
 
 # TRANSIENT
-LEAD = 0.2               # ns of settled input before the ramp
-TAIL = 3.0               # ns after the ramp ends
-DECAY = 40.0             # ns per pF of load, added to the tail
+# Every arc starts from the state the opposite edge leaves: the run starts at the DC point with the input at the level
+# the measured edge ends at, applies the opposite edge (same slew and load) LEAD after the start, holds HOLD, then
+# applies the measured edge. The DC point is the settled state after the measured edge, so its supply currents are
+# the leakage that the energy meter subtracts.
+LEAD = 0.2               # ns of settled input before each ramp; the energy window opens this long before the measured one
+HOLD = 10.0              # ns from the end of the opposite edge's ramp to the start of the measured edge's ramp
+RUN = 30.0               # ns the run goes on after the measured ramp ends
 STEP = 0.005             # ns, largest time step
+
+# ENERGY METER
+# A supply's window closes once its current is back within RATIO of the settled leakage, or within FLOOR of it where
+# that is larger, and not before WINDOW after the measured ramp ends. The current must then stay there for CONFIRM
+# before the run ends, or the arc fails. FLOOR is there because 1 % of a pA-scale leakage is not reachable: a node that
+# a cascode or source follower charges towards its cut-off draws a subthreshold tail falling as 1/t, tens of nA 10 ns
+# after the edge and still 1 to 5 nA after 200 ns, which reaches leakage only after milliseconds. That tail carries
+# about 0.2 to 0.3 % of a transition's VDDH energy per decade of time; 20 nA at 3.3 V is 0.7 fJ per 10 ns.
+WINDOW = 10.0            # ns after the measured ramp's end, the least an energy window spans
+RATIO = 0.01             # of the settled leakage
+FLOOR = 20e-9            # A
+CONFIRM = 5.0            # ns
 SETTLED = 0.01           # the output must end within this fraction of its swing from the rail
 OPTIONS = ".option klu method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-16"
 # reltol 1e-4 rather than tighter: the kicked latch's high-impedance node then still converges by Newton, where a
@@ -55,6 +71,7 @@ class Point:
     slew: float          # ns
     energy: dict         # supply pin -> pJ drawn over the transition
     charge: float        # pC into the input
+    window: dict = field(default_factory=dict)       # supply pin -> ns from the measured ramp's end to the window's close
 
 
 @dataclass
@@ -91,6 +108,56 @@ def integral(times, values, offset=0.0):
     return total
 
 
+def value_at(times, values, moment):
+    """A sampled waveform's value at a moment inside it, by linear interpolation."""
+    if not times[0] <= moment <= times[-1]:
+        raise SimulationError(f"the run spans {times[0]:g} to {times[-1]:g} s, not {moment:g} s")
+    for index in range(1, len(times)):
+        if times[index] >= moment:
+            if times[index] == times[index - 1]:
+                return values[index]
+            share = (moment - times[index - 1]) / (times[index] - times[index - 1])
+            return values[index - 1] + share * (values[index] - values[index - 1])
+    return values[-1]
+
+
+def clip(times, values, start, end):
+    """The samples between two moments, with the waveform's values at both ends."""
+    inside = [(moment, value) for moment, value in zip(times, values) if start < moment < end]
+    return ([start, *(moment for moment, _ in inside), end],
+            [value_at(times, values, start), *(value for _, value in inside), value_at(times, values, end)])
+
+
+def settles_at(times, current, leakage, bound):
+    """The moment after which a current stays within bound of its leakage to the run's end, interpolated on the
+    bound; None if the last sample is outside it."""
+    outside = [index for index, value in enumerate(current) if abs(value - leakage) > bound]
+    if not outside:
+        return times[0]
+    last = outside[-1]
+    if last == len(times) - 1:
+        return None
+    before, after = abs(current[last] - leakage), abs(current[last + 1] - leakage)
+    share = (before - bound) / (before - after)
+    return times[last] + share * (times[last + 1] - times[last])
+
+
+def meter(times, current, leakage, start, earliest, name):
+    """The charge (C) a current carries above its settled leakage, from start until it has settled and not before
+    earliest, and the moment the window closes; fails when the current has not settled CONFIRM before the run ends."""
+    bound = max(RATIO * abs(leakage), FLOOR)
+    settled = settles_at(times, current, leakage, bound)
+    if settled is None or settled > times[-1] - CONFIRM * 1e-9:
+        worst = max((abs(value - leakage), moment) for moment, value in zip(times, current)
+                    if moment >= times[-1] - CONFIRM * 1e-9)
+        raise SimulationError(f"{name} never settles within the run: {worst[0]:.3g} A off its settled leakage "
+                              f"{leakage:.3g} A at {worst[1] * 1e9:.2f} ns, within {CONFIRM:g} ns of the run's end "
+                              f"at {times[-1] * 1e9:.2f} ns (bound {bound:.3g} A)")
+    end = max(earliest, settled)
+    span, values = clip(times, current, start, end)
+    return integral(span, values, leakage), end
+
+
 def read_table(path, names):
     """The columns of a wrdata file written with one time scale and vector names."""
     try:
@@ -119,29 +186,47 @@ def read_table(path, names):
     return dict(zip(wanted, columns))
 
 
-def measure(data, arc, vdd, swing, supplies, load):
-    """Delay, output slew, energy per supply and input charge of one transient, in ns, pJ and pC."""
+def measure(data, arc, vdd, swing, supplies, load, ramp):
+    """Delay, output slew, energy per supply and input charge of the measured edge of one transient, in ns, pJ and pC.
+
+    ramp is the measured edge's (start, end) in s. The first sample is the DC point with the input where the measured
+    edge leaves it, the settled state after the edge, whose currents are the leakage subtracted."""
     times = data["time"]
+    begin, finish = ramp
     rising_in = arc.input_edge == "rise"
     rising_out = arc.edge == "rise"
-    start = crossing(times, data[f"v({arc.pin.lower()})"], THRESHOLD * vdd, rising_in)
     output = data[f"v({arc.output.lower()})"]
+    target, before = (swing, 0.0) if rising_out else (0.0, swing)
     end = output[-1]
-    target = swing if rising_out else 0.0
     if abs(end - target) > SETTLED * swing:
         raise SimulationError(f"{arc.name}: {arc.output} ends at {end:.4g} V, not settled to {target:g} V")
-    middle = crossing(times, output, THRESHOLD * swing, rising_out)
-    low = crossing(times, output, SLEW_LOW * swing, rising_out)
-    high = crossing(times, output, SLEW_HIGH * swing, rising_out)
-    energy = {}
+    if abs(output[0] - target) > SETTLED * swing:
+        raise SimulationError(f"{arc.name}: the DC start, the state after the edge, has {arc.output} at "
+                              f"{output[0]:.4g} V, not {target:g} V")
+    opening = begin - LEAD * 1e-9
+    held = value_at(times, output, begin)
+    if abs(held - before) > SETTLED * swing:
+        raise SimulationError(f"{arc.name}: the opposite edge leaves {arc.output} at {held:.4g} V when the measured "
+                              f"edge starts, not settled to {before:g} V")
+    kept = [index for index, moment in enumerate(times) if moment >= opening]
+    span = [times[index] for index in kept]
+    start = crossing(span, [data[f"v({arc.pin.lower()})"][index] for index in kept], THRESHOLD * vdd, rising_in)
+    output = [output[index] for index in kept]
+    middle = crossing(span, output, THRESHOLD * swing, rising_out)
+    low = crossing(span, output, SLEW_LOW * swing, rising_out)
+    high = crossing(span, output, SLEW_HIGH * swing, rising_out)
+    earliest = finish + WINDOW * 1e-9
+    energy, window = {}, {}
     for pin, volts in supplies.items():
         current = data[f"i(v{pin.lower()})"]
-        energy[pin] = -volts * integral(times, current, current[-1]) * 1e12
+        charge, closed = meter(times, current, current[0], opening, earliest, f"{arc.name}: the {pin} current")
+        energy[pin] = -volts * charge * 1e12
+        window[pin] = (closed - finish) * 1e9
     source = data[f"i(v{arc.pin.lower()})"]
-    charge = -integral(times, source, source[-1]) * 1e12
+    charge = -meter(times, source, source[0], opening, earliest, f"{arc.name}: the {arc.pin} current")[0] * 1e12
     if rising_out:
         energy[arc_supply(arc)] -= load * 1e-12 * swing ** 2 * 1e12
-    return Point((middle - start) * 1e9, abs(high - low) * 1e9, energy, charge)
+    return Point((middle - start) * 1e9, abs(high - low) * 1e9, energy, charge, window)
 
 
 def arc_supply(arc):
@@ -197,18 +282,25 @@ def bench(cell, netlist, corner, title, options=OPTIONS):
     return lines
 
 
-def ramp(arc, corner, slew):
-    """The input's PWL points for a 20 to 80 % slew, crossing the threshold at LEAD plus half the ramp."""
+def stimulus(arc, corner, slew):
+    """The input's PWL points for one grid point: the measured edge's final level at the DC start, the opposite edge
+    after LEAD, HOLD, then the measured edge, each a 20 to 80 % slew; with the measured ramp's start and end and the
+    run's stop, in ns."""
     volts = pin_volts(arc.cell, corner, arc.pin)
     length = slew / (SLEW_HIGH - SLEW_LOW)
-    first, last = (0.0, volts) if arc.input_edge == "rise" else (volts, 0.0)
-    return [0.0, first, LEAD * 1e-9, first, (LEAD + length) * 1e-9, last], LEAD + length
+    final, other = (volts, 0.0) if arc.input_edge == "rise" else (0.0, volts)
+    begin = LEAD + length + HOLD
+    finish = begin + length
+    times = (0.0, LEAD, LEAD + length, begin, finish)
+    levels = (final, final, other, other, final)
+    points = [value for moment, level in zip(times, levels) for value in (moment * 1e-9, level)]
+    return points, begin, finish, finish + RUN
 
 
 def arc_deck(arc, netlist, corner, grid, side):
     """One deck that runs an arc at every (slew, load) of the grid and writes a data file for each."""
     volts = pin_volts(arc.cell, corner, arc.pin)
-    start = 0.0 if arc.input_edge == "rise" else volts
+    start = volts if arc.input_edge == "rise" else 0.0
     lines = bench(arc.cell, netlist, corner, f"{arc.cell} {arc.name} at {corner.name}")
     lines.append(f"v{arc.pin} {arc.pin} 0 pwl(0 {start:g} 1 {start:g})")
     for pin, level in side.items():
@@ -217,11 +309,11 @@ def arc_deck(arc, netlist, corner, grid, side):
     lines.append(instance(netlist))
     supplies = list(rails(arc.cell, corner))
     vectors = [f"v({arc.pin})", f"v({arc.output})"] + [f"i(v{pin})" for pin in supplies] + [f"i(v{arc.pin})"]
-    # Each point starts afresh: a high-impedance node's operating point otherwise follows the point run before it
+    # Each point starts afresh from its own DC point: a high-impedance node's operating point otherwise follows the
+    # point run before it
     lines += [".control", "set wr_singlescale", "set wr_vecnames"]
     for index, (slew, load) in enumerate(grid):
-        points, ramp_end = ramp(arc, corner, slew)
-        stop = ramp_end + TAIL + DECAY * load
+        points, _, _, stop = stimulus(arc, corner, slew)
         lines += [f"alter @cload[capacitance] = {load * 1e-12:g}",
                   f"alter @v{arc.pin}[pwl] = [ {' '.join(f'{value:g}' for value in points)} ]",
                   f"tran {STEP / 5:g}n {stop:g}n 0 {STEP:g}n",
@@ -236,15 +328,20 @@ def run_arc(arc, netlist, corner, grid, side, folder):
     deck, vectors = arc_deck(arc, netlist, corner, grid, side)
     for stale in Path(folder).glob("point*.txt"):
         stale.unlink()
-    ngspice.run(deck, folder, arc.name)
+    output = ngspice.run(deck, folder, arc.name)
+    if "transient op" in output.lower():
+        raise SimulationError(f"{arc.cell} {arc.name} at {corner.name}: a DC start took ngspice's pseudo-transient "
+                              f"fallback, so the leakage it gives is not settled; see {Path(folder) / arc.name}.out")
     swing = pin_volts(arc.cell, corner, arc.output)
     vdd = pin_volts(arc.cell, corner, arc.pin)
     supplies = rails(arc.cell, corner)
     found = {}
     for index, (slew, load) in enumerate(grid):
         path = Path(folder) / f"point{index}.txt"
+        _, begin, finish, _ = stimulus(arc, corner, slew)
         try:
-            found[(slew, load)] = measure(read_table(path, vectors), arc, vdd, swing, supplies, load)
+            found[(slew, load)] = measure(read_table(path, vectors), arc, vdd, swing, supplies, load,
+                                          (begin * 1e-9, finish * 1e-9))
         except SimulationError as error:
             raise SimulationError(f"{arc.cell} {arc.name} at {corner.name}, slew {slew:g} ns, load {load:g} pF: {error}") from None
     return found
