@@ -32,6 +32,7 @@ SETTLED_SHARE, SETTLED_FLOOR = 0.01, 2e-9
 DELAY = (0.05, 2e-12)                              # s
 ENERGY = (0.05, 5e-15)                             # J
 PUSH_REACHED = 0.03                                # V, how near a pushed node must come to its target
+RETURNED = 0.03                                    # V, how near it must be back when the next edge starts
 
 
 class HistoryError(SimulationError):
@@ -297,11 +298,12 @@ def measure(folder, deck, schematic=None):
             for supply in SUPPLIES:
                 raw[f"energy_{supply}_{edge}_{start}_fj"] = energies[edge][supply][start] * 1e15
 
-    references, pushed = pushes(folder, nodes, raw)
+    references, pushed, returns = pushes(folder, nodes, raw)
     result = judge_starts(delays, energies)
     result.judged["self_check"], where = judge_check(delays, energies, checked)
     result.worst["self_check"] = f"{where} at reltol 1e-4 against the default"
     result.judged["push_moved"], result.worst["push_moved"] = push_moved(references, pushed)
+    result.judged["push_returned"], result.worst["push_returned"] = push_returned(returns)
     result.raw, result.faults = raw, faults
     for name, value in (*result.judged.items(), *raw.items()):
         if not math.isfinite(value):
@@ -310,9 +312,10 @@ def measure(folder, deck, schematic=None):
 
 
 def pushes(folder, nodes, raw):
-    """The next edge's delay in each unpushed run, as {edge: delay}, and after each push of each node, as
-    {(edge, node, direction): delay}; every delay also goes into raw in ps."""
-    references, pushed = {}, {}
+    """The next edge's delay in each unpushed run, as {edge: delay}, after each push of each node, as
+    {(edge, node, direction): delay}, and how far the pushed node is from its unpushed level when the next ramp
+    starts, as {(edge, node, direction): volts}; every figure also goes into raw, in ps and mV."""
+    references, pushed, returns = {}, {}, {}
     for edge in EDGES:
         reference = read(folder, f"push_{edge}_none", nodes)
         moment, first = last_edge(reference, opposite(edge), 2)
@@ -330,13 +333,24 @@ def pushes(folder, nodes, raw):
                                        f"not {level + step:.3f} V")
                 pushed[(edge, node, direction)] = delay(waves, opposite(edge), moment)
                 raw[f"push_{edge}_{node}_{direction}_ps"] = pushed[(edge, node, direction)] * 1e12
-    return references, pushed
+                ramp = moment - RAMP / 2
+                returns[(edge, node, direction)] = abs(at(waves, f"{INSTANCE}.{node}", ramp)
+                                                       - at(reference, f"{INSTANCE}.{node}", ramp))
+                raw[f"push_{edge}_{node}_{direction}_back_mv"] = returns[(edge, node, direction)] * 1e3
+    return references, pushed, returns
 
 
 def push_moved(references, pushed):
     """The worst push over its allowance, and where it is."""
     figure, (edge, node, direction) = judge_pushes(references, pushed)
     return figure, f"the {opposite(edge)} after {INSTANCE}.{node} pushed {direction} after the {edge}"
+
+
+def push_returned(returns):
+    """The pushed node furthest from its unpushed level when the next ramp starts, over RETURNED, and where."""
+    figure, (edge, node, direction) = worst({key: value / RETURNED for key, value in returns.items()})
+    return figure, (f"{INSTANCE}.{node} pushed {direction} after the {edge}, "
+                    f"{figure * RETURNED * 1e3:.1f} mV off when the {opposite(edge)} starts")
 
 
 def unmeasured(result):

@@ -1,7 +1,9 @@
 * ovel_lsup_1: up-shifter, X = A, A in the VDD domain, X in the VDDH domain. The stage rested_latch of the stress
 * study: a PMOS latch on the P nodes, whose floors (gate VDD) keep P above VDD, kicked down through MIM from the D
 * nodes, which thick-oxide cascodes (gate VDD) pull down. A rest switch on each side, a thick PMOS in an NWell of its
-* own tied to P and gated by D, holds the pulled P node on VDD; no thick-oxide gate sees the full 3.3 V swing.
+* own tied to P and gated by D, holds the pulled P node on VDD; no thick-oxide gate sees the full 3.3 V swing. The
+* output stack's middle nodes rest on VDD while their halves are off: XN through a thin PMOS gated by AB, XP through
+* a thick PMOS gated by X in an NWell of its own tied to XP.
 .subckt ovel_lsup_1 A X VDD VDDH VSS
 .param input_n_w=0.74u input_n_l=0.13u input_n_fingers=1
 + input_p_w=2.48u input_p_l=0.13u input_p_fingers=2
@@ -16,6 +18,8 @@
 + out_cas_p_w=6.0u out_cas_p_l=0.50u out_cas_p_fingers=3
 + out_cas_n_w=8.0u out_cas_n_l=0.60u out_cas_n_fingers=4
 + out_n_w=3.0u out_n_l=0.13u out_n_fingers=3
++ out_pre_p_w=0.5u out_pre_p_l=0.13u out_pre_p_fingers=1
++ out_rest_p_w=0.3u out_rest_p_l=1.0u out_rest_p_fingers=1
 
 * INPUT INVERTER
 xinn AB A VSS VSS sg13_lv_nmos w=input_n_w l=input_n_l ng=input_n_fingers
@@ -50,4 +54,8 @@ xoutp XP P1 VDDH VDDH sg13_hv_pmos w=out_p_w l=out_p_l ng=out_p_fingers
 xcasp X VDD XP VDDH sg13_hv_pmos w=out_cas_p_w l=out_cas_p_l ng=out_cas_p_fingers
 xcaso X VDD XN VSS sg13_hv_nmos w=out_cas_n_w l=out_cas_n_l ng=out_cas_n_fingers
 xoutn XN AB VSS VSS sg13_lv_nmos w=out_n_w l=out_n_l ng=out_n_fingers
+
+* OUTPUT REST: XN on VDD while X is high, XP on VDD while X is low
+xpreo XN AB VDD VDD sg13_lv_pmos w=out_pre_p_w l=out_pre_p_l ng=out_pre_p_fingers
+xresto VDD X XP XP sg13_hv_pmos w=out_rest_p_w l=out_rest_p_l ng=out_rest_p_fingers
 .ends ovel_lsup_1
