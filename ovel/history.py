@@ -389,5 +389,19 @@ def run(netlist, corner, folder):
     folder = Path(folder)
     for stale in folder.glob("*.raw"):
         stale.unlink()
-    ngspice.run(ngspice.bench_deck(BENCH, netlist, corner, corner.vddh), folder, BENCH.stem)
+    deck = ngspice.bench_deck(BENCH, netlist, corner, corner.vddh)
+    check_nodes(netlist, pushed_nodes(BENCH))
+    ngspice.run(deck, folder, BENCH.stem)
     return measure(folder, folder / f"{BENCH.stem}.sp")
+
+
+def check_nodes(netlist, pushed):
+    """Every net of the netlist under test must be pushed, and every pushed node must be one of its nets. An
+    extracted sub-node (net__place) is taken as its net."""
+    ports = {port.lower() for port in netlist.ports()}
+    nets = {node.split("__")[0] for node in internal_nodes(netlist.path, netlist.subckt)} - ports
+    unpushed, absent = sorted(nets - pushed), sorted(pushed - nets)
+    if unpushed:
+        raise HistoryError(f"{netlist.path}: no switch of the bench pushes {INSTANCE}.{unpushed[0]}")
+    if absent:
+        raise HistoryError(f"{netlist.path}: the bench pushes {INSTANCE}.{absent[0]}, which is no net of the netlist")
