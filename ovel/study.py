@@ -205,7 +205,8 @@ def figure(printed, name, path):
 
 
 def devices(text, path):
-    """Each kit device line of a netlist as (model, bulk net or None, {w, l, ng}) in um."""
+    """Each kit device line of a netlist as (model, bulk net or None, {w, l, ng}) in um. An extracted netlist's other
+    instance parameters (ad, pd, pre_layout) are passed over, and its net pieces are taken as one net."""
     found = []
     for line in text.splitlines():
         words = line.split()
@@ -218,14 +219,15 @@ def devices(text, path):
         sizes = {}
         for word in words:
             key, _, value = word.partition("=")
-            if value:
+            if value and key.lower() in ("w", "l", "ng"):
                 number = ngspice.number(value)
                 if number is None or number <= 0:
                     raise StudyError(f"{path}: {words[0]} has {word}, which is no size")
                 sizes[key.lower()] = number * 1e6 if key.lower() in ("w", "l") else number
         if "w" not in sizes or "l" not in sizes:
             raise StudyError(f"{path}: {words[0]} needs w and l")
-        found.append((model, positional[4].lower() if model.startswith("sg13_") else None, sizes))
+        bulk = positional[4].split("__")[0].lower() if model.startswith("sg13_") else None
+        found.append((model, bulk, sizes))
     return found
 
 
@@ -243,15 +245,18 @@ def pitch_area(text, path):
     return transistors, plates, len(bulks)
 
 
-def drawn_band():
-    """um2 of contacted-pitch area the drawn ovel_lsup_1 holds per um of width beyond the frame's fixed width."""
-    size = sizing.load(library.drawn_sizing(CELL))
-    text = schematic.fill(library.template_path(CELL), size)
-    transistors, _, _ = pitch_area(text, library.template_path(CELL))
-    found = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", LEF.read_text(), re.M)
+def drawn_band(extracted=EXTRACTED, lef=LEF):
+    """um2 of contacted-pitch area the drawn ovel_lsup_1 holds per um of width beyond the frame's fixed width and its
+    own NWell islands, from its extracted netlist and its LEF outline."""
+    if not Path(extracted).is_file():
+        raise StudyError(f"{extracted}: no extracted netlist (make extract writes it)")
+    # The devices are read from the drawing rather than the schematic, which may already hold devices not yet drawn
+    transistors, _, islands = pitch_area(Path(extracted).read_text(), extracted)
+    found = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", Path(lef).read_text(), re.M)
     if not found:
-        raise StudyError(f"{LEF}: no SIZE line")
-    return transistors / (float(found[1]) - FRAME_WIDTH)
+        raise StudyError(f"{lef}: no SIZE line")
+    # area_estimate adds ISLAND_WIDTH for every island of a stage, so the drawn cell's own islands are left out here
+    return transistors / (float(found[1]) - FRAME_WIDTH - islands * ISLAND_WIDTH)
 
 
 def area_estimate(path, band):

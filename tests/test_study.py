@@ -3,7 +3,7 @@ import math
 import pytest
 
 from conftest import ROOT
-from ovel import library, ngspice, schematic, sizing, study
+from ovel import loop, ngspice, study
 from ovel.ngspice import SimulationError
 from ovel.study import Figures, StudyError
 
@@ -82,19 +82,28 @@ def test_plates_count_only_past_the_devices(tmp_path):
     assert study.area_estimate(stage, 2.0) == pytest.approx(600.0)
 
 
-def test_drawn_band_by_hand(tmp_path):
-    # ovel_lsup_1 as adopted from the loop, W x (L + 0.38) per device: the inverter, two pull-downs, two precharge
-    # PMOS, two NMOS cascodes, two floors, two clamps, two latch PMOS, the output PMOS and its cascode, the output
-    # cascode and NMOS; 58 sites wide
+def test_drawn_band_by_hand():
+    # ovel_lsup_1 as drawn and extracted, W x (L + 0.38) per device: the inverter, two pull-downs, two precharge PMOS,
+    # two NMOS cascodes, two floors, two rest switches, two latch PMOS, the output PMOS and its cascode, the output
+    # cascode and NMOS; 65 sites wide, of which the frame takes 4.9 um and the rest switches' two NWell islands
+    # 2.42 um each
     thin, thick_n, thick_p = 0.51, 0.98, 0.88
     transistors = (0.74 * thin + 2.48 * thin + 2 * 4.92 * thin + 2 * 0.5 * thin + 2 * 11.75 * thick_n
-                   + 2 * 3.8 * thick_p + 2 * 0.3 * thick_n + 2 * 0.5 * thick_p + 3.76 * thick_p + 5.76 * thick_p
+                   + 2 * 3.8 * thick_p + 2 * 1.0 * thick_p + 2 * 0.5 * thick_p + 3.76 * thick_p + 5.76 * thick_p
                    + 7.72 * thick_n + 3.68 * thin)
-    assert study.drawn_band() == pytest.approx(transistors / (27.84 - 4.9))
-    drawn = tmp_path / "ovel_lsup_1.spice"
-    drawn.write_text(schematic.fill(library.template_path("ovel_lsup_1"),
-                                    sizing.load(library.drawn_sizing("ovel_lsup_1"))))
-    assert study.area_estimate(drawn, study.drawn_band()) == pytest.approx(27.84 * 7.56)
+    assert study.pitch_area(study.EXTRACTED.read_text(), study.EXTRACTED) == (pytest.approx(transistors),
+                                                                              pytest.approx(2 * 5.5 * 5.5), 2)
+    assert study.drawn_band() == pytest.approx(transistors / (31.2 - 4.9 - 2 * 2.42))
+    assert study.area_estimate(study.EXTRACTED, study.drawn_band()) == pytest.approx(31.2 * 7.56)
+
+
+def test_a_drawn_cell_without_its_netlist_or_outline_fails(tmp_path):
+    with pytest.raises(StudyError, match="no extracted netlist"):
+        study.drawn_band(extracted=tmp_path / "none.spice")
+    lef = tmp_path / "ovel_lsup_1.lef"
+    lef.write_text(study.LEF.read_text().replace("SIZE", "SIZES"))
+    with pytest.raises(StudyError, match="no SIZE line"):
+        study.drawn_band(lef=lef)
 
 
 @pytest.mark.parametrize("old, new, said", [("w=1u l=0.6u", "w=wide l=0.6u", "no size"),
@@ -174,7 +183,17 @@ def test_each_stage_gives_every_figure_at_tt(at_tt, stage):
     assert found.thick_margin_mv >= found.margin_mv and found.worst_thick
 
 
-@pytest.mark.parametrize("stage", [stage.name for stage in study.STAGES if stage.name != "stacked_latch"])
+UNTIMED = {
+    "cascoded_output": "the characteriser's rise arc at tt refuses the stage: 10 ns after the edge its VDDH current is "
+                       "still 21.2 nA off its settled leakage, within 5 ns of the run's end, against a 20 nA bound",
+    "boosted_latch": "the characteriser's rise arc at tt refuses the stage: its DC start with A high needs ngspice's "
+                     "pseudo-transient fallback, whose leakage is not settled",
+}
+
+
+@pytest.mark.parametrize("stage", [pytest.param(stage.name, marks=pytest.mark.xfail(strict=True, reason=UNTIMED[stage.name]))
+                                   if stage.name in UNTIMED else stage.name
+                                   for stage in study.STAGES if stage.name != "stacked_latch"])
 def test_each_stage_but_the_plain_stacked_latch_switches_and_is_timed_at_tt(wired, at_tt, tmp_path, stage):
     found = at_tt(stage)
     assert found.switches and found.stress_switches
@@ -185,9 +204,10 @@ def test_each_stage_but_the_plain_stacked_latch_switches_and_is_timed_at_tt(wire
 
 
 def test_the_plain_stacked_latch_has_no_rise_to_time_at_tt(wired, at_tt, tmp_path):
-    # The study's finding for this stage: X has not settled when the characterisation bench ends.
+    # The study's finding for this stage: X does not settle. The characteriser's rise arc starts 10 ns after a fall,
+    # where X is still short of 0 V.
     assert not at_tt("stacked_latch").stress_switches
-    with pytest.raises(SimulationError, match="A_X_rise: X ends at .* not settled"):
+    with pytest.raises(SimulationError, match="A_X_rise: the opposite edge leaves X at .* not settled to 0 V"):
         study.edges(wired["stacked_latch"], study.points()[0], tmp_path)
 
 
@@ -208,20 +228,27 @@ def threshold(model, width, length, source_bulk, folder):
     return abs(ngspice.values(ngspice.run(deck, folder, "threshold"))["gate"][0] - source)
 
 
-def hand_misses(values, corner, floor_threshold, cascode_threshold):
-    """Each terminal pair of kicked_latch, settled with A low, that lies off its hand value.
+def hand_misses(stage, values, corner, floor_threshold, cascode_threshold):
+    """Each terminal pair of kicked_latch or rested_latch, settled with A low, that lies off its hand value.
 
     Side 1 is released: its M node sits at VDD (precharged), its D and P nodes at VDDH. Side 2 and the output pull-down
     conduct, so M2, D2, XN and X sit at 0 V. XP is held by the output cascode just above its gate, between VDD and
-    VDD plus its threshold, and P2 lies between the floor's and the clamp's cut-off about VDD.
+    VDD plus its threshold. In kicked_latch P2 lies between the floor's and the clamp's cut-off about VDD, and in
+    rested_latch the rest switch, on with D2 at 0 V, holds it on VDD while the released side's switch sees no voltage
+    from gate to source.
     """
     vdd, vddh = corner.vdd, corner.vddh
     exact = {("xcasn1", "g-d"): vddh - vdd, ("xcasn1", "g-s"): 0.0, ("xcasn2", "g-s"): vdd, ("xcasn2", "g-d"): vdd,
-             ("xfloor1", "g-s"): vddh - vdd, ("xclamp1", "g-s"): vddh - vdd, ("xcasp", "g-d"): vdd,
-             ("xcaso", "g-s"): vdd, ("xlatch2", "g-s"): 0.0, ("xoutp", "g-s"): 0.0}
+             ("xfloor1", "g-s"): vddh - vdd, ("xcasp", "g-d"): vdd, ("xcaso", "g-s"): vdd, ("xlatch2", "g-s"): 0.0,
+             ("xoutp", "g-s"): 0.0}
     bounded = {("xcasp", "g-s"): (0.0, cascode_threshold),
-               ("xoutp", "g-d"): (vddh - vdd - cascode_threshold, vddh - vdd),
-               ("xlatch1", "g-s"): (vddh - vdd - floor_threshold, vddh - vdd + floor_threshold)}
+               ("xoutp", "g-d"): (vddh - vdd - cascode_threshold, vddh - vdd)}
+    if stage == "kicked_latch":
+        exact[("xclamp1", "g-s")] = vddh - vdd
+        bounded[("xlatch1", "g-s")] = (vddh - vdd - floor_threshold, vddh - vdd + floor_threshold)
+    else:
+        exact.update({("xlatch1", "g-s"): vddh - vdd, ("xfloor2", "g-s"): 0.0, ("xrest1", "g-s"): 0.0,
+                      ("xrest1", "g-d"): vddh - vdd, ("xrest2", "g-s"): vdd, ("xrest2", "g-d"): vdd})
     misses = [f"{device} {pair}: {values[(device, pair)]:.3f} V, by hand {volts:.3f} V"
               for (device, pair), volts in exact.items() if abs(values[(device, pair)] - volts) > 0.01]
     misses += [f"{device} {pair}: {values[(device, pair)]:.3f} V, by hand {low:.3f} to {high:.3f} V"
@@ -238,19 +265,30 @@ def thresholds(tmp_path_factory):
             threshold("sg13_hv_pmos", 6.0, 0.5, corner.vddh - corner.vdd, folder / "cascode"))
 
 
-def test_kicked_latch_at_dc_against_the_hand_calculation(wired, thresholds, tmp_path):
-    values = study.dc_point(wired["kicked_latch"], study.points()[0], tmp_path)
-    assert hand_misses(values, study.points()[0], *thresholds) == []
+@pytest.mark.parametrize("stage", ["kicked_latch", "rested_latch"])
+def test_stage_at_dc_against_the_hand_calculation(wired, thresholds, tmp_path, stage):
+    values = study.dc_point(wired[stage], study.points()[0], tmp_path)
+    assert hand_misses(stage, values, study.points()[0], *thresholds) == []
 
 
-@pytest.mark.parametrize("old, new", [("xcasn1 D1 VDD M1", "xcasn1 D1 VDDH M1"),
-                                      ("xcasp X VDD XP", "xcasp X VSS XP"),
-                                      ("xcasn1 D1 VDD M1", "xcasn1 VDD D1 M1"),
-                                      ("xcasp X VDD XP", "xcasp XP VDD X")])
-def test_the_hand_calculation_catches_a_wrong_rail_or_a_swapped_terminal(wired, thresholds, tmp_path, old, new):
-    stage = edited(tmp_path, wired["kicked_latch"], old, new)
-    values = study.dc_point(stage, study.points()[0], tmp_path / "run")
-    assert hand_misses(values, study.points()[0], *thresholds)
+BULK_ON_VDDH = pytest.mark.xfail(strict=True, reason="not seen at this DC point: with its bulk on VDDH the second rest "
+                                                      "switch only has a higher threshold, and with D2 at 0 V it still "
+                                                      "holds P2 on VDD")
+
+
+@pytest.mark.parametrize("stage, old, new", [("kicked_latch", "xcasn1 D1 VDD M1", "xcasn1 D1 VDDH M1"),
+                                             ("kicked_latch", "xcasp X VDD XP", "xcasp X VSS XP"),
+                                             ("kicked_latch", "xcasn1 D1 VDD M1", "xcasn1 VDD D1 M1"),
+                                             ("kicked_latch", "xcasp X VDD XP", "xcasp XP VDD X"),
+                                             ("rested_latch", "xcasn1 D1 VDD M1", "xcasn1 D1 VDDH M1"),
+                                             ("rested_latch", "xrest2 VDD D2 P2", "xrest2 VDD VDD P2"),
+                                             ("rested_latch", "xrest2 VDD D2 P2", "xrest2 VDDH D2 P2"),
+                                             pytest.param("rested_latch", "xrest2 VDD D2 P2 P2", "xrest2 VDD D2 P2 VDDH",
+                                                          marks=BULK_ON_VDDH)])
+def test_the_hand_calculation_catches_a_wrong_rail_or_a_swapped_terminal(wired, thresholds, tmp_path, stage, old, new):
+    planted = edited(tmp_path, wired[stage], old, new)
+    values = study.dc_point(planted, study.points()[0], tmp_path / "run")
+    assert hand_misses(stage, values, study.points()[0], *thresholds)
 
 
 # HISTORY AND VDD OFF
@@ -274,12 +312,19 @@ def test_a_fall_that_never_comes_fails_the_history_bench(tmp_path):
         study.history(stuck, study.points()[0], tmp_path / "history")
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss (review S4, signoff/pending study:history:kicked_latch): the P node "
-                                       "of the pulled side floats between the clamp's and the floor's cut-off, so the "
-                                       "fall depends on how long A was high")
+@pytest.mark.xfail(strict=True, reason="kicked_latch, a study stage the library no longer draws (design review S4): the "
+                                       "P node of the pulled side floats between the clamp's and the floor's cut-off, "
+                                       "so the fall depends on how long A was high")
 def test_kicked_latch_falls_alike_whatever_came_before(wired, tmp_path):
     _, spread = study.history(wired["kicked_latch"], study.points()[0], tmp_path)
     assert spread <= HISTORY_BOUND_PCT
+
+
+@pytest.mark.parametrize("point", ["tt", "ss"])
+def test_rested_latch_falls_alike_whatever_came_before(wired, tmp_path, point):
+    corner = next(corner for corner in study.points() if corner.name == point)
+    delays, spread = study.history(wired["rested_latch"], corner, tmp_path)
+    assert spread <= HISTORY_BOUND_PCT, f"falls {delays} ps, {spread:.1f} % apart"
 
 
 @pytest.mark.parametrize("values, spread", [((100.0, 150.0, 120.0), 50.0), ((150.0, 100.0, 120.0), 50.0),
@@ -296,6 +341,102 @@ def test_a_missing_or_empty_history_figure_fails(monkeypatch, printed, said):
     monkeypatch.setattr(study.loop, "run_bench", lambda *args: printed)
     with pytest.raises(SimulationError, match=said):
         study.history(STAGE, study.points()[0], "unused")
+
+
+# ONE DC POINT
+
+UNIQUE_DECK = """* rested_latch started from a wrong state
+{header}
+.include {netlist}
+vdd VDD 0 {vdd}
+vddh VDDH 0 {vddh}
+vss VSS 0 0
+va A 0 {a}
+xdut A X VDD VDDH VSS ovel_lsup_1
+cx X 0 10f
+{start}
+.control
+{analysis}
+{prints}
+.endc
+.end
+"""
+UNIQUE_POINTS = ("tt", "ss", "sf_cold", "sf_hot", "ff", "ff_hot")
+WRONG_STATES = ("old", "both_p_vdd", "both_rests_on")
+SETTLE_NS = 100
+LATCH_NODES = ("p1", "p2", "d1", "d2", "xp", "x")
+ON_VDD = ("ff, A high, both P nodes on VDD: from this start Newton, gmin stepping and source stepping fail, and "
+          "ngspice's pseudo-transient fallback ends 0.34 mV from the right state with unsettled currents of 429 nA "
+          "(VDD) and 2268 nA (VDDH); the transient from the same start settles to 0.12 nA and 0.02 nA")
+
+
+def right_state(level, corner):
+    if level == "low":
+        return {"p1": corner.vddh, "d1": corner.vddh, "p2": corner.vdd, "d2": 0.0, "x": 0.0}
+    return {"p1": corner.vdd, "d1": 0.0, "p2": corner.vddh, "d2": corner.vddh, "x": corner.vddh}
+
+
+def wrong_state(state, level, corner):
+    """The latch in its state for the other input level, both P nodes on VDD with the rest left to the solver, or
+    both P nodes on VDD with both D nodes at 0 V, where both rest switches conduct."""
+    if state == "old":
+        old = right_state("high" if level == "low" else "low", corner)
+        return {**old, "xp": corner.vddh if old["x"] else corner.vdd}
+    if state == "both_p_vdd":
+        return {"p1": corner.vdd, "p2": corner.vdd}
+    return {"p1": corner.vdd, "p2": corner.vdd, "d1": 0.0, "d2": 0.0}
+
+
+def probe(node):
+    return "v(x)" if node == "x" else f"v(xdut.{node})"
+
+
+def started_wrong(netlist, corner, level, state, analysis, folder):
+    """The operating point found from a .nodeset at the wrong state, or a transient from an .ic there, as
+    ({node: volts at the start}, {node: volts at the end}, {supply: nA}, ngspice's output); an operating point has
+    no start of its own, so it gives its end there as well."""
+    start = wrong_state(state, level, corner)
+    card = ".nodeset" if analysis == "op" else ".ic"
+    lines = []
+    if analysis == "op":
+        for node in LATCH_NODES:
+            lines += [f"let end_{node} = {probe(node)}", f"print end_{node}", f"let start_{node} = end_{node}",
+                      f"print start_{node}"]
+        lines += ["let supply_vdd = i(vdd)", "print supply_vdd", "let supply_vddh = i(vddh)", "print supply_vddh"]
+        command = "op"
+    else:
+        for node in LATCH_NODES:
+            lines += [f"let start_{node} = {probe(node)}[0]", f"print start_{node}",
+                      f"let end_{node} = {probe(node)}[length(time) - 1]", f"print end_{node}"]
+        lines += [f"meas tran supply_vdd avg i(vdd) from={SETTLE_NS - 5}n to={SETTLE_NS}n",
+                  f"meas tran supply_vddh avg i(vddh) from={SETTLE_NS - 5}n to={SETTLE_NS}n"]
+        command = f"tran 10p {SETTLE_NS}n"
+    deck = UNIQUE_DECK.format(header=ngspice.header(corner).rstrip(), netlist=netlist, vdd=corner.vdd,
+                              vddh=corner.vddh, a=0 if level == "low" else corner.vdd,
+                              start=card + " " + " ".join(f"{probe(node)}={volts:g}" for node, volts in start.items()),
+                              analysis=command, prints="\n".join(lines))
+    output = ngspice.run(deck, folder, "wrong_start")
+    printed = ngspice.values(output)
+    read = {name: values[0] for name, values in printed.items()}
+    return ({node: read[f"start_{node}"] for node in LATCH_NODES}, {node: read[f"end_{node}"] for node in LATCH_NODES},
+            {"VDD": abs(read["supply_vdd"]) * 1e9, "VDDH": abs(read["supply_vddh"]) * 1e9}, output)
+
+
+@pytest.mark.parametrize("point, level, state, analysis", [
+    pytest.param(point, level, state, analysis, id=f"{point}-{level}-{state}-{analysis}",
+                 marks=[pytest.mark.xfail(strict=True, reason=ON_VDD)]
+                 if (point, level, state, analysis) == ("ff", "high", "both_p_vdd", "op") else [])
+    for point in UNIQUE_POINTS for level in ("low", "high") for state in WRONG_STATES for analysis in ("op", "tran")])
+def test_rested_latch_leaves_every_wrong_state(wired, tmp_path, point, level, state, analysis):
+    corner = next(corner for corner in study.points() if corner.name == point)
+    start, end, currents, output = started_wrong(wired["rested_latch"], corner, level, state, analysis, tmp_path)
+    assert "transient op" not in output.lower(), "ngspice's pseudo-transient fallback: its currents are not settled"
+    if analysis == "tran":
+        held = {node: start[node] for node in wrong_state(state, level, corner)}
+        assert held == pytest.approx(wrong_state(state, level, corner), abs=0.01), "the run did not start there"
+    right = right_state(level, corner)
+    assert {node: end[node] for node in right} == pytest.approx(right, abs=0.01)
+    assert max(currents.values()) <= loop.STATIC_NA, f"supplies {currents} nA"
 
 
 # HAND CALCULATION ON THE DRAWN CELL
@@ -330,15 +471,16 @@ def drawn_nodes(netlist, folder):
     return {node: printed[f"node_{node}"][0] for node in DRAWN_NODES}
 
 
-def drawn_misses(volts, corner, floor_threshold, cascode_threshold):
-    """Each node of the extracted cell, settled with A low, that lies off its hand value (hand_misses, node by node)."""
+def drawn_misses(volts, corner, cascode_threshold):
+    """Each node of the extracted cell, settled with A low, that lies more than 10 mV off its hand value or range
+    (hand_misses for rested_latch, node by node)."""
     vdd, vddh = corner.vdd, corner.vddh
-    exact = {"m1": vdd, "d1": vddh, "p1": vddh, "m2": 0.0, "d2": 0.0, "xn": 0.0, "x": 0.0}
-    bounded = {"xp": (vdd, vdd + cascode_threshold), "p2": (vdd - floor_threshold, vdd + floor_threshold)}
+    exact = {"m1": vdd, "d1": vddh, "p1": vddh, "m2": 0.0, "d2": 0.0, "p2": vdd, "xn": 0.0, "x": 0.0}
+    bounded = {"xp": (vdd, vdd + cascode_threshold)}
     misses = [f"{node}: {volts[node]:.3f} V, by hand {value:.3f} V"
               for node, value in exact.items() if abs(volts[node] - value) > 0.01]
     misses += [f"{node}: {volts[node]:.3f} V, by hand {low:.3f} to {high:.3f} V"
-               for node, (low, high) in bounded.items() if not low <= volts[node] <= high]
+               for node, (low, high) in bounded.items() if not low - 0.01 <= volts[node] <= high + 0.01]
     return misses
 
 
@@ -366,13 +508,32 @@ def output_cascode(words):
     return words[5] == "sg13_hv_pmos" and {words[1].split("__")[0].lower(), words[3].split("__")[0].lower()} == {"x", "xp"}
 
 
+def second_rest_switch(words):
+    return words[5] == "sg13_hv_pmos" and words[2].split("__")[0].lower() == "d2" and \
+        words[4].split("__")[0].lower() == "p2"
+
+
 def test_drawn_cell_at_dc_against_the_hand_calculation(thresholds, tmp_path):
     assert EXTRACTED.exists(), f"{EXTRACTED} is missing; make extract writes it"
-    assert drawn_misses(drawn_nodes(EXTRACTED, tmp_path), study.points()[0], *thresholds) == []
+    assert drawn_misses(drawn_nodes(EXTRACTED, tmp_path), study.points()[0], thresholds[1]) == []
 
 
-@pytest.mark.parametrize("role, terminal, net", [(first_cascode, 2, "VDDH"), (output_cascode, 2, "VSS")],
-                         ids=["first cascode gate on VDDH", "output cascode gate on VSS"])
+@pytest.mark.parametrize("role, terminal, net", [(first_cascode, 2, "VDDH"), (output_cascode, 2, "VSS"),
+                                                 (second_rest_switch, 2, "VDD"), (second_rest_switch, 1, "VDDH")],
+                         ids=["first cascode gate on VDDH", "output cascode gate on VSS", "second rest switch gate on VDD",
+                              "second rest switch drain on VDDH"])
 def test_the_drawn_hand_calculation_catches_a_wrong_rail(thresholds, tmp_path, role, terminal, net):
     netlist = planted(tmp_path, role, terminal, net)
-    assert drawn_misses(drawn_nodes(netlist, tmp_path / "run"), study.points()[0], *thresholds)
+    assert drawn_misses(drawn_nodes(netlist, tmp_path / "run"), study.points()[0], thresholds[1])
+
+
+@pytest.mark.parametrize("node, shift, thresholds_up, inside", [
+    ("p2", 0.009, 0, True), ("p2", 0.011, 0, False), ("p2", -0.009, 0, True), ("p2", -0.011, 0, False),
+    ("d1", -0.009, 0, True), ("d1", -0.011, 0, False), ("xp", -0.009, 0, True), ("xp", -0.011, 0, False),
+    ("xp", 0.009, 1, True), ("xp", 0.011, 1, False)])
+def test_the_drawn_hand_calculation_just_inside_and_past_each_bound(thresholds, node, shift, thresholds_up, inside):
+    corner = study.points()[0]
+    volts = {"m1": corner.vdd, "d1": corner.vddh, "p1": corner.vddh, "m2": 0.0, "d2": 0.0, "p2": corner.vdd,
+             "xn": 0.0, "x": 0.0, "xp": corner.vdd}
+    volts[node] += shift + thresholds_up * thresholds[1]
+    assert (drawn_misses(volts, corner, thresholds[1]) == []) == inside
