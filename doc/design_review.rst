@@ -1,7 +1,7 @@
 Design review
 =============
 
-Every finding of the plan's design review is listed here with its failing case, severity, the fix and the test or run that covers it. A part that is not built yet names the issue that builds it, and its row stays on ``signoff/pending`` until then. The second review of the plan added four cases (R1 to R4), entered below in our own words. The changes made for them were reviewed once more, by one reader given only the requirements and the changed plan, and that reader's findings are RV1 to RV5. The routed block was reviewed by one reader given only the block issue, the plan, and the block and frame notes as first written, and that reader's findings are B1 to B8. The stage chosen by the stress study was reviewed by one reader given the study's requirements, the plan and the change, and its findings are S1 to S5. The planted faults come next, then the findings R19-1 to R19-5 of the review of the redraw of ``ovel_lsup_1`` on that stage, and last the findings L1 to L5 of the review of the loop whose answer becomes the library's cell.
+Every finding of the plan's design review is listed here with its failing case, severity, the fix and the test or run that covers it. A part that is not built yet names the issue that builds it, and its row stays on ``signoff/pending`` until then. The second review of the plan added four cases (R1 to R4), entered below in our own words. The changes made for them were reviewed once more, by one reader given only the requirements and the changed plan, and that reader's findings are RV1 to RV5. The routed block was reviewed by one reader given only the block issue, the plan, and the block and frame notes as first written, and that reader's findings are B1 to B8. The stage chosen by the stress study was reviewed by one reader given the study's requirements, the plan and the change, and its findings are S1 to S5. The planted faults come next, then the findings R19-1 to R19-5 of the review of the redraw of ``ovel_lsup_1`` on that stage, then the findings L1 to L5 of the review of the loop whose answer becomes the library's cell, and last the plan's fourth review (RL1 to RL4) with the findings RR1 to RR14 of the review of the rested latch.
 
 Findings of the first review
 ----------------------------
@@ -268,8 +268,8 @@ The redraw of ``ovel_lsup_1`` on the chosen stage changes the frame (kick capaci
    * - R19-1
      - high
      - The pulled side's P node is held by leakage alone, so delay and the lowest VDD depend on how long A was held. In the reader's rebuild the fall at sf and -40 C takes 776 ps after a 1 us hold and 1771 ps after 1 s, at 125 C the drift goes the other way, and at VDD 0.80 V X has not fallen 30 ns after the edge once A was held 10 ms.
-     - Not fixed: the P node still needs a resting level that it reaches within the benches' holds (S4). The drawn stage is the one the study chose.
-     - ``study:history:kicked_latch`` on ``signoff/pending`` with these figures.
+     - The drawn stage is now the rested latch, whose rest switches hold the pulled P node on VDD (RL1 to RL4 and RR1 to RR14 below).
+     - The history rows at tt, ss, sf cold and ff hot, and the lowest-VDD rows after a 1 s hold.
    * - R19-2
      - medium
      - The leakage averaged at the end of a 1 us hold, as the change first took it, is mostly the kick capacitor settling, and every characterisation point starts from the same unsettled operating point after its reset, with the failed gmin and source stepping repeated each time.
@@ -330,3 +330,108 @@ The plan's third review covers the change that makes the loop search finger coun
      - The reader priced a re-check at about 50 s, so that re-checks of several cells weigh on CI's 2-core budget.
      - No change to the plan. On the kicked latch at two loads the re-check now costs 48 s on an idle machine, close to the reader's price (10.7 s on the cross-coupled stage at one load). ``make test`` runs it on every cell with a ``chosen.yaml``, and its cost is in ``doc/ci_time.md``.
      - ``doc/ci_time.md``.
+
+Resting levels
+--------------
+
+The plan's fourth review found that the pulled P node of the kicked latch had no resting level, so the cell's next edge depended on how long A was held. Its findings RL1 to RL4 are entered here in our own words with what was built for each. The rested latch that repairs the cell (``doc/stress_study.md``, "The rested latch") was then reviewed by one reader given only the issue's requirements, the plan, its earlier reviews and the change written as a plan section. The reader saw no code and ran nothing, and marked the findings that need a simulation. The review was made after the generator had drawn the rest switches, not before. Its findings are RR1 to RR14.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - RL1
+     - medium
+     - The characteriser closed each energy window 3 ns plus 40 ns/pF after the ramp and took the last sample as leakage, which read the ss fall 7.5 % low while the D node was still recharging.
+     - Every arc starts 10 ns after the opposite edge and is metered until its supply current stays within 1 % of the settled leakage, or within 20 nA where that is larger, and at least 10 ns after the edge. The leakage subtracted is the settled state's.
+     - The toggling second simulation at tt and ss in ``tests/test_liberty.py``. The 20 nA floor departs from the plan's 1 % and stands on ``signoff/pending`` (``liberty:energy_window``).
+   * - RL2
+     - medium
+     - A long hold answers differently at reltol 1e-3 and 1e-4 where a node is held by leakage alone, and signoff's ``[spice]`` options reach every deck.
+     - ``benches/history.sp`` sets its own options and repeats the 1 s holds at reltol 1e-4 as its self-check, judged by the row ``history_self_check``.
+     - ``tests/test_history.py`` (a pair just past and just inside the bound), and the history rows of the three configurations.
+   * - RL3
+     - medium
+     - At sf and -40 C a floating node leaks so little that holds of up to 1 s hardly move it, so only the DC start, which depends on the solver, could show it.
+     - The bench pushes each internal node 0.3 V up and down 10 ns after each edge, and the rows ``history_push`` and ``history_return`` judge the next edge's delay and the node's own level when that edge starts.
+     - ``tests/test_history.py``, in which a schematic whose node is held only by capacitors fails the push, and the history rows at sf cold.
+   * - RL4
+     - medium
+     - The floating shifter holds OUT on its capacitor between phases and would fail a rule that every node rests.
+     - The rule covers static row cells with a Liberty view. The floating shifter gets a droop bench when it is built.
+     - ``plan:bench:fls_droop`` on ``signoff/pending``.
+   * - RR1
+     - high
+     - The DC point might not be unique: with the released side's D left near 0 V its rest switch could hold P on VDD against the latch, worst at ff and 125 C.
+     - None needed. In schematic, 100 ns transients from three wrong starts (the old state, both P nodes on VDD, both P nodes on VDD with both D nodes at 0 V), for both input levels at tt, ss, sf and ff at -40 and 125 C, all end in the one state with under 100 nA from each supply. The operating points from the same starts agree except one at ff, where ngspice needed its pseudo-transient fallback.
+     - ``test_rested_latch_leaves_every_wrong_state`` in ``tests/test_study.py`` (the ff operating point a listed miss), and the static current rows.
+   * - RR2
+     - high
+     - Nodes other than the pulled P node had no stated resting path. The output stack's middle nodes did not rest: pushed 0.3 V, XN (X high) and XP (X low) were still 275 and 265 mV off 10 ns later at ss on the extracted cell, while the next edge's delay moved by under 1 %.
+     - XN rests on VDD through a thin PMOS gated by AB, and XP through a thick PMOS gated by X in an NWell tied to XP. The M nodes already rest through their precharge PMOS and the D and P nodes through the floors, rest switches and latch.
+     - The row ``history_return`` at tt, ss, sf cold and ff hot. In schematic the worst node was 0.9 mV off at ss after the change.
+   * - RR3
+     - high
+     - A push test that judges only the next edge's delay passes a node whose level does not set that delay, and a push switch left in the holds could itself give a floating node a level.
+     - The row ``history_return`` judges the node's own level (30 mV, when the next ramp starts). The switches are open during every hold with an off resistance of 1e20 ohm. The push is an ideal switch onto a source set from the unpushed run's level, and the bench fails where the node does not reach its target within 30 mV.
+     - ``tests/test_history.py`` and the history rows.
+   * - RR4
+     - medium
+     - The return within 10 ns at ss was argued only from tt figures.
+     - None needed. The pulled P node pushed down 0.3 V at ss is 20 mV off after 5 ns and 1.6 mV off after 9.5 ns on the extracted cell.
+     - The row ``history_return`` at ss.
+   * - RR5
+     - medium
+     - The released P node rises against its own rest switch, hardest at ff, where no switching row of the loop runs.
+     - The loop's final check runs the history rows at ff and 125 C, and the history bench switches the cell at ff hot in ``signoff/ovel_fast.toml``. No switching row at ff and -40 C was added.
+     - The history rows at ff hot.
+   * - RR6
+     - medium
+     - The rest switch's gate sees the difference of P and D, which a slow input edge could widen.
+     - No change. The stress bench judges every pair of every device, the rest switch's too, at the Liberty grid's fastest edge. The slowest edge was not run.
+     - The stress rows. The slow-edge case was not run and is named in the closing note of issue 25.
+   * - RR7
+     - medium
+     - Without the clamps, a kick below VDD forward-biases the rest switch's source into its island, whose parasitic PNP to the substrate is modelled by neither netlist.
+     - Not changed. With 100 ps edges into 10 fF the pulled P node goes 0.53 V below VDD at ss and 0.77 V below at ff and -40 C on the extracted cell (0.39 and 0.62 V in schematic), so the junction does conduct at ff.
+     - ``review:RR7`` on ``signoff/pending``.
+   * - RR8
+     - medium
+     - The energy windows close at floors of 2 nA (history bench) and 20 nA (characteriser) rather than the plan's 1 % of leakage, and the two rules differ.
+     - Not changed. The floors are stated where they are set.
+     - ``liberty:energy_window`` on ``signoff/pending``.
+   * - RR9
+     - medium
+     - The change keeps the D node's recharge on every edge, so the energy aim (no more than ``sg13g2_LevelUp``) is likely missed.
+     - Measured and listed.
+     - ``goal:ovel_lsup_1:energy`` on ``signoff/pending`` with the toggling figures.
+   * - RR10
+     - low
+     - The area misses the aim of 210.5 um2.
+     - Measured and listed.
+     - ``goal:ovel_lsup_1:area`` on ``signoff/pending``.
+   * - RR11
+     - low
+     - The rest switches add leakage paths from VDDH into VDD that could cancel a net VDD reading.
+     - None needed. The static rows judge each supply's current by its magnitude (``benches/static.sp``).
+     - The static current rows at every corner.
+   * - RR12
+     - low
+     - Near the lowest VDD the rest switch is below threshold and the pulled P node floats again.
+     - The lowest-VDD bench also switches each edge after a 1 s hold.
+     - The lowest-VDD rows.
+   * - RR13
+     - low
+     - The change as written left out the bench's own options, step cap and self-check rule.
+     - They are in ``benches/history.sp``.
+     - The history rows.
+   * - RR14
+     - medium
+     - The change left out several items of the issue.
+     - Each is built or listed under issue 25.
+     - The closing note of issue 25.
