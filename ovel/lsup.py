@@ -3,34 +3,42 @@ import math
 import klayout.db as db
 
 from ovel import frame, kit
-from ovel.devices import (DeviceError, check_size, draw_strip, implant_box, poly_contact, thick_box, tie_row, via1,
-                          via_stack, well_box, well_tie)
+from ovel.devices import (DeviceError, check_size, contacted_width, draw_strip, implant_box, poly_contact, thick_box,
+                          tie_row, via1, via_stack, well_box, well_tie)
 from ovel.frame import HEIGHT, ROW
 from ovel.sizing import expect
 
 NAME = "ovel_lsup_1"
 DEVICES = ("input_n", "input_p", "pull_n", "pre_p", "cas_n", "floor_p", "kick", "rest_p", "latch_p", "out_p",
-           "out_cas_p", "out_cas_n", "out_n")
+           "out_cas_p", "out_cas_n", "out_n", "out_pre_p", "out_rest_p")
 
 # FLOORPLAN (nm)
-# Lower half, VSS rail to VDD rail: the input inverter and the precharge PMOS at the left side, then the output
-# pull-down pair, the thin pull-downs with the output's thin NMOS, and the two NMOS cascodes.
+# Lower half, VSS rail to VDD rail: the input inverter and the precharge PMOS at the left side with the XN precharge
+# over them, then the output's NMOS cascode, the XP rest switch in an NWell island of its own, the thin pull-downs with
+# the output's thin NMOS, and the two NMOS cascodes. The island sits low enough to keep NW.b1 under the VDDH well, so
+# that it takes the lower half's spare width rather than a place in the upper half's row of wells.
 THIN_X = 200                  # inverter Activ, 0.2 um from the side for a mirrored neighbour
 THIN_N_Y = 500                # thin NMOS, clear of the substrate tie's pSD by pSD.j
 BAND_P_Y = 2060               # thin PMOS in the VDD band, NW.c above its edge
+OUT_PRE_Y = 2800              # XN precharge over the second precharge, on its AB gate, Gat.d from the end of the A gate
 THICK_Y = 770                 # ThickGateOx half of TGO.e above the bottom side
 DEEP_BAR = (220, 400)         # A on poly under the thin NMOS, Gat.d above the substrate tie
 A_BAR = (1820, 1990)          # A on poly under the thin PMOS
 AB_BAR = (1700, 1860)         # AB on Metal1 from the inverter to the precharge gate
 PIN_A = (1160, 1480)          # holds the Metal1 track at y = 1.26 um, M1.e below the AB bar
 JUMPER = (240, 540)           # X on poly under the VDD rail, this far right of the left VDD piece
-X_LOW = (3100, 3300)          # X on Metal1 over the output cascode
+X_LOW = (3100, 3300)          # X on Metal1 over the output cascode, on to the XP rest switch's gate
+XN_BAR = (2735, 2895)         # XN on Metal1 from the precharge to the output cascode, M1.b over the M2 Via1 pad
+OUT_REST_Y = 1010             # XP rest switch and its tie, NW.c1 over an island edge NW.f above the rail's tie
+XP_LOW = 900                  # XP from the rest switch up to Metal4, under the XN track
+XP_RISE = 3100                # XP from Metal4 to Metal3, above the row's VDDH Metal3 stripe, then across the VDD rail
+XP_HIGH = 4860                # XP on Metal3 over to the first XP column, Mn.e under the VDDH Metal3 stripe of the row
 STACK_LOW = 900               # via stacks to the kick plates, below the VDDH Metal3 stripe of the row
 TRACK_D = 900                 # Metal2 tracks of the lower half
 TRACK_XN = 1400
 TRACK_AB = 1990
-TRACK_M1 = 2400
-TRACK_M2 = 2900
+TRACK_M1 = 2900               # M2 under M1, so that the precharge's M2 column keeps clear of the XN precharge above it
+TRACK_M2 = 2400
 STRIP_GAP = 600               # thin to thick Activ, TGO.a and TGO.b
 # Upper half, VDD rail to VSS rail: the X pin, the first rest switch in an NWell island of its own, the VDDH well with
 # the output PMOS, the first floor and latch, the VDDH tie under its bar, the second latch and floor, then the second
@@ -184,6 +192,7 @@ def input_stage(plan):
                            inverter_p.box.right + rule("Act_b"), BAND_P_Y)[0]
     if precharge.box.top > band_top:
         plan.refuse(f"pre_p.w exceeds the {band_top - BAND_P_Y} nm between the VDD band edge and the VDD rail's tie")
+    xn_pre = xn_precharge(plan, precharge, band_top)
 
     # A ON POLY
     gate = inverter_n.gates[0]
@@ -215,27 +224,51 @@ def input_stage(plan):
     # SUPPLIES
     for metal in plan.metal("VSS", inverter_n):
         plan.rail(metal, 0)
-    for metal in plan.metal("VDD", inverter_p) + plan.metal("VDD", precharge):
+    for metal in plan.metal("VDD", inverter_p) + plan.metal("VDD", precharge) + plan.metal("VDD", xn_pre):
         plan.rail(metal, ROW)
 
     # PIECE
-    implant = implant_box(inverter_p) + implant_box(precharge)
+    implant = implant_box(inverter_p) + implant_box(precharge) + implant_box(xn_pre)
     plan.box("pSD.drawing", -frame.IMPLANT_REACH, frame.BAND[0] + 10, implant.right, implant.top)
-    piece = frame.vdd_piece(plan.drawing, 0, "left", well_box(precharge).right)
-    return inverter_p, precharge, piece
+    piece = frame.vdd_piece(plan.drawing, 0, "left", max(well_box(precharge).right, well_box(xn_pre).right))
+    return inverter_p, precharge, xn_pre, piece
 
 
-def pull_downs(plan, piece):
-    """The output's NMOS cascode, then the thin pull-downs and the output's thin NMOS in one strip."""
+def xn_precharge(plan, precharge, band_top):
+    """The precharge of XN over the second precharge PMOS, on the same AB gate, its VDD column on the first one's."""
+    rule = kit.rule
+    if plan.sizing["devices"]["out_pre_p"]["fingers"] != 1:
+        plan.refuse("out_pre_p must have one finger, on the AB gate of the second precharge")
+    if fingers(plan.sizing, "out_pre_p")[1] != precharge.length:
+        plan.refuse("out_pre_p.l must equal pre_p.l, because the two share their AB gate")
+    # The A gate ends 40 nm left of the XN precharge's Activ, so Gat.d is taken across the corner
+    across = rule("Cnt_f") - rule("Cnt_c")
+    corner = kit.up(math.ceil(math.sqrt(max(0, rule("Gat_d") ** 2 - across ** 2))))
+    if max(precharge.box.top + rule("Gat_c") + corner, precharge.box.top + rule("Act_b")) > OUT_PRE_Y:
+        plan.refuse("pre_p.w leaves no room for the XN precharge above it")
+    vdd = plan.metal("VDD", precharge)[0]
+    strip = plan.chain("sg13_lv_pmos", [("out_pre_p", "VDD", "AB", "XN")], vdd.left - rule("Cnt_c"), OUT_PRE_Y)[0]
+    if strip.box.top > band_top:
+        plan.refuse(f"out_pre_p.w exceeds the {band_top - OUT_PRE_Y} nm between the second precharge and the VDD "
+                    "rail's tie")
+    gate = strip.gates[0]
+    plan.box("GatPoly.drawing", gate[0], precharge.box.top, gate[1], strip.y)
+    return strip
+
+
+def pull_downs(plan, piece, xn_pre):
+    """The output's NMOS cascode, the XP rest switch, then the thin pull-downs and the output's thin NMOS in one
+    strip."""
     rule = kit.rule
     cascode = plan.chain("sg13_hv_nmos", [("out_cas_n", "XN", "VDD", "X")], piece.right + rule("NW_d1"), THICK_Y)[0]
     if cascode.box.left < piece.right + JUMPER[1] + rule("Gat_d"):
         plan.refuse("the output cascode leaves no room for the X jumper beside the VDD piece")
     if max(metal.top for metal in plan.metal("XN", cascode)) + rule("M1_b") > X_LOW[0]:
         plan.refuse("out_cas_n.w per finger brings its XN columns within M1.b of the X bar above them")
+    rest, island, rest_gate, rest_xp = xp_rest(plan, cascode.box.right + rule("NW_d1"))
     pulls = plan.chain("sg13_lv_nmos", [("pull_n", "VSS", "A", "M1"), ("pull_n", "VSS", "AB", "M2"),
                                         ("out_n", "VSS", "AB", "XN")],
-                       cascode.box.right + STRIP_GAP, THIN_N_Y)
+                       island.right + rule("NW_d"), THIN_N_Y)
     if len(pulls) != 1:
         plan.refuse("pull_n must have an even number of fingers, so that it shares its VSS columns with out_n")
     pulls = pulls[0]
@@ -286,12 +319,61 @@ def pull_downs(plan, piece):
         plan.column_via(metal, TRACK_XN)
     plan.bus(TRACK_XN, [metal.center().x for metal in xn])
 
-    # X OVER THE CASCODE, DOWN TO THE JUMPER
+    # XN FROM THE PRECHARGE TO THE CASCODE
+    precharge_xn, cascode_xn = plan.metal("XN", xn_pre)[0], plan.metal("XN", cascode)[0]
+    plan.rail(precharge_xn, XN_BAR[0])
+    plan.rail(cascode_xn, XN_BAR[1])
+    plan.box("Metal1.drawing", precharge_xn.left, XN_BAR[0], cascode_xn.right, XN_BAR[1])
+
+    # X OVER THE CASCODE, DOWN TO THE JUMPER AND ON TO THE REST SWITCH
     x_columns = plan.metal("X", cascode)
     for metal in x_columns:
         plan.rail(metal, X_LOW[1])
-    plan.box("Metal1.drawing", piece.right + JUMPER[0] + 20, X_LOW[0], x_columns[-1].right, X_LOW[1])
-    return cascode, pulls, contact_x
+    plan.box("Metal1.drawing", piece.right + JUMPER[0] + 20, X_LOW[0], rest_gate + 130, X_LOW[1])
+    return cascode, rest, pulls, contact_x, rest_xp
+
+
+def xp_rest(plan, left):
+    """The rest switch of XP, gate on X, in an NWell island from `left` that an N+ tie beside its XP column ties to XP;
+    XP climbs over Metal4 and Metal3 across the VDD rail into the upper half."""
+    rule = kit.rule
+    if plan.sizing["devices"]["out_rest_p"]["fingers"] != 1:
+        plan.refuse("out_rest_p must have one finger, because its tie sits beside the one XP column")
+    # The tie takes the island's whole height under the VDDH well and grows along x to Act.d
+    top = UPPER_Y - rule("NW_c1") - rule("NW_b1") - rule("NW_e1")
+    tie_width = max(contacted_width(), kit.up(-(-kit.area_rule("Act_d") // (top - OUT_REST_Y))))
+    tie = box(left + rule("NW_e1"), OUT_REST_Y, left + rule("NW_e1") + tie_width, top)
+    strip = plan.chain("sg13_hv_pmos", [("out_rest_p", "XP", "X", "VDD")],
+                       tie.right + max(rule("Act_b"), rule("pSD_c") + rule("pSD_d1")), OUT_REST_Y)[0]
+    if strip.box.top > top:
+        plan.refuse("out_rest_p.w brings its NWell island within NW.b1 of the VDDH well above it")
+    island = box(left, OUT_REST_Y - rule("NW_c1"), strip.box.right + rule("NW_c1"), top + rule("NW_e1"))
+    plan.drawing.region("NWell.drawing", db.Region(island))
+    plan.implant.insert(implant_box(strip))
+    plan.oxide.insert(tie.enlarged(rule("TGO_a"), rule("TGO_a")))
+    tie_metal = tie_row(plan.drawing, tie.left, tie.bottom, tie.right, tie.top)
+    for metal in plan.metal("VDD", strip):
+        plan.rail(metal, ROW)
+
+    # XP TO THE TIE AND UP TO THE XP TRACK
+    column = plan.metal("XP", strip)[0]
+    x = column.center().x
+    plan.reach(column, XP_LOW)
+    plan.box("Metal1.drawing", tie_metal.left, XP_LOW - rule("V1_a") // 2 - rule("V1_c1"), column.right, tie_metal.top)
+    via1(plan.drawing, x, XP_LOW, m1_along="y", m2_along="x")
+    via_stack(plan.drawing, x, XP_LOW, 2, 4)
+    strap = (rule("Vn_a") + 2 * rule("Vn_c1")) // 2
+    plan.box("Metal4.drawing", x - strap, XP_LOW, x + strap, XP_RISE)
+    via_stack(plan.drawing, x, XP_RISE, 3, 4)
+    plan.box("Metal3.drawing", x - strap, XP_RISE, x + strap, XP_HIGH + strap)
+
+    # X ON A POLY STRAP UP TO THE X BAR
+    gate = strip.gates[0]
+    gate_x = (gate[0] + gate[1]) // 2
+    contact_y = (X_LOW[0] + X_LOW[1]) // 2
+    plan.box("GatPoly.drawing", gate_x - 150, strip.box.top, gate_x + 150, contact_y)
+    poly_contact(plan.drawing, gate_x, contact_y)
+    return strip, island, gate_x, x
 
 
 def cascodes(plan, start):
@@ -346,7 +428,7 @@ def upper_rows(plan, left):
     return output, first, second, bar, well
 
 
-def output_wiring(plan, output, pin_left):
+def output_wiring(plan, output, pin_left, rest_xp):
     """X from the pin over the first rest switch to the cascode's drains, XP between the rows, the output PMOS gates
     to P1."""
     rule = kit.rule
@@ -359,8 +441,14 @@ def output_wiring(plan, output, pin_left):
     plan.box("Metal1.drawing", pin_left, X_UP, pin_left + 200, X_TOP + 200)
     xp = plan.metal("XP", output)
     pads = [plan.column_via(metal, TRACK_XP) for metal in xp]
-    if plan.bus(TRACK_XP, [metal.center().x for metal in xp]).area() < kit.area_rule("Mn_d"):
-        plan.refuse("out_cas_p and out_p leave one XP column, whose Metal2 track is under the M2.d area")
+    plan.bus(TRACK_XP, [metal.center().x for metal in xp])
+
+    # XP FROM THE REST SWITCH, DOWN ON THE FIRST XP COLUMN, LEFT OF EVERY VDDH SOURCE
+    landing = xp[0].center().x
+    strap = (rule("Vn_a") + 2 * rule("Vn_c1")) // 2
+    plan.box("Metal3.drawing", min(rest_xp, landing) - strap, XP_HIGH - strap, max(rest_xp, landing) + strap,
+             XP_HIGH + strap)
+    via_stack(plan.drawing, landing, XP_HIGH, 2, 3)
 
     # OUTPUT PMOS GATES
     spans = plan.gate_spans("P1", output)
@@ -599,8 +687,8 @@ def build(sizing):
     plan = Floorplan(sizing)
 
     # LOWER HALF
-    inverter_p, precharge, piece = input_stage(plan)
-    output_n, pulls, ab_x = pull_downs(plan, piece)
+    inverter_p, precharge, xn_pre, piece = input_stage(plan)
+    output_n, rest_out, pulls, ab_x, rest_x = pull_downs(plan, piece, xn_pre)
     first_n, second_n = cascodes(plan, pulls.box.right + STRIP_GAP)
     ab_column = plan.metal("AB", inverter_p)[-1]
     plan.column_via(ab_column, TRACK_AB)
@@ -614,11 +702,11 @@ def build(sizing):
     rest_one, island_one, gate_one = rest_switch(plan, piece.right + rule("NW_b1"), "P1", "D1")
     output, first_p, second_p, bar, well = upper_rows(plan, island_one.right + rule("NW_b1"))
     jumper = (piece.right + JUMPER[0], piece.right + JUMPER[1])
-    plan.p_vias["P1"] = [output_wiring(plan, output, jumper[0])]
+    plan.p_vias["P1"] = [output_wiring(plan, output, jumper[0], rest_x)]
     latch_wiring(plan, first_p, second_p)
     rest_two, island_two, gate_two = rest_switch(plan, well.right + rule("NW_b1"), "P2", "D2")
-    stacked_oxide(plan, [("out_cas_n", output_n), ("cas_n", first_n), ("cas_n", second_n)],
-                  [output, first_p, second_p, rest_one, rest_two])
+    stacked_oxide(plan, [("out_cas_n", output_n), ("out_rest_p", rest_out), ("cas_n", first_n),
+                         ("cas_n", second_n)], [output, first_p, second_p, rest_one, rest_two])
     supplies(plan, bar, (output, first_p, second_p))
 
     # X JUMPER AND PIN

@@ -80,8 +80,8 @@ def test_thick_oxide_and_vddh_well_stay_inside(lsup_cell):
     assert region(layout, cell, "ThickGateOx.drawing").bbox().inside(boundary)
     wells = region(layout, cell, "NWell.drawing")
     inside = [polygon.bbox() for polygon in wells.each() if polygon.bbox().inside(boundary)]
-    # The VDDH well under the bar and the two rest switches' islands, each an NWell at its own potential
-    assert len(inside) == 3
+    # The VDDH well under the bar and the islands of the two rest switches and of the XP rest, each at its own potential
+    assert len(inside) == 4
     bar = region(layout, cell, "Metal2.pin").bbox()
     assert sum(well.contains(bar.center()) for well in inside) == 1
     for well in inside:

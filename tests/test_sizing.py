@@ -64,8 +64,8 @@ def test_missing_device_is_named(tmp_path):
      "out_cas_p must have an odd number of fingers"),
     ("floor_p: {w: 3.8, l: 0.50, fingers: 2}", "floor_p: {w: 4.5, l: 0.50, fingers: 3}",
      "floor_p must have an even number of fingers"),
-    ("pre_p: {w: 0.5, l: 0.13, fingers: 1}", "pre_p: {w: 1.0, l: 0.13, fingers: 2}", "pre_p must have one finger"),
-    ("pre_p: {w: 0.5, l: 0.13, fingers: 1}", "pre_p: {w: 1.5, l: 0.13, fingers: 3}", "pre_p must have one finger"),
+    ("  pre_p: {w: 0.5, l: 0.13, fingers: 1}", "  pre_p: {w: 1.0, l: 0.13, fingers: 2}", "pre_p must have one finger"),
+    ("  pre_p: {w: 0.5, l: 0.13, fingers: 1}", "  pre_p: {w: 1.5, l: 0.13, fingers: 3}", "pre_p must have one finger"),
     ("kick: {w: 5.5, l: 5.5, fingers: 1}", "kick: {w: 5.5, l: 5.5, fingers: 5}", "kick must have one finger"),
 ], ids=["out_cas_p_even", "floor_p_odd", "pre_p_two", "pre_p_three", "kick_five"])
 def test_fingers_the_generator_cannot_draw_are_named(tmp_path, old, new, reason):
@@ -94,4 +94,5 @@ def test_schematic_takes_every_size_from_the_sizing(tmp_path):
     assert "xlatch1 P1 P2 VDDH VDDH sg13_hv_pmos w=0.45u l=0.5u ng=1" in text
     assert "xrest2 VDD D2 P2 P2 sg13_hv_pmos w=1.6u l=0.5u ng=2" in text
     assert "xkick1 P1 D1 cap_cmim w=5u l=4.5u" in text
+    assert "xresto VDD X XP XP sg13_hv_pmos w=0.3u l=1u ng=1" in text
     assert ".param" not in text

@@ -72,6 +72,8 @@ def start_with(changes):
     ("floor_p", 2, 300, {}, "floor_p: .* leaves no room for a contact"),
     ("out_cas_p", 3, 300, {"out_p": (5, 760)}, "out_cas_p: .* leaves no room for a contact"),
     ("rest_p", 1, 300, {}, "rest_p: .* leaves no room for a contact"),
+    ("out_pre_p", 1, 300, {}, "out_pre_p: .* leaves no room for a contact"),
+    ("out_rest_p", 1, 300, {}, "out_rest_p: .* leaves no room for a contact"),
 ])
 def test_one_step_under_each_least_width_is_refused(device, count, least, others, reason):
     lsup.build(start_with({**others, device: (count, least)}))
@@ -83,10 +85,19 @@ def test_one_step_under_each_least_width_is_refused(device, count, least, others
     ("pull_n", 2, 3, {}, "pull_n must have an even number of fingers"),
     ("floor_p", 2, 4, {}, "floor_p must have two fingers"),
     ("latch_p", 1, 2, {}, "latch_p must have one finger"),
-    ("out_p", 2, 1, {"out_cas_p": (1, 2000)}, "out_cas_p and out_p leave one XP column"),
-    ("out_n", 10, 11, {"pull_n": (8, 1250)}, "cas_n end their ThickGateOx 610 nm under a thick PMOS row's"),
-    ("out_cas_n", 7, 8, {"pull_n": (8, 1250), "cas_n": (5, 2000)}, "the NMOS cascodes sit so far right that the D1 "
+    ("out_pre_p", 1, 2, {}, "out_pre_p must have one finger"),
+    ("out_rest_p", 1, 2, {}, "out_rest_p must have one finger"),
+    ("out_n", 10, 11, {"pull_n": (4, 1250)}, "cas_n end their ThickGateOx 610 nm under a thick PMOS row's"),
+    ("out_cas_n", 5, 6, {"pull_n": (6, 1250), "cas_n": (5, 2000)}, "the NMOS cascodes sit so far right that the D1 "
                                                                      "and D2 tracks"),
+    # The XP rest switch's island moves the cascodes 3.8 um right, so eight pull_n fingers no longer draw
+    pytest.param("out_n", 10, 11, {"pull_n": (8, 1250)}, "cas_n end their ThickGateOx 610 nm under a thick PMOS row's",
+                 marks=pytest.mark.xfail(strict=True, raises=DeviceError,
+                                         reason="pull_n at eight fingers is refused since the XP rest island")),
+    pytest.param("out_cas_n", 7, 8, {"pull_n": (8, 1250), "cas_n": (5, 2000)}, "the NMOS cascodes sit so far right "
+                 "that the D1 and D2 tracks",
+                 marks=pytest.mark.xfail(strict=True, raises=DeviceError,
+                                         reason="pull_n at eight fingers is refused since the XP rest island")),
 ])
 def test_one_finger_past_each_drawn_count_is_refused(device, drawn, refused, others, reason):
     width = lsup.fingers(start_with({}), device)[0][0]
@@ -106,6 +117,28 @@ def test_one_step_over_each_greatest_width_of_the_output_pull_down_is_refused(de
     lsup.build(start_with({**others, device: (count, greatest)}))
     with pytest.raises(DeviceError, match=f"sizing.yaml: {reason}"):
         lsup.build(start_with({**others, device: (count, greatest + 10)}))
+
+
+@pytest.mark.parametrize("device, greatest, reason", [
+    ("pre_p", 500, "pre_p.w leaves no room for the XN precharge above it"),
+    ("out_pre_p", 500, "out_pre_p.w exceeds the 500 nm between the second precharge and the VDD rail's tie"),
+    ("out_rest_p", 360, "out_rest_p.w brings its NWell island within NW.b1 of the VDDH well above it"),
+])
+def test_one_step_over_each_greatest_width_of_the_precharges_and_the_xp_rest_is_refused(device, greatest, reason):
+    lsup.build(start_with({device: (1, greatest)}))
+    with pytest.raises(DeviceError, match=f"sizing.yaml: {reason}"):
+        lsup.build(start_with({device: (1, greatest + 10)}))
+
+
+@pytest.mark.parametrize("length, refused", [(130, False), (140, True), (120, True)])
+def test_xn_precharge_off_the_precharge_length_is_refused(length, refused):
+    size = start_with({})
+    size["devices"]["out_pre_p"]["l"] = length
+    if not refused:
+        lsup.build(size)
+        return
+    with pytest.raises(DeviceError, match="sizing.yaml: out_pre_p.l must equal pre_p.l"):
+        lsup.build(size)
 
 
 @pytest.mark.parametrize("count", [1, 3])

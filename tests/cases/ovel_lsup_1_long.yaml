@@ -1,4 +1,5 @@
-# Long corner: thin gates at twice the least length, thick gates 0.2 um past their least stated lengths.
+# Long corner: thin gates at twice the least length, thick gates 0.2 um past their least stated lengths and the XP
+# rest switch 0.2 um past its start length.
 cell: ovel_lsup_1
 load_ff: 10
 devices:
@@ -15,3 +16,5 @@ devices:
   out_cas_p: {w: 6.0, l: 0.70, fingers: 3}
   out_cas_n: {w: 8.0, l: 0.80, fingers: 4}
   out_n: {w: 3.0, l: 0.26, fingers: 3}
+  out_pre_p: {w: 0.5, l: 0.26, fingers: 1}
+  out_rest_p: {w: 0.3, l: 1.2, fingers: 1}

@@ -15,3 +15,5 @@ devices:
   out_cas_p: {w: 6.0, l: 0.50, fingers: 3}
   out_cas_n: {w: 8.0, l: 0.60, fingers: 4}
   out_n: {w: 3.0, l: 0.13, fingers: 3}
+  out_pre_p: {w: 0.5, l: 0.13, fingers: 1}
+  out_rest_p: {w: 0.3, l: 1.0, fingers: 1}
