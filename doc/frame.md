@@ -51,7 +51,7 @@ The block places a shifter with its bar under a 2.2 um TopMetal1 stripe of the p
 
 ## Layout of ovel_lsup_1
 
-- The lower half holds, from the left side, the input inverter and the two precharge PMOS (the PMOS in the left VDD piece), the output's thick-oxide NMOS cascode, one thin NMOS strip with the pull-downs on A and AB and the output's thin NMOS sharing their VSS columns, and the two thick-oxide NMOS cascodes under the latch.
-- The upper half holds the first clamp, then the VDDH well with the output PMOS and its cascode, the first floor and latch, the VDDH tie under its bar, the second latch and floor, and then the second clamp.
+- The lower half holds, from the left side, the input inverter, the two precharge PMOS and the XN precharge above the second of them on its AB gate (the PMOS in the left VDD piece), the output's thick-oxide NMOS cascode, the XP rest switch in an NWell island tied to XP, one thin NMOS strip with the pull-downs on A and AB and the output's thin NMOS sharing their VSS columns, and the two thick-oxide NMOS cascodes under the latch. The island keeps NW.b1 from the VDDH well above it, and XP climbs from it on Metal4 and crosses the VDD rail on Metal3.
+- The upper half holds the first rest switch in an NWell island tied to P1, then the VDDH well with the output PMOS and its cascode, the first floor and latch, the VDDH tie under its bar, the second latch and floor, and then the second rest switch in its island tied to P2. Each island is tied through an N+ row and keeps NW.b1 from every other NWell.
 - Every thick-oxide gate tied to VDD reaches the VDD rail on GatPoly and is contacted under it. A reaches the inverter and the pull-downs on GatPoly under the strips, and X crosses the VDD rail on a GatPoly jumper beside the output cascode. M1, M2, AB, XN and the D nets run on Metal2 tracks of the lower half, VDDH, XP and the P nets on tracks of the upper half, and each latch gate reaches the far P node on Metal1 under the bar.
 - The kick capacitors stand on either side of the bar. Each bottom plate joins its D net in both halves, so the D nets cross the rail on Metal5, and each top plate reaches its P track through a via stack in the upper half.
