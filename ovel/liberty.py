@@ -31,10 +31,11 @@ STEP = 0.005             # ns, largest time step
 # ENERGY METER
 # A supply's window closes once its current is back within RATIO of the settled leakage, or within FLOOR of it where
 # that is larger, and not before WINDOW after the measured ramp ends. The current must then stay there for CONFIRM
-# before the run ends, or the arc fails. FLOOR is there because 1 % of a pA-scale leakage is not reachable: a node that
-# a cascode or source follower charges towards its cut-off draws a subthreshold tail falling as 1/t, tens of nA 10 ns
-# after the edge and still 1 to 5 nA after 200 ns, which reaches leakage only after milliseconds. That tail carries
-# about 0.2 to 0.3 % of a transition's VDDH energy per decade of time; 20 nA at 3.3 V is 0.7 fJ per 10 ns.
+# before the run ends, or the arc fails. FLOOR is there because 1 % of a pA-scale leakage is not reachable. Before the
+# output stack's middle nodes had their rest devices, XN and XP charged towards a cut-off through a cascode and drew a
+# subthreshold tail falling as 1/t, tens of nA 10 ns after the edge and still 1 to 5 nA after 200 ns. That tail carried
+# about 0.2 to 0.3 % of a transition's VDDH energy per decade of time; 20 nA at 3.3 V is 0.7 fJ per 10 ns. On the cell
+# with its rest devices every arc tried also settles within 2 nA by 15 ns after the edge.
 WINDOW = 10.0            # ns after the measured ramp's end, the least an energy window spans
 RATIO = 0.01             # of the settled leakage
 FLOOR = 20e-9            # A
@@ -44,6 +45,9 @@ OPTIONS = ".option klu method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e
 # reltol 1e-4 rather than tighter: the kicked latch's high-impedance node then still converges by Newton, where a
 # tighter tolerance ends in ngspice's pseudo-transient fallback and its unsettled currents, which run_leakage refuses.
 LEAKAGE_OPTIONS = ".option klu reltol=1e-4 abstol=1e-14"
+# An arc's DC start with A high needs more than ngspice's default 100 Newton iterations on ovel_lsup_1 at tt, where
+# gmin and source stepping both fail and the pseudo-transient fallback leaves the cell unsettled.
+ITERATIONS = 500
 
 
 @dataclass(frozen=True)
@@ -145,6 +149,12 @@ def settles_at(times, current, leakage, bound):
 def meter(times, current, leakage, start, earliest, name):
     """The charge (C) a current carries above its settled leakage, from start until it has settled and not before
     earliest, and the moment the window closes; fails when the current has not settled CONFIRM before the run ends."""
+    if len(times) != len(current) or len(times) < 2:
+        raise SimulationError(f"{name}: {len(times)} times for {len(current)} samples")
+    if not all(math.isfinite(value) for value in (*times, *current, leakage, start, earliest)):
+        raise SimulationError(f"{name}: a time, sample, leakage or window edge is not a finite number")
+    if any(later < earlier for earlier, later in zip(times, times[1:])):
+        raise SimulationError(f"{name}: the sample times go backwards")
     bound = max(RATIO * abs(leakage), FLOOR)
     settled = settles_at(times, current, leakage, bound)
     if settled is None or settled > times[-1] - CONFIRM * 1e-9:
@@ -191,6 +201,11 @@ def measure(data, arc, vdd, swing, supplies, load, ramp):
 
     ramp is the measured edge's (start, end) in s. The first sample is the DC point with the input where the measured
     edge leaves it, the settled state after the edge, whose currents are the leakage subtracted."""
+    wanted = ["time", f"v({arc.pin.lower()})", f"v({arc.output.lower()})", f"i(v{arc.pin.lower()})",
+              *(f"i(v{pin.lower()})" for pin in supplies)]
+    missing = [name for name in wanted if name not in data]
+    if missing:
+        raise SimulationError(f"{arc.name}: the run has no vector {missing[0]}")
     times = data["time"]
     begin, finish = ramp
     rising_in = arc.input_edge == "rise"
@@ -301,7 +316,7 @@ def arc_deck(arc, netlist, corner, grid, side):
     """One deck that runs an arc at every (slew, load) of the grid and writes a data file for each."""
     volts = pin_volts(arc.cell, corner, arc.pin)
     start = volts if arc.input_edge == "rise" else 0.0
-    lines = bench(arc.cell, netlist, corner, f"{arc.cell} {arc.name} at {corner.name}")
+    lines = bench(arc.cell, netlist, corner, f"{arc.cell} {arc.name} at {corner.name}", f"{OPTIONS} itl1={ITERATIONS}")
     lines.append(f"v{arc.pin} {arc.pin} 0 pwl(0 {start:g} 1 {start:g})")
     for pin, level in side.items():
         lines.append(f"v{pin} {pin} 0 {level * pin_volts(arc.cell, corner, pin):g}")
