@@ -32,8 +32,8 @@ STEP = 0.005             # ns, largest time step
 # A supply's window closes once its current is back within RATIO of the settled leakage, or within FLOOR of it where
 # that is larger, and not before WINDOW after the measured ramp ends. The current must then stay there for CONFIRM
 # before the run ends, or the arc fails. FLOOR is there because 1 % of a pA-scale leakage is not reachable. Before the
-# output stack's middle nodes had their rest devices, XN and XP charged towards a cut-off through a cascode and drew a
-# subthreshold tail falling as 1/t, tens of nA 10 ns after the edge and still 1 to 5 nA after 200 ns. That tail carried
+# output stack's middle nodes had their rest devices, VDDH drew a subthreshold tail falling as 1/t, tens of nA 10 ns
+# after the edge and still 1 to 5 nA after 200 ns, which reaches leakage only after milliseconds. That tail carried
 # about 0.2 to 0.3 % of a transition's VDDH energy per decade of time; 20 nA at 3.3 V is 0.7 fJ per 10 ns. On the cell
 # with its rest devices every arc tried also settles within 2 nA by 15 ns after the edge.
 WINDOW = 10.0            # ns after the measured ramp's end, the least an energy window spans
