@@ -118,6 +118,8 @@ With the third switch the DC point is unique. A schematic run started in the wro
 | worst pair with VDD off (mV inside) | 0 | 0 |
 | estimated area (um2) | 247 | 213 |
 
+The drawn cell adds two devices that the study stage does not have. The history bench's push test found that the output stack's middle nodes had no resting level either: on the extracted cell at ss, XN pushed 0.3 V up while X was high and XP pushed 0.3 V down while X was low were still 275 and 265 mV off when the next edge began, although that edge moved by under 1 %. XN now rests on VDD through a thin PMOS gated by AB, like the precharge of the M nodes, and XP through a thick PMOS of 0.3 by 1.0 um gated by X, in an NWell island tied to XP. In schematic every node was then within 0.9 mV of its level 10 ns after a push at tt, ss, sf cold and ff hot (the history bench on the schematic, run with `ovel.history.run`).
+
 The rested latch's fall no longer depends on what came before it. Its fall is slower at ss, and its fall draws 180 fJ more from VDDH at tt. We take both to come from where the fall starts: the kicked latch's pulled P node sat below VDD when its fall began, while the rested latch's P node starts from VDD. We have not split the energy further. The energy is about 1.6 times that of `sg13g2_LevelUp` (338 and 307 fJ from VDDH), which we take to be mostly the D node and its 47 fF capacitor charged to VDDH on each edge. The islands cost area, each 1.8 um (NW.b1) from the VDD pieces and from the VDDH well. The history bench (`benches/history.sp`) judges the drawn cell, and its figures are in `doc/stress.md` and the datasheet.
 
 ## Tests
