@@ -19,6 +19,6 @@ module ovel_lsup_1 (
 
   specify
     // cell_rise and cell_fall of ovel_tt.lib at 0.1 ns input transition and 0.01 pF load
-    (A => X) = (0.497, 0.323);
+    (A => X) = (0.472, 0.432);
   endspecify
 endmodule
