@@ -13,8 +13,10 @@ CELLS = {
                   "cascodes, whose gates sit on VDD. Thick-oxide PMOS floors, also gated by VDD, keep the latch's P "
                   "nodes above VDD, and a MIM capacitor from each D node kicks its P node down, so the PMOS latch on "
                   "VDDH flips without any thick-oxide gate seeing the full swing. A thick-oxide PMOS in an NWell tied "
-                  "to each P node, gated by its D node, then holds the pulled P node on VDD, so every node rests. The "
-                  "output stacks a PMOS on P1 over a cascode and a thin NMOS under one."),
+                  "to each P node, gated by its D node, then holds the pulled P node on VDD. The output stacks a PMOS "
+                  "on P1 over a cascode and a thin NMOS under one. Their middle nodes rest on VDD while their halves "
+                  "are off, XN through a thin PMOS gated by AB and XP through a thick-oxide PMOS gated by X in an "
+                  "NWell tied to XP, so every node rests."),
         "ports": {"A": ("INPUT", "SIGNAL"), "X": ("OUTPUT", "SIGNAL"), "VDD": ("INOUT", "POWER"),
                   "VDDH": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND")},
         "inputs": {"A": "VDD"},                  # related power pin of each input
