@@ -75,13 +75,23 @@ Before a result is written, the best point runs every point at which signoff hol
 |---|---|
 | `benches/lowest_vdd.sp`, which must switch down to 1.08 V | tt and ss at VDDH 3.3 V, and tt, sf, fs and ff at -40 C and 125 C |
 | `benches/stress.sp`, a margin of 0 mV or more | tt at VDDH 3.0 V, ss at 3.3 V, ff at -40 C, sf at -40 C and 125 C |
+| `benches/history.sp`, every history row within its allowance | tt, ss, sf at -40 C and ff at 125 C |
 | `benches/static.sp`, 100 nA at most | ss at VDDH 3.3 V, and tt, sf, fs and ff at 1.08 V and 1.32 V, -40 C and 125 C (tt and ss at their own VDDH ran in the search) |
 
 The lowest-VDD sweep stops at 1.08 V, because below that the answer no longer decides the row. A point that misses gives way to the next of the ranking, with the reason printed. If none passes, or none beats the start, the run ends on the start and prints `MISS cell score start result`. On the start the 34 points the check then held took 61 s on six workers; the two static points that repeated the search's own have since been dropped, which leaves 32.
 
 ## Result on ovel_lsup_1
 
-The default run that the library adopted is the fourth below, made with the settings above at 11d4b5c, in the work tree on 8 cores with 8 workers. Runs 1, 2 and 3 were made at cab8608, eaeb008 and 9b29fb1. It ended on candidate 13, which passed all 34 points the final check then held at the first attempt, and `ovel adopt ovel_lsup_1` made it the library's cell.
+The library's cell is the rested latch's hand-sized start. Two default runs were made on it in the work tree on 8 cores, both with the settings above, and both ended on the start, because no candidate was at least as good in every scored figure. The final check therefore ran on no candidate, and the start's history, stress, static and lowest-VDD points were judged by the signoff runs instead.
+
+| Run | Start | Feasible | Wall time | Ended on |
+|---|---|---|---|---|
+| 5 (c1be04a's start, 3 workers) | the rest switches without the output rest devices | 47 of 48 (1 not settled at ss and 100 fF) | 24 min 57 s | the start: 663/2186 ps, 505/474 fJ at 1/100 fF, 235.9 um2 |
+| 6 (4091fe3's start, 4 workers) | with the XN precharge and the XP rest switch | 45 of 48 (3 refused by the generator) | 17 min 56 s | the start: 684/2058 ps, 522/493 fJ at 1/100 fF, 239.5 um2 |
+
+The times are the progress lines of `python3 -m ovel size`, while other simulations shared the machine. The runs below were made on the kicked latch, which the library drew before.
+
+The default run that the library adopted for the kicked latch is the fourth below, made with the settings above at 11d4b5c, in the work tree on 8 cores with 8 workers. Runs 1, 2 and 3 were made at cab8608, eaeb008 and 9b29fb1. It ended on candidate 13, which passed all 34 points the final check then held at the first attempt, and `ovel adopt ovel_lsup_1` made it the library's cell.
 
 | Run | Settings | Feasible | Wall time | Ended on |
 |---|---|---|---|---|

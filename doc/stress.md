@@ -43,6 +43,8 @@ signoff runs the bench as a `[[bench]]` with `ovel stress` as its post script. `
 
 These were made by `signoff run` on `signoff/ovel.toml`, `signoff/ovel_fast.toml` and `signoff/ovel_skew.toml` in the clean-clone CI run at 32b41be, each on the netlist of `signoff extract`. The least margin of every run is now a thin-oxide gate at the VDD level, the input inverter's output against the pull-down it drives, which leaves the 1.65 V row 278 mV at ff and 1.32 V. The worst thick-oxide pair is the gate of a latch PMOS against its bulk: its gate, the pulled side's P node, falls to about 0.6 V, the level that the clamp holds, so 2.71 V stand across that oxide at tt. In schematic the stress study found 2.674 V there at tt and 2.711 V at ff, and the drawn cell reaches 2.707 V and 2.745 V. The MIM kick is a `cap_cmim` of 5.5 by 5.5 um in both, and the extracted wiring on the P nodes moves the divider by the few tens of mV seen here.
 
+The table above is of the kicked latch. On the rested latch, the signoff runs of the three configurations at 37d6a09 leave a least margin of 398.2 mV at tt, 511.4 mV at sf and -40 C and 281.1 mV at ff and -40 C, each again on a thin-oxide gate at the VDD level. The worst thick-oxide pair is a PMOS gate against its bulk, 2.726 V at tt with VDDH 3.3 V and 2.805 V at ff (574 and 496 mV inside the limit). The rest switches hold the pulled P node on VDD, where the clamps held it near 0.6 V, so the latch PMOS see less than before.
+
 | Corner | Cell | Worst pair | Largest (V) | Overshoot (mV) | Highest VDDH meeting the limits (V) |
 |---|---|---|---|---|---|
 | tt | `ovel_lsup_1` (cross-coupled stage, before the redraw) | x3 g-b (n2 to VDDH) | 3.849 | 549 | 2.74 |
@@ -54,7 +56,7 @@ These were made by `signoff run` on `signoff/ovel.toml`, `signoff/ovel_fast.toml
 
 The rows of the cell before the redraw are from `python3 -m ovel datasheet` and signoff at e1e4e4c. The kit cell overshoots on the gate of its latch PMOS, as the cross-coupled stage did. It also fails on a second count: its thick-oxide devices are drawn at L 0.45 um, where the specification states no gate limit at all. The datasheet's stress table and highest VDDH come from the same deck on both extracted netlists (`doc/datasheets/ovel_lsup_1.md`).
 
-The redrawn cell still has one mode outside these rows. With VDD ramped to 0 V and VDDH held at 3.3 V, the gates of the floors, clamps and output cascodes fall to 0 V while their bulks or sources stay near VDDH, so those pairs sit at the full 3.3 V, with no margin (`benches/study/vdd_off.sp`, design review S2). No signoff row runs that mode yet (`plan:bench:vdd_off` on `signoff/pending`).
+The redrawn cell still has one mode outside these rows. With VDD ramped to 0 V and VDDH held at 3.3 V, the gates of the floors and output cascodes fall to 0 V while their bulks or sources stay near VDDH, so those pairs sit at the full 3.3 V, with no margin (`benches/study/vdd_off.sp`, design review S2). The rest switches were not run in that mode. No signoff row runs it yet (`plan:bench:vdd_off` on `signoff/pending`).
 
 ## Tests
 
