@@ -373,7 +373,7 @@ The plan's fourth review found that the pulled P node of the kicked latch had no
    * - RR2
      - high
      - Nodes other than the pulled P node had no stated resting path. The output stack's middle nodes did not rest: pushed 0.3 V, XN (X high) and XP (X low) were still 275 and 265 mV off 10 ns later at ss on the extracted cell, while the next edge's delay moved by under 1 %.
-     - XN rests on VDD through a thin PMOS gated by AB, and XP through a thick PMOS gated by X in an NWell tied to XP. The M nodes already rest through their precharge PMOS and the D and P nodes through the floors, rest switches and latch.
+     - XN rests on VDD through a thin PMOS gated by AB, and XP through a thick PMOS gated by X in an NWell tied to XP. The M nodes already rest through their precharge PMOS and the D and P nodes through the floors, rest switches and latch. The XN precharge holds the output's thin NMOS at the full VDD, which raises the VDD current with A high at ff, 1.32 V and 125 C from 78.2 to 106.6 nA, over the 100 nA row (``ovel_skew:spec:static_vdd`` on ``signoff/pending``).
      - The row ``history_return`` at tt, ss, sf cold and ff hot. In schematic the worst node was 0.9 mV off at ss after the change.
    * - RR3
      - high

@@ -82,7 +82,7 @@ def roles(found, path):
     xn = only({net for one in of("sg13_hv_nmos", "VDD", "X") for net in ends(one) - {"X"}}, "XN", path)
     ab = only({one["g"] for one in of("sg13_lv_nmos", touching=xn)}, "AB", path)
     xp = only({net for one in of("sg13_hv_pmos", "VDD", "X") for net in ends(one) - {"X"}}, "XP", path)
-    p1 = only({one["g"] for one in of("sg13_hv_pmos", touching=xp) if "X" not in ends(one)}, "P1", path)
+    p1 = only({one["g"] for one in of("sg13_hv_pmos", touching=xp) if "X" not in ends(one) | {one["g"]}}, "P1", path)
     p2 = only({one["g"] for one in of("sg13_hv_pmos", touching=p1) if ends(one) == {p1, "VDDH"}}, "P2", path)
     names = {"A": "A", ab: "AB", xn: "XN"}
     for side, p in (("1", p1), ("2", p2)):

@@ -4,6 +4,12 @@ CI's limit is 60 minutes. Every step that adds work to CI records its measured t
 
 | Run | 8 cores | 2 cores (`taskset -c 0,1`) | Measured with |
 |---|---|---|---|
+| `make views` on the rested latch (build, extraction, both Liberty corners from the opposite-edge arcs, the kit cell, datasheet, block top), while other simulations shared the machine | 715.9 s | not measured | the rested latch |
+| the spec check inside `signoff run signoff/ovel.toml` (with the history rows at tt and ss) | 178 s | | the rested latch |
+| the faults check inside `signoff run signoff/ovel.toml` (four faults, the static row among them) | 115 s | | the rested latch |
+| the spec check inside `signoff run signoff/ovel_skew.toml` (with the history rows at sf cold) | 385 s | | the rested latch |
+| the spec check inside `signoff run signoff/ovel_fast.toml` (with the history rows at ff hot) | 202 s | | the rested latch |
+| `python3 -m ovel size ovel_lsup_1 --workers 4` (48 candidates, not part of CI) | 17 min 56 s | | the rested latch |
 | `bash .ci/run` whole, with `ovel_lsup_1` adopted from the loop (the re-check in `make test`, the loop's start-only run, adopt and re-check in pytest, the fault built by the patched loop and adopted) | 1857.3 s | not measured | the loop's adopted cell |
 | `python3 -m ovel recheck ovel_lsup_1`, one chosen cell at two loads (`make recheck` in `make test`) | 48.0 s | | the loop's adopted cell |
 | `make size` in a fresh clone (setup, 48 candidates, the final check; not part of CI) | 13 min 18 s (the search alone, work tree) | 55 min 0 s | the loop's adopted cell |
@@ -43,3 +49,5 @@ The rows of the sizing loop were measured at the commit that made the command li
 The rows of the stress bench were measured at the commit that made the stress cases' waveforms in the tests: both whole runs in fresh clones, and the step rows one after the other in those clones once their `.ci/run` had finished. The datasheet now runs 40 stress decks besides its arcs, most of them in the search for the highest VDDH, and that is the larger part of its time.
 
 The 8-core whole run before the stress bench was made at the commit that added `doc/block.md`, and the 2-core one two commits later, before the review of the block moved half of the shifters under a VSS stripe. The step rows of the block were timed one after the other in the 8-core clone after its `.ci/run` had finished. The rows of the characterisation were measured in the same way when it was added, and that work has not changed since. Most of the pytest time is `tests/test_variants.py`, which runs the kit's `run_drc.py` (with `--mp=2`) and `run_lvs.py` on two other sizings of the cell, one after the other, and moves with the host more than with the tests.
+
+The rows of the rested latch were measured in the work tree at 37d6a09 while other simulations and the project's helpers shared the machine, so they are upper bounds; the three signoff runs ran side by side. The history bench costs one to two minutes of one core for each corner it runs at.

@@ -54,16 +54,16 @@ Widths snap to 10 nm a finger, so that the generator's centred shapes stay on th
 
 | Device | Start | Width a finger (um) | Fingers | Least width set by | Greatest width set by |
 |---|---|---|---|---|---|
-| pull_n | 4 x 1.23 | 1.09 to 1.39 | 2, 4, 6, 8 | refusal, Gat.b between the AB bar and the AB contact's poly pad | refusal, the AB contact row |
+| pull_n | 4 x 1.23 | 1.09 to 1.39 | 2, 4, 6 | refusal, Gat.b between the AB bar and the AB contact's poly pad | refusal, the AB contact row |
 | cas_n | 5 x 2.35 | 0.30 to 2.40 | 1 to 8 | contacted width | refusal, NW.d1 to the VDDH well |
 | floor_p | 2 x 1.90 | 0.30 to 2.14 | 2 | contacted width | refusal, the VDDH well under the VSS rail's tie |
 | latch_p | 1 x 0.50 | 0.30 to 0.50 | 1 | contacted width | refusal, the latch gate contacts |
 | out_p | 4 x 0.94 | 0.49 to 1.29 | 1 to 8 | refusal, M1.b from its gate contact to the XP Via1 pads | refusal, its gate contact under the P track |
 | out_cas_p | 3 x 1.92 | 0.30 to 2.04 | 1, 3, 5, 7 | contacted width | refusal, M1.b from the XP columns to the X bar |
 | out_n | 4 x 0.92 | 0.30 to 1.20 | 1 to 8 | contacted width | refusal, the AB contact row |
-| out_cas_n | 4 x 1.93 | 0.30 to 2.09 | 1 to 8 | contacted width | TGO.f at two fingers, where the oxide necks into the output PMOS row's |
+| out_cas_n | 4 x 1.93 | 0.30 to 2.09 | 1 to 7 | contacted width | TGO.f at two fingers, where the oxide necks into the output PMOS row's |
 
-More floor or latch fingers were drawn with only the first D column on its kick and the extra latch gates uncontacted, and are refused. Eight fingers is as far as the counts were tried. Some sizings inside the box are refused too, for example pull_n or out_cas_n at 8 fingers with the other devices at the start (the cascodes then sit so far right that their oxide necks into the upper rows' or the D tracks meet), one out_n finger beside pull_n wider than 1.27 um, and cascodes that sit so far right that the D tracks to the kick plates meet. Such a candidate is infeasible with the generator's reason and the run goes on. The width in sites moves with the counts of pull_n (6 and up), cas_n (6 and up), out_p, out_cas_p, out_n (6 and up) and out_cas_n (6 and up), from 50 to 92 sites over the box as measured on the kicked latch before the rest switches were drawn, while the width a finger never moves it.
+More floor or latch fingers were drawn with only the first D column on its kick and the extra latch gates uncontacted, and are refused. Eight fingers is as far as the counts were tried. Since the XP rest switch was drawn, eight pull_n or out_cas_n fingers no longer draw even with the other devices at the start (the cascodes then sit so far right that their oxide necks into the upper rows'), so the counts stop at six and seven; runs 5 and 6 below searched up to eight and found three such candidates infeasible. Some sizings inside the box are refused too, for example one out_n finger beside pull_n wider than 1.27 um, and cascodes that sit so far right that the D tracks to the kick plates meet. Such a candidate is infeasible with the generator's reason and the run goes on. The width in sites moves with the counts of pull_n (6 and up), cas_n (6 and up), out_p, out_cas_p, out_n (6 and up) and out_cas_n (6 and up), from 50 to 92 sites over the box as measured on the kicked latch before the rest switches were drawn, while the width a finger never moves it.
 
 We found the ends with `ovel.lsup.build` in steps of 10 nm, then ran the kit's `run_drc.py --mp=1 --no_density` and `run_lvs.py --run_mode=deep` on each device alone at its least and greatest width and at every count up to 8, and on the corners of the box. Every drawing that passed still draws, and every one that failed is now refused. `tests/test_loop.py` draws every corner of the widths, each end of each count, runs the loop's own DRC and LVS on the least and greatest corners, and checks that one step past each greatest width is refused. `tests/test_variants.py` holds the refusals one step either side and four finger-count variants through the kit's DRC and LVS.
 
