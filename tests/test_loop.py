@@ -58,7 +58,7 @@ def test_widths_snap_to_10_nm_a_finger_and_counts_keep_their_step():
 def test_a_start_outside_its_bounds_fails(tmp_path):
     text = (ROOT / "limits" / "loop.toml").read_text()
     for old, new, message in ((PULL_FINGER, "finger = [1.30, 1.39]", "outside its bounds"),
-                              ("fingers = [2, 8], step = 2", "fingers = [3, 7], step = 2", "not a count of its bounds")):
+                              ("fingers = [2, 6], step = 2", "fingers = [3, 7], step = 2", "not a count of its bounds")):
         settings = tmp_path / "loop.toml"
         settings.write_text(text.replace(old, new, 1))
         with pytest.raises(loop.LoopError, match=message):
