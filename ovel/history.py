@@ -4,7 +4,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ovel import library, ngspice, stress
+from ovel import liberty, library, ngspice, stress
 from ovel.ngspice import SimulationError
 
 CELL = "ovel_lsup_1"
@@ -111,12 +111,10 @@ def read(folder, name, nodes=()):
 
 
 def at(waves, vector, moment):
-    times, values = waves["time"], waves[vector]
-    if not times[0] <= moment <= times[-1]:
-        raise HistoryError(f"{waves['path']}: {moment:.6g} s is outside the run")
-    index = next(index for index in range(1, len(times)) if times[index] >= moment) if moment > times[0] else 1
-    t0, t1 = times[index - 1], times[index]
-    return values[index - 1] + (values[index] - values[index - 1]) * (moment - t0) / (t1 - t0)
+    try:
+        return liberty.value_at(waves["time"], waves[vector], moment)
+    except SimulationError:
+        raise HistoryError(f"{waves['path']}: {moment:.6g} s is outside the run") from None
 
 
 def crossings(waves, vector, level, rising, after=-math.inf):
@@ -188,11 +186,7 @@ def energy(waves, supply, moment, settled):
 
 def charge(waves, vector, start, end, offset):
     """The integral of a vector less offset from start to end, trapezoidal over the samples and the ends."""
-    times, values = waves["time"], waves[vector]
-    points = [(start, at(waves, vector, start))]
-    points += [(times[index], values[index]) for index in range(len(times)) if start < times[index] < end]
-    points.append((end, at(waves, vector, end)))
-    return sum((t1 - t0) * ((v0 + v1) / 2 - offset) for (t0, v0), (t1, v1) in zip(points, points[1:]))
+    return liberty.integral(*liberty.clip(waves["time"], waves[vector], start, end), offset)
 
 
 def leakage(waves, supply):

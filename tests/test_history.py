@@ -282,21 +282,15 @@ def deck_only(deck, folder, name="deck"):
     (folder / f"{name}.sp").write_text(deck)
 
 
-def test_a_netlist_node_without_a_push_switch_fails(tmp_path, monkeypatch):
-    cell = tmp_path / "extra_node.spice"
-    cell.write_text((CASES / "capacitor_held.spice").read_text().replace(".ends", "cextra XN HOLD 1f\n.ends"))
+@pytest.mark.parametrize("name, old, new, said", [
+    ("extra_node", ".ends", "cextra XN HOLD 1f\n.ends", r"xdut\.hold"),
+    ("no_xn", " XN ", " VSS ", r"xdut\.xn")], ids=["a net without a push switch", "a pushed node the netlist lacks"])
+def test_netlist_nets_and_pushed_nodes_must_agree(tmp_path, monkeypatch, name, old, new, said):
+    cell = tmp_path / f"{name}.spice"
+    cell.write_text((CASES / "capacitor_held.spice").read_text().replace(old, new))
     monkeypatch.setattr(history.ngspice, "run", deck_only)
     corner = ngspice.Corner("tt", "tt", 1.2, 3.3, 25)
-    with pytest.raises(HistoryError, match=r"xdut\.hold"):
-        history.run(liberty.own_netlist("ovel_lsup_1", cell), corner, tmp_path)
-
-
-def test_a_pushed_node_the_netlist_lacks_fails(tmp_path, monkeypatch):
-    cell = tmp_path / "no_xn.spice"
-    cell.write_text((CASES / "capacitor_held.spice").read_text().replace(" XN ", " VSS "))
-    monkeypatch.setattr(history.ngspice, "run", deck_only)
-    corner = ngspice.Corner("tt", "tt", 1.2, 3.3, 25)
-    with pytest.raises(HistoryError, match=r"xdut\.xn"):
+    with pytest.raises(HistoryError, match=said):
         history.run(liberty.own_netlist("ovel_lsup_1", cell), corner, tmp_path)
 
 
