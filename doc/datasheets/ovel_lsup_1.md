@@ -24,6 +24,8 @@
 
 tt is 25 C, ss is 125 C. VSS is shared by both domains.
 
+VDD must not be up while VDDH is down. The rest switches then connect VDD to the P nodes, whose junctions in the VDDH well are forward-biased, so the cell conducts from VDD into VDDH and powers a switched-off VDDH rail through every shifter on it. X is undefined until both supplies are up.
+
 ## Area
 
 The placement boundary is 31.68 by 7.56 um (239.5 um2), on the double-height site. `sg13g2_LevelUp` has no boundary. Its Activ, GatPoly and Metal1 span 3.51 by 18.80 um (66.0 um2), against 31.68 by 8.00 um (253.4 um2) here. Both were read from the GDS by `python3 -m ovel datasheet`.
@@ -43,7 +45,7 @@ Both cells were simulated on their extracted netlists (`signoff extract`) by the
 | ss | 10 fF | `ovel_lsup_1` | 789 | 951 | 391 | 741 | 24.2 / 110.0 | 360.9 / 419.3 |
 | ss | 10 fF | `sg13g2_LevelUp` | 1377 | 1297 | 216 | 176 | -2.8 / 19.3 | 364.1 / 266.6 |
 
-The slowest corner is ss, where the longer edge takes 951 ps at 10 fF. A negative VDD energy is charge that the rising edge of A pushes into VDD through the gate-to-source capacitance of the input PMOS. The falling edge takes it back.
+Of tt and ss, ss is the slower, where the longer edge takes 951 ps at 10 fF. The fall is slower still at ss with VDDH at 3.3 V, which neither Liberty file covers. A negative VDD energy is charge that the rising edge of A pushes into VDD through the gate-to-source capacitance of the input PMOS. The falling edge takes it back.
 
 ## Leakage
 
