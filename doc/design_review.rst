@@ -435,8 +435,3 @@ The plan's fourth review found that the pulled P node of the kicked latch had no
      - The change left out several items of the issue.
      - Each is built or listed under issue 25.
      - The closing note of issue 25.
-   * - DS1
-     - medium
-     - At ss with VDDH at 3.3 V the fall is slower than the datasheet's ss figures, and VDD up with VDDH down conducts into VDDH.
-     - The datasheet states both.
-     - No run. The figures are unchanged.

@@ -173,7 +173,7 @@ def page(cell, results, corners, sizes, stresses):
               "| Supply | Range (V) | tt (V) | ss (V) |", "|---|---|---|---|",
               f"| VDD | {entry['input_range'][0]:g} to {entry['input_range'][1]:g} | "
               + " | ".join(f"{corners[corner].vdd:g}" for corner in corners) + " |",
-              f"| VDDH | {entry['output_range'][0]:g} to {entry['output_range'][1]:g} | "
+              f"| VDDH | {entry['output_range'][0]:g} to {top:g} | "
               + " | ".join(f"{corners[corner].vddh:g}" for corner in corners) + " |",
               "", "tt is 25 C, ss is 125 C. VSS is shared by both domains.", "",
               "VDD must not be up while VDDH is down. The rest switches then connect VDD to the P nodes, whose "
@@ -204,7 +204,7 @@ def page(cell, results, corners, sizes, stresses):
               f"{liberty.LOADS[0] * 1000:g} fF (xsmall). `ovel stress` takes the largest magnitude of every terminal pair "
               "of every device over the run and judges it against `limits/devices.toml`. The overshoot is how far the "
               f"worst pair goes past its limit. The highest VDDH is found by {stress.HALVINGS} halvings between "
-              f"{stress.LOWEST_VDDH:g} V and {entry['output_range'][1]:g} V, X having to switch as well. The table was "
+              f"{stress.LOWEST_VDDH:g} V and {top:g} V, X having to switch as well. The table was "
               f"made by `{COMMAND}`.", ""]
     lines += stress_table(stresses, [cell, KIT_CELL], corners)
     lines += conditions(stresses, [cell, KIT_CELL])
